@@ -1,0 +1,39 @@
+PYTHON ?= python3
+VENV := build/venv
+BIN := $(VENV)/bin
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build test unit signoff pending sample clean
+
+all: build
+
+$(BIN)/python: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet -r requirements.txt
+	touch $@
+
+build: $(BIN)/python
+	@for deck in cells/*.spice; do test -s $$deck || { echo "empty netlist $$deck"; exit 1; }; done
+
+unit: build
+	$(BIN)/python -m pytest -q tests
+
+signoff: build
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		PATH=$(abspath $(BIN)):$$PATH signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: unit signoff pending
+
+sample: build
+	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold --corner tt
+	$(BIN)/python -m rousehold.plots track_hold build/signoff/rousehold.sim.track_hold/spec/track_hold/tt/track_hold.dat doc/track_hold_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,45 @@
+hold-phase loop gain at 0 and +/-1 V differential
+.param vcmi_level=0.97
+.param vdiff=0
+.include benches/frozen_hold.inc
+vclk clk 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+let points = 0
+foreach level 0 1 -1
+  alterparam vdiff = $level
+  reset
+  op
+  let state = v(xsh.phi_hold) - v(xsh.phi_track)
+  let vout = v(outp) - v(outn)
+  wrdata hold_loop_op_{$level}.dat state vout
+
+  alter @vbreakp[acmag] = 1
+  alter @vbreakn[acmag] = 1
+  alter @vbreakn[acphase] = 180
+  ac dec 20 10 10g
+  let tv = -(v(xp) - v(xn)) / (v(gate_p) - v(gate_n))
+  wrdata hold_loop_tv_{$level}.dat tv
+
+  alter @vbreakp[acmag] = 0
+  alter @vbreakn[acmag] = 0
+  alter @ibreakp[acmag] = 1
+  alter @ibreakn[acmag] = 1
+  alter @ibreakn[acphase] = 180
+  ac dec 20 10 10g
+  let driver = i(vbreakp) - i(vbreakn)
+  let ti = driver / (2 - driver)
+  wrdata hold_loop_ti_{$level}.dat ti
+
+  alter @ibreakp[acmag] = 0
+  alter @ibreakn[acmag] = 0
+  alter @vvcm[acmag] = 1
+  ac dec 20 10 10g
+  let h = (v(outp) + v(outn)) / 2 / v(vcm)
+  wrdata hold_loop_cm_{$level}.dat h
+  alter @vvcm[acmag] = 0
+end
+.endc
+.end

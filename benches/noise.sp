@@ -1,0 +1,33 @@
+sampled noise estimated from .noise in track and in hold
+.param vcmi_level=0.97
+.param vdiff=0
+.include benches/frozen_hold.inc
+vclk clk 0 {vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* track: kT/C left on one sampling capacitor
+op
+let state = v(xsh.phi_track) - v(xsh.phi_hold)
+let vout = v(outp) - v(outn)
+wrdata noise_op_track.dat state vout
+noise v(xsh.botp, xp) vvcm dec 20 1k 100g
+setplot noise2
+let track_side = onoise_total
+setplot const
+
+* hold: the amplifier and averager noise at the outputs
+alter @vclk[dc] = 0
+op
+let state = v(xsh.phi_hold) - v(xsh.phi_track)
+let vout = v(outp) - v(outn)
+wrdata noise_op_hold.dat state vout
+noise v(outp, outn) vvcm dec 20 1k 100g
+setplot noise4
+let hold_total = onoise_total
+let track_side = noise2.track_side
+wrdata noise.dat track_side hold_total
+.endc
+.end

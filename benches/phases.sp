@@ -1,0 +1,225 @@
+sample-and-hold block with its phase generator, ready gating, input reversal in hold and power-down
+.param vin_cm={vdd/2}
+
+vdd vdd 0 {vdd}
+xsh vdd 0 en ready clk inp inn vcmi xp xn outp outn trk sample_hold
+
+* reference
+vvcmi vcmi_src 0 0.9
+rvcmi vcmi_src vcmi 100
+
+* en at 50 ns, ready at 300 ns, both low again at 2100 ns during the second hold
+ven en_src 0 pwl(0 0 50n 0 51n {vdd} 2100n {vdd} 2101n 0)
+ren en_src en 100
+vready ready_src 0 pwl(0 0 300n 0 301n {vdd} 2100n {vdd} 2101n 0)
+rready ready_src ready 100
+
+* clk falls 20 ns after en and again in power-down, both to be ignored. Holds start at 900 and 1800 ns.
+vclk clk_src 0 pwl(0 {vdd} 70n {vdd} 71n 0 600n 0 601n {vdd} 900n {vdd} 901n 0 1500n 0 1501n {vdd}
++ 1800n {vdd} 1801n 0 2400n 0 2401n {vdd} 2700n {vdd} 2701n 0)
+rclk clk_src clk 100
+
+* full-scale input, reversed in each hold and left at full scale in power-down
+vdif dif 0 pwl(0 1 1150n 1 1160n -1 1950n -1 1960n 1)
+binp inp_src 0 v={vin_cm + v(dif)/2}
+binn inn_src 0 v={vin_cm - v(dif)/2}
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+
+* ota input capacitance on the top plates, about 0.1 pF
+xloadp xp 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+xloadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
+
+* ota first-stage short and its wire on trk
+ctrk trk 0 25f
+
+* ota output stand-in, 0.9 V plus or minus half the held difference, slewing in 50 ns
+voutp outp_src 0 pwl(0 0.9 902n 0.9 952n 1.4 1502n 1.4 1522n 0.9 1802n 0.9 1852n 0.4 2102n 0.4 2122n 0.9)
+voutn outn_src 0 pwl(0 0.9 902n 0.9 952n 0.4 1502n 0.4 1522n 0.9 1802n 0.9 1852n 1.4 2102n 1.4 2122n 0.9)
+routp outp_src outp 300
+routn outn_src outn 300
+cloadp outp 0 5p
+cloadn outn 0 5p
+
+.control
+save v(vdd) i(vdd) v(inp) v(inn) v(vcmi) v(xp) v(xn) v(outp) v(outn) v(trk)
++ v(xsh.botp) v(xsh.botn) v(xsh.phi_early) v(xsh.phi_earlyb) v(xsh.phi_track) v(xsh.phi_trackb)
++ v(xsh.phi_hold) v(xsh.phi_holdb) v(xsh.late_track) v(xsh.late_hold)
++ v(xsh.xinput_p.pwell) v(xsh.xinput_p.nwell) v(xsh.xinput_n.pwell) v(xsh.xinput_n.nwell)
++ v(xsh.xtop_p.pwell) v(xsh.xtop_p.nwell) v(xsh.xtop_n.pwell) v(xsh.xtop_n.nwell)
++ v(xsh.xhold_p.pwell) v(xsh.xhold_p.nwell) v(xsh.xhold_n.pwell) v(xsh.xhold_n.nwell)
+tran 0.1n 3200n 0 0.25n
+let half = vecmax(v(vdd))/2
+
+* non-overlap and early phase
+* Each edge takes the last gate drive to cross 50% towards off and the first to cross towards on.
+set sample_off = ( phi_early phi_earlyb phi_track phi_trackb )
+set sample_off_dir = ( fall rise fall rise )
+set sample_on = ( phi_hold phi_holdb )
+set sample_on_dir = ( rise fall )
+set track_off = ( phi_hold phi_holdb )
+set track_off_dir = ( fall rise )
+set track_on = ( phi_early phi_earlyb phi_track phi_trackb )
+set track_on_dir = ( rise fall rise fall )
+let gap = 1
+let early = 1
+let trk_lead = 1
+foreach edge 895e-9 1795e-9
+  let last_off = 0
+  let k = 0
+  foreach net $sample_off
+    let k = k + 1
+    set dir = $sample_off_dir[$&k]
+    meas tran t_cross when v(xsh.$net)=$&half $dir=1 td=$edge
+    let last_off = (last_off + t_cross + abs(last_off - t_cross))/2
+  end
+  let first_on = 1
+  let k = 0
+  foreach net $sample_on
+    let k = k + 1
+    set dir = $sample_on_dir[$&k]
+    meas tran t_cross when v(xsh.$net)=$&half $dir=1 td=$edge
+    let first_on = (first_on + t_cross - abs(first_on - t_cross))/2
+  end
+  let gap = (gap + first_on - last_off - abs(gap - first_on + last_off))/2
+  meas tran t_early when v(xsh.phi_early)=$&half fall=1 td=$edge
+  meas tran t_input when v(xsh.phi_track)=$&half fall=1 td=$edge
+  meas tran t_earlyb when v(xsh.phi_earlyb)=$&half rise=1 td=$edge
+  meas tran t_inputb when v(xsh.phi_trackb)=$&half rise=1 td=$edge
+  let lead = (t_input - t_early + t_inputb - t_earlyb - abs(t_input - t_early - t_inputb + t_earlyb))/2
+  let early = (early + lead - abs(early - lead))/2
+  meas tran t_trk when v(trk)=$&half fall=1 td=$edge
+  meas tran t_hold when v(xsh.phi_hold)=$&half rise=1 td=$edge
+  let trk_lead = (trk_lead + t_hold - t_trk - abs(trk_lead - t_hold + t_trk))/2
+end
+foreach edge 1495e-9 2095e-9
+  let last_off = 0
+  let k = 0
+  foreach net $track_off
+    let k = k + 1
+    set dir = $track_off_dir[$&k]
+    meas tran t_cross when v(xsh.$net)=$&half $dir=1 td=$edge
+    let last_off = (last_off + t_cross + abs(last_off - t_cross))/2
+  end
+  let first_on = 1
+  let k = 0
+  foreach net $track_on
+    let k = k + 1
+    set dir = $track_on_dir[$&k]
+    meas tran t_cross when v(xsh.$net)=$&half $dir=1 td=$edge
+    let first_on = (first_on + t_cross - abs(first_on - t_cross))/2
+  end
+  let gap = (gap + first_on - last_off - abs(gap - first_on + last_off))/2
+end
+let gap_ns = 1e9*gap
+let early_ns = 1e9*early
+let trk_lead_ns = 1e9*trk_lead
+echo "gap_ns = $&gap_ns"
+
+* slowest 10% to 90% edge of a gate drive, both transitions
+let low = 0.2*half
+let high = 1.8*half
+let edge = 0
+foreach net phi_early phi_earlyb phi_track phi_trackb phi_hold phi_holdb
+  meas tran t_rise trig v(xsh.$net) val=$&low rise=1 td=895n targ v(xsh.$net) val=$&high rise=1 td=895n
+  meas tran t_fall trig v(xsh.$net) val=$&high fall=1 td=895n targ v(xsh.$net) val=$&low fall=1 td=895n
+  let edge = (edge + t_rise + abs(edge - t_rise))/2
+  let edge = (edge + t_fall + abs(edge - t_fall))/2
+end
+let edge_ns = 1e9*edge
+echo "edge_ns = $&edge_ns"
+echo "early_ns = $&early_ns"
+echo "trk_lead_ns = $&trk_lead_ns"
+
+* body tie delays
+meas tran t_track_on when v(xsh.phi_track)=$&half rise=1 td=1495n
+meas tran t_track_tie when v(xsh.late_track)=$&half rise=1 td=1495n
+meas tran t_hold_on when v(xsh.phi_hold)=$&half rise=1 td=895n
+meas tran t_hold_tie when v(xsh.late_hold)=$&half rise=1 td=895n
+let tie_track_ns = 1e9*(t_track_tie - t_track_on)
+let tie_hold_ns = 1e9*(t_hold_tie - t_hold_on)
+echo "tie_track_ns = $&tie_track_ns"
+echo "tie_hold_ns = $&tie_hold_ns"
+
+* hold count
+* Valid holds start within 40 ns of the clk falls at 900 and 1800 ns, and any other start is spurious.
+let held = v(xsh.phi_hold) gt half
+let last = length(held) - 1
+let before_last = last - 1
+let starts = held[1,$&last] * (1 - held[0,$&before_last])
+let start_time = time[1,$&last]
+let valid_window = ((start_time gt 900n) * (start_time lt 940n)) + ((start_time gt 1800n) * (start_time lt 1840n))
+let all_holds = mean(starts)*length(starts)
+let valid_holds = mean(starts*valid_window)*length(starts)
+let spurious_holds = all_holds - valid_holds
+echo "valid_holds = $&valid_holds"
+echo "spurious_holds = $&spurious_holds"
+
+* bottom plates after the track edge at 1500 ns
+let plate_error = abs(v(xsh.botp) - v(xsh.botn) - v(inp) + v(inn))
+meas tran t_settled when plate_error=1m fall=last from=1500n to=1790n
+meas tran t_100mv when plate_error=0.1 fall=last from=1500n to=1790n
+meas tran t_10mv when plate_error=0.01 fall=last from=1500n to=1790n
+let t_track_ns = 1e9*(t_settled - t_track_on)
+let tau_track_ns = 1e9*(t_10mv - t_100mv)/ln(10)
+echo "t_track_ns = $&t_track_ns"
+echo "tau_track_ns = $&tau_track_ns"
+
+* supply current, one clock period awake and 700 ns into power-down
+meas tran i_cycle avg i(vdd) from=600n to=1600n
+meas tran i_sleep avg i(vdd) from=2800n to=3200n
+let i_active_ua = -1e6*i_cycle
+let i_pd_na = -1e9*i_sleep
+echo "i_active_ua = $&i_active_ua"
+echo "i_pd_na = $&i_pd_na"
+
+* junction forward voltage
+* Each switched well is compared with both switch terminals, and separately with its pocket, the
+* substrate and the drain of its rail device.
+set wells = ( xinput_p xinput_n xtop_p xtop_n xhold_p xhold_n )
+set side_a = ( inp inn vcmi vcmi xsh.botp xsh.botn )
+set side_b = ( xsh.botp xsh.botn xp xn outp outn )
+let terminal = -10
+let rail = -10
+let k = 0
+foreach well $wells
+  let k = k + 1
+  set a = $side_a[$&k]
+  set b = $side_b[$&k]
+  let pwell = v(xsh.{$well}.pwell)
+  let nwell = v(xsh.{$well}.nwell)
+  let f = pwell - v($a)
+  let terminal = (terminal + f + abs(terminal - f))/2
+  let f = pwell - v($b)
+  let terminal = (terminal + f + abs(terminal - f))/2
+  let f = v($a) - nwell
+  let terminal = (terminal + f + abs(terminal - f))/2
+  let f = v($b) - nwell
+  let terminal = (terminal + f + abs(terminal - f))/2
+  let f = pwell - v(vdd)
+  let rail = (rail + f + abs(rail - f))/2
+  let f = -pwell
+  let rail = (rail + f + abs(rail - f))/2
+  let f = nwell - v(vdd)
+  let rail = (rail + f + abs(rail - f))/2
+  let f = -nwell
+  let rail = (rail + f + abs(rail - f))/2
+end
+let jn_terminal_mv = 1e3*vecmax(terminal)
+let jn_rail_mv = 1e3*vecmax(rail)
+let jn_mv = (jn_terminal_mv + jn_rail_mv + abs(jn_terminal_mv - jn_rail_mv))/2
+echo "jn_terminal_mv = $&jn_terminal_mv"
+echo "jn_rail_mv = $&jn_rail_mv"
+echo "jn_mv = $&jn_mv"
+
+* held top plates across the input reversal at 1150 ns
+meas tran xp_before find v(xp) at=1140n
+meas tran xp_after find v(xp) at=1490n
+meas tran xn_before find v(xn) at=1140n
+meas tran xn_after find v(xn) at=1490n
+let shift_p = abs(xp_after - xp_before)
+let shift_n = abs(xn_after - xn_before)
+let leak_mv = 1e3*(shift_p + shift_n + abs(shift_p - shift_n))/2
+echo "leak_mv = $&leak_mv"
+.endc
+.end

@@ -1,0 +1,52 @@
+.include clock_phases.spice
+
+* The switched body of each gate is tied to terminal a only while late is high, and sits at the
+* rails otherwise. Each tie device is placed in the well that it switches, and each rail device in
+* a rail-tied well of its own, so that neither can forward-bias its own drain.
+.subckt switched_body_gate a b on onb late lateb vdd vss wn=1 wp=2 wrail=0.42
+
+* main devices, nmos in a p-well pocket in deep n-well (tied to vdd), pmos in a switched n-well
+* The pocket junction is left out. The kit's pw2dn diode scales its series resistance to about
+* 2e-11 ohm for a 45 um2 well, which quantises its current to several uA and stops the transient.
+xn a on b pwell sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
+xp a onb b nwell sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
+
+* p-well ties
+xpwell_tie pwell late a pwell sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ in the switched p-well, smallest lvt bin
+xpwell_rail pwell lateb vss vss sky130_fd_pr__nfet_01v8 w={wrail} l=0.15 as={0.29*wrail} ad={0.29*wrail} ps={2*(wrail+0.29)} pd={2*(wrail+0.29)} $ in the substrate, holds the well through gate edges
+
+* n-well ties
+xnwell_tie nwell lateb a nwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ in the switched n-well, l = 1 cuts leakage from 0.3 uA to 2 nA at ff_hot
+xnwell_rail nwell late vdd vdd sky130_fd_pr__pfet_01v8 w={2*wrail} l=0.25 as={0.58*wrail} ad={0.58*wrail} ps={2*(2*wrail+0.29)} pd={2*(2*wrail+0.29)} $ own vdd n-well, l = 0.25 for leakage
+.ends switched_body_gate
+
+.subckt sample_hold vdd vss en ready clk inp inn vcmi xp xn outp outn trk
+xphases vdd vss en ready clk phi_early phi_earlyb phi_track phi_trackb phi_hold phi_holdb
++ late_track late_trackb late_hold late_holdb trk clock_phases
+
+* sampling capacitors, top plate (c0) on the ota input
+xcsp xp botp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, kT/C about 100 uV differential at 85 C
+xcsn xn botn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, kT/C about 100 uV differential at 85 C
+
+* input gates, bodies on the input side
+xinput_p inp botp phi_track phi_trackb late_track late_trackb vdd vss switched_body_gate
++ wn=3 wp=8 wrail=2 $ about 1.3 kohm at ss_cold, bottom plate 0.1% in 40 ns
+xinput_n inn botn phi_track phi_trackb late_track late_trackb vdd vss switched_body_gate
++ wn=3 wp=8 wrail=2 $ about 1.3 kohm at ss_cold, bottom plate 0.1% in 40 ns
+
+* top-plate gates, bodies on vcmi
+xtop_p vcmi xp phi_early phi_earlyb late_track late_trackb vdd vss switched_body_gate
++ wn=2 wp=6 wrail=1 $ small, their charge reaches the caps
+xtop_n vcmi xn phi_early phi_earlyb late_track late_trackb vdd vss switched_body_gate
++ wn=2 wp=6 wrail=1 $ small, their charge reaches the caps
+
+* hold gates, bodies on the bottom plates
+xhold_p botp outp phi_hold phi_holdb late_hold late_holdb vdd vss switched_body_gate
++ wn=20 wp=60 wrail=4 $ under 200 ohm at ss_cold over the output swing
+xhold_n botn outn phi_hold phi_holdb late_hold late_holdb vdd vss switched_body_gate
++ wn=20 wp=60 wrail=4 $ under 200 ohm at ss_cold over the output swing
+
+* output equaliser, bodies on the rails
+xequal_n outp phi_track outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ in the substrate, about 2.5 kohm with the pmos at ss_cold
+xequal_p outp phi_trackb outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ in a vdd n-well
+.ends sample_hold

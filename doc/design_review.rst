@@ -1,0 +1,178 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who saw only the
+specification and the plan. Each worked concrete cases by hand from the PDK
+model files, and nothing was simulated. A later change to the plan (input
+movement during hold, body switching of every sampling gate, and the arm
+latch in the phase logic) was reviewed again in the same way before the
+sample-and-hold was designed. The table keeps each fault that was shown, the
+fix taken into the plan, and the run that covers it.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A CMFB with one pair on each output is fully steered by a 1 V hold
+       (outp - vcm = +0.5 V), so its common-mode gain vanishes and mirror
+       imbalance walks the output common mode down until the tail has no
+       headroom.
+     - serious
+     - The outputs are averaged by two res_high_po resistors bridged by MIM
+       capacitors, and the midpoint is compared with vcm in one pair.
+     - pm_cm at 0 and +/-1 V (hold_loop), cm_drift over a 5 us hold
+       (long_hold)
+   * - 2
+     - The reference design's CMFB output is a high-impedance node whose pole
+       (about 1.1 MHz) lies below the common-mode crossover, giving about
+       3 deg of margin. Moved to the final outputs, it closes a positive loop.
+     - serious
+     - The CMFB output is the diode-connected load on the sense side,
+       mirrored into the first-stage PMOS sources. Gain is near 1 and the
+       pole is near 90 MHz. The loop sign is stated in the datasheet.
+     - pm_cm at every corner
+   * - 3
+     - Bodies tied to a terminal forward-bias when an open switch blocks more
+       than about 0.5 V. The equaliser then clamps a 1 V hold near 0.8 V, and
+       a 4 um hold gate leaks 6.6 uA at 85 C in track.
+     - serious
+     - Hold gates switch their bodies to the rails while open. The equaliser
+       keeps its bodies at the rails.
+     - function at ss_hot and ff_hot with +/-1 V samples (track_hold)
+   * - 4
+     - With the differential path open in track, the first stage amplifies a
+       2 to 3 mV offset into 0.4 to 0.6 V across its outputs, and Cc enters
+       hold charged. About one part in ten misses 200 ns at ss_cold.
+     - serious
+     - The first-stage outputs are shorted to each other in track (port trk),
+       together with the output equaliser.
+     - settle_mismatch at ss_cold on five seeds (track_hold)
+   * - 5
+     - Power-down that leaves the second-stage PMOS gates near their
+       operating point lets each PMOS drive about 460 uA at ff_hot into its
+       output, which ends on the hold-gate junctions.
+     - serious
+     - In power-down the first-stage outputs and the CMFB output are pulled to
+       vdd and the outputs are clamped to vcm. Recovery of Cc is budgeted at
+       150 ns.
+     - i_powerdown, 10 us into sleep with a full-scale input (power)
+   * - 6
+     - A hold edge before the bias and OTA have recovered loses the sampled
+       charge: with clk falling 20 ns after en at 1.98 V and 85 C the top
+       plate runs to 1.76 V and its junction drains about 0.3 pC.
+     - serious
+     - A ready flag timed by the bias current charging a capacitor. Falling
+       clk edges before ready are ignored, and the first valid hold edge is
+       stated in the datasheet.
+     - wake with en during clk high, during clk low, and a clk fall 20 ns
+       after en
+   * - 7
+     - 25 ns of slewing with tau = 15 ns needs gm/Id near 6, which leaves no
+       tail headroom at ss_cold. With a constant-gm bias gm/Id is near 15
+       there, and settling takes 164 to 199 ns.
+     - serious
+     - Slewing is budgeted at 50 ns at ss_cold and Cc is sized for tau of at
+       most 12.5 ns there.
+     - settle at ss_cold, settle_slow
+   * - 8
+     - Headroom was checked at vcmi, but in hold the OTA input common mode is
+       vcmi + vcm - vdd/2 (0.09 V higher at 1.62 V). At 85 C, 1.62 V and low
+       resistors the overdrives grow by 1.32.
+     - minor
+     - The stack is sized over the hold-phase range, ota_ac is biased at the
+       hold-phase common mode, and the crossings are run before the corners
+       close.
+     - ota_ac, crossing runs (make crossings)
+   * - 9
+     - Wiring each top plate to the same-named OTA input closes positive
+       feedback in hold.
+     - minor
+     - xp drives the OTA's inverting input and xn its non-inverting input.
+     - function rows (track_hold), hold_loop phase check
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The input may move in hold. After a +1 V hold at 1.62 V, inp falls
+       from 1.31 to 0.31 V, and an input-gate PMOS well tied to inp is
+       forward-biased by 1.09 V against the bottom plate at 1.4 V.
+     - serious
+     - The input gates switch their bodies to the rails while open, the
+       0.3 V restriction is removed, and track_hold reverses the full-scale
+       input during every hold.
+     - function and function_tt (track_hold), droop over 5 us (long_hold)
+   * - 11
+     - At a full-scale hold edge the top plates follow the bottom-plate jump
+       by the capacitive divider, about 0.5 V, for several ns. A top-plate
+       NMOS well tied to vcmi conducts (about 0.25 uA, 1 fC, 1 mV).
+     - minor
+     - The top-plate gates' bodies go to the rails with the early phase, as
+       these gates open.
+     - function at ss_hot and ff_hot (track_hold)
+   * - 12
+     - ready rising while clk is low: the phase table (track while clk high
+       or ready low) opens the sampling switches on the ready edge and holds
+       a sample that nobody requested.
+     - serious
+     - Track lasts until clk falls after being high while ready was high.
+       An SR latch (arm) holds that condition and is cleared by ready low.
+     - wake_spurious (wake, clk low while ready rises, and a clk fall before
+       ready)
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A body tied to the input as the input gate closes forward-biases
+       against a bottom plate still at the held output. After a -1 V sample
+       and a reversal at 1.98 V and 85 C, 1.09 V is available for about
+       1 ns, and the junction clamps near 0.7 V.
+     - serious
+     - Bodies go to their terminals only from a delayed copy of the phase,
+       at least 10 ns after the gate closes, and return to the rails as it
+       opens.
+     - function at ff_hot and ss_hot with reversals (track_hold), phases
+       bench
+   * - 14
+     - At the track edge the bottom plate jumps by up to 1.09 V. If the
+       top-plate gates close with the input gates, xn sits 0.85 V below a
+       well already at vcmi.
+     - minor
+     - The top-plate gates close before the input gates, with their bodies
+       still at the rails, at the track edge as well as the sample edge.
+     - phases bench
+   * - 15
+     - A body-to-rail device drawn inside the switched well forward-biases
+       its own source (1.49 V for an NMOS to vss in a p-well at the input).
+     - minor
+     - Body-to-rail devices sit in rail-tied wells of their own, and
+       body-to-terminal devices in the switched well.
+     - sample_hold netlist, phases bench
