@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending sample clean
+.PHONY: all build test unit signoff pending sample crossings clean
 
 all: build
 
@@ -32,8 +32,14 @@ pending:
 test: unit signoff pending
 
 sample: build
-	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold --corner tt
+	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold --corner tt --samples 0
 	$(BIN)/python -m rousehold.plots track_hold build/signoff/rousehold.sim.track_hold/spec/track_hold/tt/track_hold.dat doc/track_hold_tt.png
+
+CROSSINGS := ss_cold_lowrc,ss_hot_lowrc,ff_hot_lowvdd,ff_hot_highrc,ff_cold_lowvdd,tt_hot_lowvdd_lowrc
+
+crossings: build
+	PATH=$(abspath $(BIN)):$$PATH signoff sim sweeps/crossings.toml bias_start ota_ac phases track_hold wake \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
 	rm -rf build

@@ -13,10 +13,10 @@ rvcmi vcmi_src vcmi 100
 
 ven en_src 0 pwl(0 0 20n 0 21n {vdd})
 ren en_src en 100
-vclk clk_src 0 pwl(0 {vdd} 620n {vdd} 621n 0)
+vclk clk_src 0 pwl(0 {vdd} 820n {vdd} 821n 0)
 rclk clk_src clk 100
 
-vdif dif 0 pwl(0 1 1000n 1 1005n -1)
+vdif dif 0 pwl(0 1 1300n 1 1305n -1)
 binp inp_src 0 v={vin_cm + v(dif)/2}
 binn inn_src 0 v={vin_cm - v(dif)/2}
 rinp inp_src inp 1k
@@ -27,7 +27,7 @@ cloadn outn 0 5p
 
 .control
 save v(outp) v(outn) v(clk) v(dif) v(vcm)
-tran 0.1n 5620n 0 2n
+tran 0.1n 5820n 0 2n
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2 - v(vcm)
 let clk = v(clk)

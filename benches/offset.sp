@@ -13,7 +13,7 @@ rvcmi vcmi_src vcmi 100
 
 ven en_src 0 pwl(0 0 20n 0 21n {vdd})
 ren en_src en 100
-vclk clk_src 0 pwl(0 {vdd} 620n {vdd} 621n 0)
+vclk clk_src 0 pwl(0 {vdd} 820n {vdd} 821n 0)
 rclk clk_src clk 100
 
 * zero differential input at the bridge common mode
@@ -27,7 +27,7 @@ cloadn outn 0 5p
 
 .control
 save v(outp) v(outn) v(clk) v(inp_src) v(inn_src)
-tran 0.1n 1000n 0 0.5n
+tran 0.1n 1320n 0 0.5n
 let vout = v(outp) - v(outn)
 let clk = v(clk)
 let vin = v(inp_src) - v(inn_src)

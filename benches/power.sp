@@ -11,10 +11,10 @@ rvcm vcm_src vcm 100
 vvcmi vcmi_src 0 {vcmi_level}
 rvcmi vcmi_src vcmi 100
 
-* awake period 1020 to 2020 ns, en falls at 2100 ns, asleep to 12100 ns
-ven en_src 0 pwl(0 0 20n 0 21n {vdd} 2100n {vdd} 2101n 0)
+* awake period 1220 to 2220 ns, en falls at 2300 ns, asleep to 12300 ns
+ven en_src 0 pwl(0 0 20n 0 21n {vdd} 2300n {vdd} 2301n 0)
 ren en_src en 100
-vclk clk_src 0 pwl(0 {vdd} 620n {vdd} 621n 0 1020n 0 1021n {vdd} 1620n {vdd} 1621n 0 2020n 0 2021n {vdd})
+vclk clk_src 0 pwl(0 {vdd} 820n {vdd} 821n 0 1220n 0 1221n {vdd} 1820n {vdd} 1821n 0 2220n 0 2221n {vdd})
 rclk clk_src clk 100
 
 * full-scale input throughout
@@ -28,7 +28,7 @@ cloadn outn 0 5p
 
 .control
 save i(vdd) v(en) v(clk)
-tran 0.1n 12200n 0 2n
+tran 0.1n 12400n 0 2n
 let isupply = -i(vdd)
 let en = v(en)
 let clk = v(clk)

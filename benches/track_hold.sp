@@ -15,11 +15,11 @@ rvcmi vcmi_src vcmi 100
 * enable and clock, 1 ns edges through 100 ohm
 ven en_src 0 pwl(0 0 20n 0 21n {vdd})
 ren en_src en 100
-vclk clk_src 0 pwl(0 {vdd} 620n {vdd} 621n 0 1020n 0 1021n {vdd} 1320n {vdd} 1321n 0 1720n 0 1721n {vdd} 2020n {vdd} 2021n 0)
+vclk clk_src 0 pwl(0 {vdd} 820n {vdd} 821n 0 1320n 0 1321n {vdd} 1820n {vdd} 1821n 0 2320n 0 2321n {vdd} 2820n {vdd} 2821n 0)
 rclk clk_src clk 100
 
 * differential input, changed in track and reversed in hold
-vdif dif 0 pwl(0 1 970n 1 975n -1 1670n -1 1675n 1 1740n 1 1745n 0.25 2370n 0.25 2375n -1)
+vdif dif 0 pwl(0 1 1270n 1 1275n -1 2270n -1 2275n 1 2340n 1 2345n 0.25 3270n 0.25 3275n -1)
 binp inp_src 0 v={vin_cm + v(dif)/2}
 binn inn_src 0 v={vin_cm - v(dif)/2}
 rinp inp_src inp 1k
@@ -31,7 +31,7 @@ cloadn outn 0 5p
 
 .control
 save v(outp) v(outn) v(clk) v(dif)
-tran 0.1n 2420n 0 0.25n
+tran 0.1n 3320n 0 0.25n
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let clk = v(clk)

@@ -46,7 +46,7 @@ xmpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 p
 * The first inverter has a strong pull-up, so it trips near vdd - |vtp|. That threshold rises
 * where the bias current is high, which halves the spread of the delay over corners.
 xmp6 ramp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ Iu/4
-xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=29 l=29 $ 1.7 pF, about 380 ns at tt
+xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, ready about 340 ns after en at tt
 xtrp readyb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ strong pull-up sets the trip
 xtrn readyb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak, limits crowbar current
 xoutp ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ logic size

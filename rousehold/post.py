@@ -8,7 +8,7 @@ from rousehold.measure import MeasureError
 
 NS = 1e-9
 BAND = 1e-3
-SETTLE_FINAL = (300 * NS, 340 * NS)
+SETTLE_FINAL = (400 * NS, 440 * NS)
 HOLD_TAIL = (15 * NS, 5 * NS)
 
 
@@ -106,7 +106,7 @@ def wake(folder, vdd):
     enable = measure.crossing(times, data["en"], vdd / 2, 0.0, rising=True)
     figures = {"ready_ns": (measure.crossing(times, data["ready"], vdd / 2, enable, rising=True) - enable) / NS}
     wakes, spurious = [], []
-    for case in ("high", "low", "early"):
+    for case in ("high", "low", "early", "prompt"):
         vout = data[f"vout_{case}"]
         windows = hold_windows(times, data[f"clk_{case}"], vdd, enable)
         if len(windows) < 2:

@@ -25,7 +25,7 @@ def clock_level(t, falls, rises):
     return level
 
 
-def track_hold_record(samples, taus, errors, falls=(620, 1320, 2020), rises=(1020, 1720), stop=2420):
+def track_hold_record(samples, taus, errors, falls=(820, 1820, 2820), rises=(1320, 2320), stop=3320):
     step = 0.1 * NS
     times = [index * step for index in range(int(stop * NS / step) + 1)]
     clock, vout, vin = [], [], []
@@ -59,7 +59,7 @@ def test_track_hold_picks_slowest_step_and_largest_error(tmp_path, taus):
 
 def test_track_hold_rejects_missing_hold(tmp_path):
     record = track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, (0.0,) * 3,
-                               falls=(620, 1320), rises=(1020,), stop=1720)
+                               falls=(820, 1820), rises=(1320,), stop=2320)
     write(tmp_path / "track_hold.dat", record)
     with pytest.raises(MeasureError):
         post.track_hold(str(tmp_path), VDD)

@@ -24,10 +24,30 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **.pz gave spurious poles.** ngspice's .pz hit its iteration limit on the OTA, and a fit to the AC response was ill-conditioned. ota_ac now computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in the AC sweep.
 
-**Settling too slow with Cc = 8 pF.** ota_step gave 163 ns at ss_hot. Cc was cut to 6 pF and Rz retuned, which gave 126 ns.
+**Settling too slow with Cc = 8 pF, then 6 pF.** ota_step gave 163 ns at ss_hot with 8 pF, and Cc was cut to 6 pF. In the whole circuit, 6 pF still gave 178 ns at ss_cold (track_hold), and 211 ns on one of five mismatch seeds there (settle_mismatch). The hold-loop margins were above 86 deg, so Cc was cut to 4 pF and Rz raised from 1.10 to 1.35 kOhm to keep the zero on p2. Settling at ss_cold fell to 111 ns, and to 101 to 136 ns over the five seeds, with the worst margin at 58 deg (common mode, ff_hot).
 
 **Wake with floating inputs latched the outputs low.** With the OTA inputs floating during wake, the outputs fell, the feedback capacitors pulled the inputs down and the pair turned off. The inputs must sit at vcmi through power-down and until ready, as the track phase gives. The OTA then recovers within about 280 ns of en at ss_cold.
 
-**Cancellation drifts apart away from tt.** With the real bias cell, p2 and the zero are 42.3 and 41.6 MHz at tt, but 42.7 and 31.2 MHz at ss_cold and 44.4 and 56.8 MHz at ff_hot (ota_ac). gm2 is the gm of a pfet_01v8_lvt, which does not follow the constant-gm NMOS core as closely as an NMOS would. The open-loop margin stays above 80 deg at every corner.
+**Cancellation drifts apart away from tt.** With the real bias cell and Cc = 4 pF, p2 and the zero are 40.3 and 44.7 MHz at tt, but 41.0 and 34.3 MHz at ss_cold and 42.1 and 60.0 MHz at ff_hot (ota_ac). gm2 is the gm of a pfet_01v8_lvt, which does not follow the constant-gm NMOS core as closely as an NMOS would. The open-loop margin stays above 71 deg at every corner.
 
 **Tail at the edge of saturation at ff_hot.** At 1.98 V the hold-phase input common mode is 0.88 V, and the tail keeps only 4 mV above its Vdsat (ota_ac, ff_hot). The differential gain is unaffected (98 dB).
+
+## Sample-and-hold
+
+**Deep n-well junction left out of the schematic.** The kit's pw2dn diode resolves its series resistance to about 2e-11 Ohm, its current is quantised at several uA, and the transient stops with "timestep too small". The p-well to deep n-well junction is therefore not in the netlist. The phases bench checks instead that every switched p-well stays below vdd.
+
+**Power-down leakage of the phase logic.** The first cut drew 1.34 uA at ff_hot, because a 0.15 um pfet_01v8 leaks about 53 nA/um there and the LVT n-well tie at L = 0.35 leaked 0.29 uA. Logic pfets moved to L = 0.25 and the tie to L = 1, which brought the block to 4 nA (phases, ff_hot).
+
+**n-wells kicked above vdd.** At the gate edges the PMOS gate-to-body coupling pushed the switched n-wells up to 0.27 V above vdd. Stronger rail devices and slower track drivers keep the kick near 0.1 V.
+
+## Whole circuit
+
+**No supply in the frozen-hold benches.** The first hold_loop deck had no vdd source, and the operating point came out with vdd at 0.74 V. The shared frozen-hold netlist now drives vdd.
+
+**Hold state lost in the operating point.** With clk low, the arm latch is bistable, and at ss_cold the operating point settled with the latch reset, in track. Nodesets are released during gmin stepping, so a 100 kOhm pull-up from a bench source now sets the latch. It carries no current once the latch agrees.
+
+**Common-mode loop through the sampling capacitors.** In hold the top plates follow the output common mode through Cs, and the input pair's common-mode gain closes a second, positive, common-mode loop around the OTA. At ss_hot the output common mode follows vcm with a gain of 2.35 instead of 1, so this loop has about 0.57 of the CMFB loop's gain there. The CMFB still dominates, and pm_cm is taken from the response to vcm normalised to its mid-band value. A larger CMFB gain, or less common-mode gain in the first stage (a longer tail), would widen the gap.
+
+**p-side injection read a negative loop gain at full swing.** At -1 V and ss_hot, outn sits at 1.4 V with its PMOS near triode, and the voltage ratio of the p side alone came out negative. hold_loop now takes the differential voltage and current ratios of both sides.
+
+**First hold edge before ready.** With the first clk fall 600 ns after en, ready came at 585 ns at ss_cold, and on one mismatch seed it came after the fall, so the hold was skipped as designed and the bench judged the wrong sample. The ready capacitor was cut from 1.7 to 1.35 pF, which moved ready to 268 to 468 ns over the corners (wake). The wake bench adds a hub that drops clk about 20 ns after it sees ready, and the held output is within 0.1% 323 to 593 ns after en, so the OTA has recovered by ready. track_hold, offset and long_hold start their first hold 800 ns after en.
