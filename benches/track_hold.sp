@@ -1,16 +1,5 @@
 track and hold of +1 V, -1 V and a small sample, input reversed during each hold
-.include cells/rousehold.spice
-.param vcmi_level=0.97
-.param vin_cm={vdd/2}
-
-vdd vdd 0 {vdd}
-xdut vdd 0 en clk ready inp inn vcm vcmi outp outn rousehold
-
-* references
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 100
-vvcmi vcmi_src 0 {vcmi_level}
-rvcmi vcmi_src vcmi 100
+.include benches/driver.inc
 
 * enable and clock, 1 ns edges through 100 ohm
 ven en_src 0 pwl(0 0 20n 0 21n {vdd})
@@ -22,12 +11,6 @@ rclk clk_src clk 100
 vdif dif 0 pwl(0 1 1270n 1 1275n -1 2270n -1 2275n 1 2340n 1 2345n 0.25 3270n 0.25 3275n -1)
 binp inp_src 0 v={vin_cm + v(dif)/2}
 binn inn_src 0 v={vin_cm - v(dif)/2}
-rinp inp_src inp 1k
-rinn inn_src inn 1k
-
-* hub input load
-cloadp outp 0 5p
-cloadn outn 0 5p
 
 .control
 save v(outp) v(outn) v(clk) v(dif)

@@ -16,8 +16,8 @@ The blocks were run outside CI at crossings of process, supply, temperature and 
 | DC gain (dB) | at least 70 | 90.6 | 74.6 | 90.9 | 100.5 | 93.9 | 85.3 |
 | smallest first-stage Vds - Vdsat (mV) | | 58 | -46 | 122 | 53 | 63 | 36 |
 | vbnc (V) | | 1.41 | 1.54 | 1.50 | 1.41 | 1.27 | 1.52 |
-| bias start-up (ns) | at most 500 | all six from 173 to 208 | | | | | |
-| non-overlap gap (ns) | at least 0.5 | all six from 1.58 to 2.86 | | | | | |
+| bias start-up (ns) | at most 500 | 203 | 208 | 178 | 174 | 173 | 191 |
+| non-overlap gap (ns) | at least 0.5 | 2.64 | 2.86 | 2.23 | 1.58 | 2.04 | 2.52 |
 | settling to 0.1% (ns) | at most 200 | 58.0 | 65.2 | 65.6 | 75.2 | 63.0 | 64.6 |
 | held-value error (mV) | at most 2 | 0.27 | 1.57 | 0.31 | 0.20 | 0.36 | 0.54 |
 | ready after en (ns) | | 278 | 250 | 230 | 496 | 246 | 239 |
