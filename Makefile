@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build test unit signoff pending sample crossings clean
+.PHONY: all build layout test unit signoff pending sample crossings clean
 
 all: build
 
@@ -15,6 +15,9 @@ $(BIN)/python: requirements.txt
 
 build: $(BIN)/python
 	@for deck in cells/*.spice; do test -s $$deck || { echo "empty netlist $$deck"; exit 1; }; done
+
+layout: build
+	$(BIN)/python layout/ota.py build/gds/ota.gds
 
 unit: build
 	$(BIN)/python -m pytest -q tests
@@ -29,7 +32,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-test: unit signoff pending
+test: unit layout signoff pending
 
 sample: build
 	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold --corner tt --samples 0

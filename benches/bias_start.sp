@@ -5,12 +5,12 @@ bias start-up from enable and from a supply ramp
 vsup1 vdd1 0 {vdd}
 ven1 enx1 0 pulse(0 {vdd} 1u 1n 1n 3u 20u)
 ren1 enx1 en1 100
-xdut1 vdd1 0 en1 vbn1 vbnc1 vbpc1 ready1 bias
+xdut1 vdd1 0 en1 vbn1 vbpc1 ready1 bias
 
 * supply ramp with en high
 vsup2 vdd2 0 pwl(0 0 1u 0 1.1u {vdd})
 ren2 vdd2 en2 100
-xdut2 vdd2 0 en2 vbn2 vbnc2 vbpc2 ready2 bias
+xdut2 vdd2 0 en2 vbn2 vbpc2 ready2 bias
 
 * enable case loads
 * vbn carries the ota mirror gates, 650 um at l = 1 (about 6 pF)
@@ -24,8 +24,7 @@ xgn1_7 0 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=65 l=1 as=18.85 ad=18.85 ps=130.58 p
 xgn1_8 0 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=65 l=1 as=18.85 ad=18.85 ps=130.58 pd=130.58
 xgn1_9 0 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=65 l=1 as=18.85 ad=18.85 ps=130.58 pd=130.58
 xgn1_10 0 vbn1 0 0 sky130_fd_pr__nfet_01v8 w=65 l=1 as=18.85 ad=18.85 ps=130.58 pd=130.58
-* cascode gates on vbnc and vbpc (about 0.3 pF each)
-xgc1 0 vbnc1 0 0 sky130_fd_pr__nfet_01v8 w=35 l=1 as=10.15 ad=10.15 ps=70.58 pd=70.58
+* cascode gates on vbpc (about 0.3 pF)
 xgp1 vdd1 vbpc1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=35 l=1 as=10.15 ad=10.15 ps=70.58 pd=70.58
 * phase logic input on ready
 xgrp1 vdd1 ready1 vdd1 vdd1 sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -45,7 +44,6 @@ xgn2_7 0 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=65 l=1 as=18.85 ad=18.85 ps=130.58 p
 xgn2_8 0 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=65 l=1 as=18.85 ad=18.85 ps=130.58 pd=130.58
 xgn2_9 0 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=65 l=1 as=18.85 ad=18.85 ps=130.58 pd=130.58
 xgn2_10 0 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=65 l=1 as=18.85 ad=18.85 ps=130.58 pd=130.58
-xgc2 0 vbnc2 0 0 sky130_fd_pr__nfet_01v8 w=35 l=1 as=10.15 ad=10.15 ps=70.58 pd=70.58
 xgp2 vdd2 vbpc2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=35 l=1 as=10.15 ad=10.15 ps=70.58 pd=70.58
 xgrp2 vdd2 ready2 vdd2 vdd2 sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xgrn2 0 ready2 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
@@ -53,7 +51,7 @@ vprobe2 probe2 0 0.9
 xcopy2 probe2 vbn2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .control
 set num_threads=1
-save v(en1) v(vdd1) v(vdd2) v(vbn1) v(vbnc1) v(vbpc1) v(ready1) i(vsup1) i(vprobe1) i(vprobe2)
+save v(en1) v(vdd1) v(vdd2) v(vbn1) v(vbpc1) v(ready1) i(vsup1) i(vprobe1) i(vprobe2)
 tran 0.2n 10u 0 1n
 
 * windows and edges
@@ -91,7 +89,6 @@ let t_start_ramp_ns = 1e9*start2
 let ready_ns = 1e9*(ready_on - en_rise)
 let ready_fall_ns = 1e9*(ready_off - en_fall)
 let vbn_v = mean(v(vbn1)*late)/mean(late)
-let vbnc_v = mean(v(vbnc1)*late)/mean(late)
 let vbpc_v = mean(v(vbpc1)*late)/mean(late)
 let iu_ua = 1e6*final1
 let iu_ramp_ua = 1e6*final2
@@ -110,7 +107,6 @@ if ok
   echo "ready_ns = $&ready_ns"
   echo "ready_fall_ns = $&ready_fall_ns"
   echo "vbn_v = $&vbn_v"
-  echo "vbnc_v = $&vbnc_v"
   echo "vbpc_v = $&vbpc_v"
   echo "iu_ua = $&iu_ua"
   echo "iu_ramp_ua = $&iu_ramp_ua"

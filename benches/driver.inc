@@ -1,6 +1,6 @@
 * the whole driver with its references, input resistance and hub load
 .include cells/rousehold.spice
-.param vcmi_level=0.97
+.param vcmi_level={vdd/2+0.1}
 .param vin_cm={vdd/2}
 
 vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 ota open-loop ac at the hold common mode
 
-.param vcmi=0.97
+.param vcmi={vdd/2+0.1}
 .param vicm={vcmi+0.9-vdd/2}
 
 * supplies and levels
@@ -13,7 +13,8 @@ vvcm vcm0 0 0.9
 rvcm vcm0 vcm 100
 
 * bias, loaded by this ota alone
-xbias vdd 0 en vbn vbnc vbpc ready bias
+.include cells/bias.spice
+xbias vdd 0 en vbn vbpc ready bias
 
 * differential drive
 vsigp sigp 0 dc 0 ac 0.5
@@ -33,7 +34,7 @@ rfbn fbn inp 1g
 cloadp outp 0 6.2p
 cloadn outn 0 6.2p
 
-xdut vdd 0 en trk inp inn outp outn vcm vbn vbnc vbpc ota
+xdut vdd 0 en trk inp inn outp outn vcm vbn vbpc ota
 
 * the 1 gohm loop also has an all-off solution, so the operating point is steered away from it
 .nodeset v(outp)=0.9 v(outn)=0.9 v(inp)={vicm} v(inn)={vicm}

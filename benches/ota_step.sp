@@ -1,6 +1,6 @@
 ota closed-loop 1 V differential step in a flip-around hold configuration
 
-.param vcmi=0.97
+.param vcmi={vdd/2+0.1}
 .param vicm={vcmi+0.9-vdd/2}
 
 * supplies and levels
@@ -15,7 +15,7 @@ vicm icm0 0 {vicm}
 ricm icm0 icm 100
 
 * bias, loaded by this ota alone
-xbias vdd 0 en vbn vbnc vbpc ready bias
+xbias vdd 0 en vbn vbpc ready bias
 
 * input dc level, slow enough to hold the charge for the whole run
 rdcp icm inp 10meg
@@ -39,7 +39,7 @@ xcfn stn1 inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 cloadp outp 0 5.2p
 cloadn outn 0 5.2p
 
-xdut vdd 0 en trk inp inn outp outn vcm vbn vbnc vbpc ota
+xdut vdd 0 en trk inp inn outp outn vcm vbn vbpc ota
 
 .control
 save v(outp) v(outn) vdd#branch

@@ -1,4 +1,4 @@
-.subckt bias vdd vss en vbn vbnc vbpc ready
+.subckt bias vdd vss en vbn vbpc ready
 
 * enable complement
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ logic size
@@ -34,10 +34,6 @@ xmp3d vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 p
 xmn3a vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ ota unit 4/1 at Iu, ref mp1 2/1
 xmn3b vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ ota unit 4/1 at Iu
 
-* vbnc leg
-xmp4 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ Iu/2, light load
-xmnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ vbnc 1.27 to 1.62 V over corners, window set by the ota stack
-
 * vbpc leg
 xmn5 vbpc vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ Iu/2
 xmpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ vdd - 1.45 V at tt, retune l
@@ -57,7 +53,6 @@ xpdvbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58
 xpdvbpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ switch
 xpdvn vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ switch
 xpdvbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ discharges 6 pF in a few ns
-xpdvbnc vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ switch
 xpdsd sd enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 $ keeps the kick off
 xpdramp ramp enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ clears the delay at once
 .ends bias

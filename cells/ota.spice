@@ -2,9 +2,9 @@
 .include ota_stage2.spice
 .include cmfb.spice
 
-.subckt ota vdd vss en trk inp inn outp outn vcm vbn vbnc vbpc
+.subckt ota vdd vss en trk inp inn outp outn vcm vbn vbpc
 
-xstage1 vdd vss inp inn o1p o1n vcmfb vbn vbnc vbpc ota_stage1
+xstage1 vdd vss inp inn o1p o1n vcmfb vbn vbpc ota_stage1
 xstage2 vdd vss o1p o1n outp outn vbn ota_stage2
 xcmfb vdd vss outp outn vcm vbn vcmfb cmfb
 

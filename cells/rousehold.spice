@@ -1,11 +1,10 @@
 .subckt rousehold vdd vss en clk ready inp inn vcm vcmi outp outn
-xbias vdd vss en vbn vbnc vbpc ready bias
-xota vdd vss en trk xn xp outp outn vcm vbn vbnc vbpc ota
+xbias vdd vss en vbn vbpc ready bias
+xota vdd vss en trk xn xp outp outn vcm vbn vbpc ota
 xsh vdd vss en ready clk inp inn vcmi xp xn outp outn trk sample_hold
 
 * estimated wire loads
 cw_vbn vbn vss 60f
-cw_vbnc vbnc vss 30f
 cw_vbpc vbpc vss 30f
 cw_trk trk vss 20f
 cw_ready ready vss 20f
