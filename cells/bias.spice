@@ -36,7 +36,7 @@ xmn3b vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd
 
 * vbpc leg
 xmn5 vbpc vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ Iu/2
-xmpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ vdd - 1.45 V at tt, retune l
+xmpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ low density, so vbpc rises where vt falls and the first-stage pmos pair keeps room at ff_hot
 
 * ready delay
 * The first inverter has a strong pull-up, so it trips near vdd - |vtp|. That threshold rises

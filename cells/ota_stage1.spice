@@ -48,5 +48,5 @@ xrtail2 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58
 xrtail3 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one iu, the stack current
 xrshift rt shift vss sky130_fd_pr__res_high_po_0p35 l=35 $ about 31 kohm, one overdrive and margin at iu
 xrdiode vbnc vbnc shift vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.5 as=0.774 ad=0.774 ps=6.92 pd=6.92 $ cascode current density at iu
-xrsource vbnc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ iu, twice the bias vbpc diode
+xrsource vbnc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ iu, twice the bias vbpc diode
 .ends ota_stage1

@@ -1,19 +1,32 @@
 .include clock_phases.spice
 
+* pocket junction, p-well to deep n-well
+* This is a stand-in written from the kit's pw2dn figures at the corner, with no series resistance.
+* The kit's own diode can't be used because ngspice divides its rs of 9e-10 ohm by the area in um2,
+* and the near-zero resistance quantises the current and stops the transient however the well is split.
+.model pocket_junction d level=3
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758 cjsw={3.743e-16*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ tlevc=1 cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-17 jsw=7.41e-18 n=1.0791 eg=1.17 gap1=0.000473 gap2=1110 xti=3 tref=30
++ bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
+
 * The switched body of each gate is tied to terminal a only while late is high, and sits at the
 * rails otherwise. Each tie device is placed in the well that it switches, and each rail device in
 * a rail-tied well of its own, so that neither can forward-bias its own drain.
 .subckt switched_body_gate a b on onb late lateb vdd vss wn=1 wp=2 wrail=0.42
 
 * main devices, nmos in a p-well pocket in deep n-well (tied to vdd), pmos in a switched n-well
-* The pocket junction is left out. The kit's pw2dn diode scales its series resistance to about
-* 2e-11 ohm for a 45 um2 well, which quantises its current to several uA and stops the transient.
 xn a on b pwell sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 xp a onb b nwell sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 as={0.29*wp} ad={0.29*wp} ps={2*(wp+0.29)} pd={2*(wp+0.29)}
 
 * p-well ties
 xpwell_tie pwell late a pwell sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ in the switched p-well, smallest lvt bin
 xpwell_rail pwell lateb vss vss sky130_fd_pr__nfet_01v8 w={wrail} l=0.15 as={0.29*wrail} ad={0.29*wrail} ps={2*(wrail+0.29)} pd={2*(wrail+0.29)} $ in the substrate, holds the well through gate edges
+
+* pocket junction
+* The pocket holds the nmos, the tie and a p-tap side by side, 0.27 um apart and 0.34 um inside the
+* n-well ring, which makes it 2.76 um across and wn + 0.8 um long with the gate contact head.
+dpocket pwell vdd pocket_junction area={2.76*(wn+0.8)} pj={2*(wn+3.56)} $ pocket of xn and xpwell_tie
 
 * n-well ties
 xnwell_tie nwell lateb a nwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ in the switched n-well, l = 1 cuts leakage from 0.3 uA to 2 nA at ff_hot

@@ -1,0 +1,474 @@
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44), "rpm": (86, 20), "capm": (89, 44), "met3.label": (70, 5),
+}
+
+SD = 0.29
+STRIP = 0.35
+RAIL = 0.32
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("ota")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+rails, trunks, reach = [], {}, {}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(name, x1, y1, x2, y2):
+    shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
+    top.shapes(layer[name]).insert(shape)
+    return shape
+
+
+def cuts(name, x1, y1, x2, y2, size, space):
+    across = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
+    up = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
+    x0 = snap((x1 + x2 - across * size - (across - 1) * space) / 2)
+    y0 = snap((y1 + y2 - up * size - (up - 1) * space) / 2)
+    for i in range(across):
+        for j in range(up):
+            x, y = x0 + i * (size + space), y0 + j * (size + space)
+            box(name, x, y, x + size, y + size)
+    return db.DBox(x0, y0, x0 + across * size + (across - 1) * space, y0 + up * size + (up - 1) * space)
+
+
+def rail(net, y, x1, x2):
+    rails.append((net, y, x1, x2))
+
+
+def via(x, y):
+    box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def poly_contact(x1, y1, x2, y2):
+    """licon row on poly from x1 to x2 at height y1..y2, with li, mcon and met1 over it"""
+    cuts("licon", x1, y1, x2, y2, 0.17, 0.17)
+    box("npc", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    box("li", x1 - 0.08, y1, x2 + 0.08, y2)
+    cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
+    box("met1", x1 - 0.06, y1 - 0.075, x2 + 0.06, y2 + 0.075)
+
+
+def columns_up(x, y1, y2):
+    """diffusion contacts of one source or drain, up to met1"""
+    cuts("licon", x - 0.085, y1 + 0.06, x + 0.085, y2 - 0.06, 0.17, 0.17)
+    box("li", x - 0.085, y1 - 0.02, x + 0.085, y2 + 0.02)
+    cuts("mcon", x - 0.085, y1 + 0.06, x + 0.085, y2 - 0.06, 0.17, 0.19)
+
+
+def implant(kind, x1, y1, x2, y2):
+    box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+
+
+def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1):
+    """one diffusion, gates on the bottom strip unless named in up, None a dummy tied to its outer neighbour"""
+    pitch = l + SD
+    x2 = x + len(gates) * pitch + SD
+    box("diff", x, y, x2, y + w)
+    implant(kind, x, y, x2, y + w)
+    if lvt:
+        box("lvtn", x - 0.18, y - 0.48, x2 + 0.18, y + w + 0.48)
+
+    # sources and drains
+    centres = [x + i * pitch + SD / 2 for i in range(len(sds))]
+    for cx in centres:
+        columns_up(cx, y, y + w)
+        box("met1", cx - 0.13, y, cx + 0.13, y + w)
+    levels = list(order) * reps
+    step = w / len(levels)
+    for k, net in enumerate(levels):
+        ry = y + (k + 0.5) * step
+        hits = [cx for cx, n in zip(centres, sds) if n == net]
+        for cx in hits:
+            via(cx, ry)
+        if hits:
+            rail(net, ry, min(hits), max(hits))
+
+    # gates
+    sides = {}
+    for i, net in enumerate(gates):
+        gx = x + SD + i * pitch
+        if net is None:
+            outer = centres[0] if i == 0 else centres[-1]
+            box("poly", gx, y - 0.13, gx + l, y + w + STRIP + 0.37)
+            pad = max(l, 0.27)
+            box("poly", gx + l / 2 - pad / 2, y + w + STRIP, gx + l / 2 + pad / 2, y + w + STRIP + 0.37)
+            cuts("licon", gx + l / 2 - 0.085, y + w + STRIP + 0.1, gx + l / 2 + 0.085, y + w + STRIP + 0.27, 0.17, 0.17)
+            box("npc", gx + l / 2 - 0.185, y + w + STRIP, gx + l / 2 + 0.185, y + w + STRIP + 0.37)
+            box("li", min(outer, gx + l / 2) - 0.165, y + w + STRIP + 0.1, max(outer, gx + l / 2) + 0.165, y + w + STRIP + 0.27)
+            box("li", outer - 0.085, y + w, outer + 0.085, y + w + STRIP + 0.27)
+            continue
+        side = "up" if net in up else "down"
+        sides.setdefault(side, []).append(gx)
+        if side == "up":
+            box("poly", gx, y - 0.13, gx + l, y + w + STRIP)
+        else:
+            box("poly", gx, y - STRIP, gx + l, y + w + 0.13)
+    for side, xs in sides.items():
+        net = next(n for n in gates if n is not None and (n in up) == (side == "up"))
+        sy = y + w + STRIP if side == "up" else y - STRIP - 0.37
+        reach = max(0, 0.135 - l / 2)
+        box("poly", xs[0] - reach, sy, xs[-1] + l + reach, sy + 0.37)
+        centres_gate = [gx + l / 2 for gx in xs]
+        for gx in centres_gate:
+            cuts("licon", gx - 0.085, sy + 0.1, gx + 0.085, sy + 0.27, 0.17, 0.17)
+            cuts("mcon", gx - 0.085, sy + 0.1, gx + 0.085, sy + 0.27, 0.17, 0.19)
+            via(gx, sy + 0.185)
+        a, b = centres_gate[0] - 0.085, centres_gate[-1] + 0.085
+        box("npc", a - 0.1, sy, b + 0.1, sy + 0.37)
+        box("li", a - 0.08, sy + 0.1, b + 0.08, sy + 0.27)
+        box("met1", a - 0.06, sy + 0.025, b + 0.06, sy + 0.345)
+        rail(net, sy + 0.185, a, b)
+    return x2
+
+
+def small(x, y, w, l, sds, gates, kind, top_rails, bottom_rails):
+    """a few minimum devices: sources and drains go up to the rails above, gates down to the rails below"""
+    sd = 0.35
+    pitch = l + sd
+    x2 = x + len(gates) * pitch + sd
+    box("diff", x, y, x2, y + w)
+    implant(kind, x, y, x2, y + w)
+    for i, net in enumerate(sds):
+        cx = x + i * pitch + sd / 2
+        columns_up(cx, y, y + w)
+        ry = top_rails[net]
+        box("met1", cx - 0.13, y, cx + 0.13, ry + RAIL / 2)
+        via(cx, ry)
+        rail(net, ry, cx, cx)
+    box("npc", x + sd + l / 2 - 0.185, y - STRIP - 0.37, x2 - sd - l / 2 + 0.185, y - STRIP)
+    for i, net in enumerate(gates):
+        gx = x + sd + i * pitch + l / 2
+        pad = max(l, 0.27)
+        box("poly", gx - l / 2, y - STRIP, gx + l / 2, y + w + 0.13)
+        box("poly", gx - pad / 2, y - STRIP - 0.37, gx + pad / 2, y - STRIP)
+        cuts("licon", gx - 0.085, y - STRIP - 0.27, gx + 0.085, y - STRIP - 0.1, 0.17, 0.17)
+        box("li", gx - 0.085, y - STRIP - 0.35, gx + 0.085, y - STRIP - 0.02)
+        cuts("mcon", gx - 0.085, y - STRIP - 0.27, gx + 0.085, y - STRIP - 0.1, 0.17, 0.19)
+        ry = bottom_rails[net]
+        box("met1", gx - 0.13, ry - RAIL / 2, gx + 0.13, y - STRIP - 0.04)
+        via(gx, ry)
+        rail(net, ry, gx, gx)
+    return x2
+
+
+def tap(x1, x2, y, kind):
+    """substrate or well tap strip centred on y, on the vss or vdd rail"""
+    box("tap", x1, y - 0.205, x2, y + 0.205)
+    implant("p" if kind == "n" else "n", x1, y - 0.205, x2, y + 0.205)
+    cuts("licon", x1 + 0.1, y - 0.085, x2 - 0.1, y + 0.085, 0.17, 0.17)
+    box("li", x1 + 0.02, y - 0.085, x2 - 0.02, y + 0.085)
+    cuts("mcon", x1 + 0.1, y - 0.085, x2 - 0.1, y + 0.085, 0.17, 0.19)
+    box("met1", x1 + 0.02, y - 0.16, x2 - 0.02, y + 0.16)
+    cuts("via", x1 + 0.2, y - 0.075, x2 - 0.2, y + 0.075, 0.15, 0.25)
+    rail("vss" if kind == "n" else "vdd", y, x1 + 0.1, x2 - 0.1)
+
+
+def span(gates, l, sd=SD):
+    return len(gates) * (l + sd) + sd
+
+
+def next_row(y, w, kind):
+    """tap strip above a row; returns the bottom of the next row's diffusion"""
+    ty = y + w + 0.72 + 0.3 + 0.205
+    tap(-WIDE, WIDE, ty, kind)
+    return ty + 0.205 + 0.3 + 0.72
+
+
+def island_row(ty, kind, islands, up_nets, down_nets):
+    """minimum devices side by side between the tap at ty and the next one; returns the next tap's y"""
+    down = {net: ty + 0.765 + k * 0.6 for k, net in enumerate(down_nets)}
+    yd = max(down.values()) + 1.0
+    tallest = max(w for _, w, _, _, _ in islands)
+    up = {net: yd + tallest + 0.5 + k * 0.6 for k, net in enumerate(up_nets)}
+    for x, w, l, sds, gates in islands:
+        small(x, yd, w, l, sds, gates, kind, up, down)
+    ty = max(up.values()) + 0.6
+    tap(-WIDE, WIDE, ty, kind)
+    return ty
+
+
+def paired(y, w, l, sds, gates, kind, order, up, rest, reps=1):
+    """a row between dummy islands tied to the rail"""
+    width = span(gates, l)
+    x = -width / 2
+    row(x, y, w, l, sds, gates, kind, order, up=up, reps=reps)
+    row(x - 0.7 - span([None], l), y, w, l, [rest, rest], [None], kind, order, reps=reps)
+    row(x + width + 0.7, y, w, l, [rest, rest], [None], kind, order, reps=reps)
+
+
+# res_high_po: the body is the poly under the marker, heads are slotted contacts to met1
+HEAD = 2.08
+
+
+def res_head(x, y, width, direction):
+    slots = int((width - 0.35) / 0.71 + 1e-6) + 1
+    x0 = snap(x + (width - (slots - 1) * 0.71 - 0.19) / 2)
+    for k in range(slots):
+        box("licon", x0 + k * 0.71, y, x0 + k * 0.71 + 0.19, y + direction * 2.0)
+    box("li", x, y - direction * 0.08, x + width, y + direction * HEAD)
+    low, high = sorted((y, y + direction * 2.0))
+    array = cuts("mcon", x + 0.08, low + 0.1, x + width - 0.08, high - 0.1, 0.17, 0.19)
+    return box("met1", array.left - 0.06, array.bottom - 0.06, array.right + 0.06, array.top + 0.06)
+
+
+def resistors(x, y, width, chains):
+    """chains of series segments side by side between shorted dummies; returns each chain's end pads"""
+    pitch = width + 0.48
+    order = [None] + [(k, length) for k, chain in enumerate(chains) for length in chain] + [None]
+    tallest = max(max(chain) for chain in chains)
+    pads = []
+    for i, item in enumerate(order):
+        left, length = x + i * pitch, item[1] if item else tallest
+        box("poly", left, y - HEAD, left + width, y + length + HEAD)
+        box("polyres", left, y, left + width, y + length)
+        pads.append((item and item[0], res_head(left, y, width, -1), res_head(left, y + length, width, 1)))
+    ends = []
+    for k in range(len(chains)):
+        members = [pad for pad in pads if pad[0] == k]
+        for step in range(len(members) - 1):
+            first, second = members[step][2 - step % 2], members[step + 1][2 - step % 2]
+            box("met1", first.left, first.bottom, second.right, first.top)
+        ends.append((members[0][1], members[-1][2] if len(members) % 2 else members[-1][1]))
+    for owner, lower, upper in pads:
+        if owner is None:
+            box("met1", lower.center().x - 0.15, lower.bottom, lower.center().x + 0.15, upper.top)
+    right = x + len(order) * pitch - 0.48
+    box("rpm", x - 0.29, y - HEAD - 0.2, right + 0.29, y + tallest + HEAD + 0.2)
+    box("psdm", x - 0.11, y - HEAD - 0.11, right + 0.11, y + tallest + HEAD + 0.11)
+    box("npc", x - 0.095, y - HEAD - 0.095, right + 0.095, y + tallest + HEAD + 0.095)
+    return ends
+
+
+def pad_rail(pad, net, dy):
+    cy = pad.center().y + dy
+    via(pad.center().x, cy)
+    rail(net, cy, pad.center().x, pad.center().x)
+
+
+def mim(x, y, size):
+    """capm with its met3 bottom plate and met4 top plate"""
+    box("capm", x, y, x + size, y + size)
+    box("met3", x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
+    box("met4", x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+    cuts("via3", x + 0.4, y + 0.4, x + size - 0.4, y + size - 0.4, 0.2, 0.6)
+
+
+def miller(x, y, top_net, bottom_net, top_x, bottom_x):
+    """one Cc unit, the bottom plate tabbed out high to its trunk, the top plate low"""
+    size = 31.5
+    mim(x, y, size)
+    edge = x if top_x < x else x + size
+    box("met3", edge, y + size - 3.0, bottom_x, y + size - 2.0)
+    box("met3", bottom_x - 0.2, y + size - 3.0, bottom_x + 0.2, y + size - 2.0)
+    reach[bottom_net, round(bottom_x, 3)] = y + size - 2.5
+    box("met4", edge + (1.0 if top_x < x else -1.0), y + 1.0, top_x, y + 2.0)
+    box("met4", top_x - 0.3, y + 1.0, top_x + 0.3, y + 2.0)
+    box("via3", top_x - 0.1, y + 1.4, top_x + 0.1, y + 1.6)
+    reach[top_net, round(top_x, 3)] = y + 1.5
+
+
+HALF = 0.8
+WIDE = 20.6
+
+# nmos, bottom up
+tap(-WIDE, WIDE, 0.0, "n")
+y = 1.225
+
+# second-stage sinks, one side each
+sink = [None] + ["vbn"] * 12 + [None]
+sink_sd = ["vss", "vss"] + ["outp", "vss"] * 6 + ["vss"]
+row(-HALF - span(sink, 1), y, 8, 1, sink_sd, sink, "n", ["vss", "outp", "outn"], reps=2)
+row(HALF, y, 8, 1, [n.replace("outp", "outn") for n in sink_sd], sink, "n", ["vss", "outp", "outn"], reps=2)
+y = next_row(y, 8, "n")
+
+# tails
+tail = [None] + ["vbn"] * 12 + [None]
+row(-span(tail, 1) / 2, y, 4, 1, ["vss", "vss"] + ["tail", "vss"] * 6 + ["vss"], tail, "n", ["vss", "tail"])
+y = next_row(y, 4, "n")
+tails = [None] + ["vbn"] * 15 + [None]
+tails_sd = ["vss", "vss"] + ["ct", "vss"] * 4 + ["rt", "vss"] * 3 + ["rt", "rt"]
+row(-span(tails, 1) / 2, y, 4, 1, tails_sd, tails, "n", ["vss", "ct", "rt"])
+y = next_row(y, 4, "n")
+
+# cmfb pair, AABBBBAA
+paired(y, 10, 0.5, ["ct", "vcmfb", "ct", "dref", "ct", "dref", "ct", "vcmfb", "ct"],
+       ["mid"] * 2 + ["vcm"] * 4 + ["mid"] * 2, "n", ["vss", "ct", "vcmfb", "dref"], ["mid"], "vss")
+y = next_row(y, 10, "n")
+
+# replica followers
+paired(y, 8, 0.5, ["vdd", "rt", "vdd", "rt", "vdd"], ["inp", "inn", "inn", "inp"], "n",
+       ["vss", "vdd", "rt"], ["inp"], "vss")
+y = next_row(y, 8, "n")
+
+# input pair, AABBBBAA
+paired(y, 8, 0.5, ["tail", "dp", "tail", "dn", "tail", "dn", "tail", "dp", "tail"],
+       ["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2, "n", ["vss", "tail", "dp", "dn"], ["inp"], "vss")
+y = next_row(y, 8, "n")
+
+# nmos cascodes, ABBA islands
+unit = span(["vbnc"] * 2, 0.5)
+order = ["dp", "o1p", "o1n", "dn"]
+for x, side in ((-2 * unit - 1.05, "p"), (-unit - 0.35, "n"), (0.35, "n"), (unit + 1.05, "p")):
+    row(x, y, 4, 0.5, ["d" + side, "o1" + side, "d" + side], ["vbnc"] * 2, "n", order)
+ty = y + 4 + 0.72 + 0.3 + 0.205
+tap(-WIDE, WIDE, ty, "n")
+
+# small nmos
+ty = island_row(ty, "n", [
+    (-12.0, 2.67, 0.5, ["vbnc", "shift"], ["vbnc"]),
+    (-7.0, 0.42, 0.15, ["enb", "vss", "trkb"], ["en", "trk"]),
+    (-span(["trk"], 0.15, 0.35) / 2, 1, 0.15, ["o1p", "o1n"], ["trk"]),
+    (5.0, 1, 0.15, ["outp", "vcm", "outn"], ["enb", "enb"]),
+], ["outp", "vcm", "outn", "o1p", "o1n", "enb", "vss", "trkb", "vbnc", "shift"], ["enb", "trk", "en", "vbnc"])
+nwell_bottom = ty + 0.6
+
+# pmos, bottom up
+ty += 1.6
+tap(-WIDE, WIDE, ty, "p")
+ty = island_row(ty, "p", [
+    (-16.0, 2, 2, ["vbnc", "vdd", "vbnc"], ["vbpc", "vbpc"]),
+    (-9.0, 0.84, 0.15, ["enb", "vdd", "trkb"], ["en", "trk"]),
+    (-6.0, 1, 0.15, ["vcmfb", "vdd"], ["en"]),
+    (-span(["en"] * 2, 0.15, 0.35) / 2, 1, 0.15, ["o1p", "vdd", "o1n"], ["en", "en"]),
+    (3.0, 2, 0.15, ["o1p", "o1n"], ["trkb"]),
+    (6.0, 2, 0.15, ["outp", "vcm", "outn"], ["en", "en"]),
+], ["outp", "vcm", "outn", "o1p", "o1n", "vdd", "vcmfb", "enb", "trkb", "vbnc"], ["en", "trkb", "trk", "vbpc"])
+y = ty + 0.205 + 0.3 + 0.72
+
+# pmos cascodes, ABBAABBA islands
+unit = span(["vbpc"] * 2, 0.5)
+order = ["sp", "o1p", "o1n", "sn"]
+for k, side in enumerate("pnnppnnp"):
+    row(-4 * unit - 2.45 + k * (unit + 0.7), y, 10, 0.5, ["s" + side, "o1" + side, "s" + side], ["vbpc"] * 2, "p", order, reps=2)
+y = next_row(y, 10, "p")
+
+# cmfb-driven sources, pairs ABBAABBA
+source = [None] + ["vcmfb"] * 16 + [None]
+source_sd = ["vdd"]
+for side in "pnnppnnp":
+    source_sd += ["vdd", "s" + side]
+source_sd += ["vdd", "vdd"]
+row(-span(source, 0.5) / 2, y, 9.375, 0.5, source_sd, source, "p", ["vdd", "sp", "sn"], reps=2)
+y = next_row(y, 9.375, "p")
+
+# cmfb diode loads, AABBBBAA
+load = [None] + ["vcmfb"] * 2 + ["dref"] * 4 + ["vcmfb"] * 2 + [None]
+row(-span(load, 0.5) / 2, y, 12.5, 0.5, ["vdd", "vdd", "vcmfb", "vdd", "dref", "vdd", "dref", "vdd", "vcmfb", "vdd", "vdd"],
+    load, "p", ["vdd", "vcmfb", "dref"], up=["vcmfb"], reps=2)
+y = next_row(y, 12.5, "p")
+
+# second-stage sources, lvt, one side each
+stage = [None] + ["o1p"] * 10 + [None]
+stage_sd = ["vdd", "vdd"] + ["outp", "vdd"] * 5 + ["vdd"]
+row(-HALF - span(stage, 1), y, 20, 1, stage_sd, stage, "p", ["vdd", "outp", "outn"], lvt=True, reps=3)
+row(HALF, y, 20, 1, [n.replace("outp", "outn") for n in stage_sd], [n and "o1n" for n in stage], "p",
+    ["vdd", "outp", "outn"], lvt=True, reps=3)
+ty = y + 20 + 0.72 + 0.3 + 0.205
+tap(-WIDE, WIDE, ty, "p")
+box("nwell", -WIDE - 0.5, nwell_bottom, WIDE + 0.5, ty + 0.6)
+
+# averager and level shift
+ty += 2.5
+tap(-WIDE, WIDE, ty, "n")
+y = ty + 0.205 + 1.0 + HEAD
+(outp, mid_p), (mid_n, outn) = resistors(-12.85, y, 0.69, [[20.0] * 10, [20.0] * 10])
+box("met1", mid_p.left, mid_p.bottom, mid_n.right, mid_p.top)
+pad_rail(outp, "outp", 0.69)
+pad_rail(mid_p, "mid", 0.23)
+pad_rail(outn, "outn", -0.23)
+((rt, shift),) = resistors(15.0, y, 0.35, [[11.665] * 3])
+pad_rail(rt, "rt", -0.69)
+pad_rail(shift, "shift", 0.0)
+ty = y + 20 + HEAD + 1.0 + 0.205
+tap(-WIDE, WIDE, ty, "n")
+
+# nulling resistors between the bridges
+y = ty + 0.205 + 1.0 + HEAD
+(o1p, czp), (o1n, czn) = resistors(-6.66, y, 2.85, [[10.6], [10.6]])
+pad_rail(o1p, "o1p", -0.4)
+pad_rail(o1n, "o1n", -0.4)
+pad_rail(czp, "czp", -0.4)
+pad_rail(czn, "czn", 0.4)
+for x, net, low in ((-19.0, "outp", 1.0), (9.0, "outn", 0.0)):
+    mim(x, y + 2.0, 10.0)
+    box("met3", x - 0.2, y + low, x + 10.2, y + 1.8)
+    cuts("via2", x, y + low + 0.2, x + 10.0, y + low + 0.6, 0.2, 0.2)
+    rail(net, y + low + 0.4, x, x + 10.0)
+box("met4", -9.2, y + 6.0, 9.2, y + 8.0)
+box("met3", -0.6, y + 6.4, 0.6, y + 7.6)
+box("via3", 0.2, y + 6.9, 0.4, y + 7.1)
+box("via2", -0.4, y + 6.9, -0.2, y + 7.1)
+rail("mid", y + 7.0, -0.3, -0.3)
+ty = y + 12.6 + 1.0 + 0.205
+tap(-WIDE, WIDE, ty, "n")
+
+# trunks, inside out; the Cc square's own trunks are outermost
+left = ["o1p", "dp", "sp", "inp", "ct", "mid", "vcm", "en", "enb", "shift", "tail", "vcmfb", "vbpc", "vbn",
+        "vdd", "vss", "czn", "outn", "czp", "outp"]
+right = ["o1n", "dn", "sn", "inn", "rt", "dref", "vbnc", "trk", "trkb", "", "tail", "vcmfb", "vbpc", "vbn",
+         "vdd", "vss", "czp", "outp", "czn", "outn"]
+for k, (a, b) in enumerate(zip(left, right)):
+    trunks.setdefault(a, []).append(-WIDE - 1.0 - 0.8 * k)
+    trunks.setdefault(b, []).append(WIDE + 1.0 + 0.8 * k)
+
+# miller capacitor, 2 by 2 cross-coupled
+edge = WIDE + 1.0 + 0.8 * 16 - 1.6
+y = ty + 2.0
+miller(-edge, y, "czn", "outn", -edge - 1.6, -edge - 2.4)
+miller(edge - 31.5, y, "czp", "outp", edge + 1.6, edge + 2.4)
+miller(-edge, y + 33.4, "czp", "outp", -edge - 3.2, -edge - 4.0)
+miller(edge - 31.5, y + 33.4, "czn", "outn", edge + 3.2, edge + 4.0)
+
+spans = {}
+for net, ry, x1, x2 in rails:
+    xs = trunks.get(net, [])
+    a, b = min([x1] + xs) - 0.2, max([x2] + xs) + 0.2
+    key = (net, round(ry, 3))
+    spans[key] = (min(a, spans.get(key, (a, b))[0]), max(b, spans.get(key, (a, b))[1]))
+for (net, ry), (a, b) in spans.items():
+    box("met2", a, ry - RAIL / 2, b, ry + RAIL / 2)
+    for x in trunks.get(net, []):
+        box("via2", x - 0.1, ry - 0.1, x + 0.1, ry + 0.1)
+for net, xs in trunks.items():
+    ys = [ry for (n, ry) in spans if n == net]
+    for x in xs:
+        if ys:
+            top_y = max(ys + [reach.get((net, round(x, 3)), -1.0)])
+            box("met3", x - 0.2, min(ys) - 0.35, x + 0.2, top_y + 0.35)
+
+# ports
+for net in "vdd vss en trk inp inn outp outn vcm vbn vbpc".split():
+    x = trunks[net][0]
+    ys = [ry for (n, ry) in spans if n == net]
+    top.shapes(layer["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(x, max(ys)))))
+
+# overlapping rails of different nets
+seen = {}
+for (net, ry), (a, b) in spans.items():
+    for (other, oy), (c, d) in spans.items():
+        if other != net and abs(oy - ry) < RAIL + 0.135 and a < d and c < b and (other, net) not in seen:
+            seen[net, other] = True
+            print("rail clash", net, other, ry, oy)
+
+layout.write(sys.argv[1])
+
+if "--png" in sys.argv:
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.show_layout(layout, False)
+    view.load_layer_props("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image_with_options(sys.argv[sys.argv.index("--png") + 1], 900, 900, 0, 0, 0, db.DBox(), True)
