@@ -38,7 +38,8 @@ foreach level 0 1 -1
   alter @vvcm[acmag] = 1
   ac dec 20 10 10g
   let h = (v(outp) + v(outn)) / 2 / v(vcm)
-  wrdata hold_loop_cm_{$level}.dat h
+  let hm = v(xota.xcmfb.mid) / v(vcm)
+  wrdata hold_loop_cm_{$level}.dat h hm
   alter @vvcm[acmag] = 0
 end
 .endc

@@ -6,7 +6,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "via4": (71, 44), "met5": (72, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "lvtn": (125, 44), "rpm": (86, 20), "capm": (89, 44), "met3.label": (70, 5),
 }
 
@@ -43,21 +43,13 @@ def cuts(name, x1, y1, x2, y2, size, space):
     return db.DBox(x0, y0, x0 + across * size + (across - 1) * space, y0 + up * size + (up - 1) * space)
 
 
-def rail(net, y, x1, x2):
-    rails.append((net, y, x1, x2))
+def rail(net, y, x1, x2, across=False):
+    """a met2 rail, run out later to the net's trunk on its own side, or to all of them"""
+    rails.append((net, y, x1, x2, across))
 
 
 def via(x, y):
     box("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-
-
-def poly_contact(x1, y1, x2, y2):
-    """licon row on poly from x1 to x2 at height y1..y2, with li, mcon and met1 over it"""
-    cuts("licon", x1, y1, x2, y2, 0.17, 0.17)
-    box("npc", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    box("li", x1 - 0.08, y1, x2 + 0.08, y2)
-    cuts("mcon", x1, y1, x2, y2, 0.17, 0.19)
-    box("met1", x1 - 0.06, y1 - 0.075, x2 + 0.06, y2 + 0.075)
 
 
 def columns_up(x, y1, y2):
@@ -100,14 +92,14 @@ def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1):
     for i, net in enumerate(gates):
         gx = x + SD + i * pitch
         if net is None:
-            outer = centres[0] if i == 0 else centres[-1]
-            box("poly", gx, y - 0.13, gx + l, y + w + STRIP + 0.37)
-            pad = max(l, 0.27)
-            box("poly", gx + l / 2 - pad / 2, y + w + STRIP, gx + l / 2 + pad / 2, y + w + STRIP + 0.37)
-            cuts("licon", gx + l / 2 - 0.085, y + w + STRIP + 0.1, gx + l / 2 + 0.085, y + w + STRIP + 0.27, 0.17, 0.17)
-            box("npc", gx + l / 2 - 0.185, y + w + STRIP, gx + l / 2 + 0.185, y + w + STRIP + 0.37)
-            box("li", min(outer, gx + l / 2) - 0.165, y + w + STRIP + 0.1, max(outer, gx + l / 2) + 0.165, y + w + STRIP + 0.27)
-            box("li", outer - 0.085, y + w, outer + 0.085, y + w + STRIP + 0.27)
+            outer, mid, pad_y = (centres[0] if i == 0 else centres[-1]), gx + l / 2, y + w + STRIP
+            pad = max(l, 0.27) / 2
+            box("poly", gx, y - 0.13, gx + l, pad_y)
+            box("poly", mid - pad, pad_y, mid + pad, pad_y + 0.37)
+            cuts("licon", mid - 0.085, pad_y + 0.1, mid + 0.085, pad_y + 0.27, 0.17, 0.17)
+            box("npc", mid - 0.185, pad_y, mid + 0.185, pad_y + 0.37)
+            box("li", min(outer, mid) - 0.165, pad_y + 0.1, max(outer, mid) + 0.165, pad_y + 0.27)
+            box("li", outer - 0.085, y + w, outer + 0.085, pad_y + 0.27)
             continue
         side = "up" if net in up else "down"
         sides.setdefault(side, []).append(gx)
@@ -118,8 +110,8 @@ def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1):
     for side, xs in sides.items():
         net = next(n for n in gates if n is not None and (n in up) == (side == "up"))
         sy = y + w + STRIP if side == "up" else y - STRIP - 0.37
-        reach = max(0, 0.135 - l / 2)
-        box("poly", xs[0] - reach, sy, xs[-1] + l + reach, sy + 0.37)
+        overhang = max(0, 0.135 - l / 2)
+        box("poly", xs[0] - overhang, sy, xs[-1] + l + overhang, sy + 0.37)
         centres_gate = [gx + l / 2 for gx in xs]
         for gx in centres_gate:
             cuts("licon", gx - 0.085, sy + 0.1, gx + 0.085, sy + 0.27, 0.17, 0.17)
@@ -130,7 +122,6 @@ def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1):
         box("li", a - 0.08, sy + 0.1, b + 0.08, sy + 0.27)
         box("met1", a - 0.06, sy + 0.025, b + 0.06, sy + 0.345)
         rail(net, sy + 0.185, a, b)
-    return x2
 
 
 def small(x, y, w, l, sds, gates, kind, top_rails, bottom_rails):
@@ -160,7 +151,6 @@ def small(x, y, w, l, sds, gates, kind, top_rails, bottom_rails):
         box("met1", gx - 0.13, ry - RAIL / 2, gx + 0.13, y - STRIP - 0.04)
         via(gx, ry)
         rail(net, ry, gx, gx)
-    return x2
 
 
 def tap(x1, x2, y, kind):
@@ -223,8 +213,8 @@ def res_head(x, y, width, direction):
     return box("met1", array.left - 0.06, array.bottom - 0.06, array.right + 0.06, array.top + 0.06)
 
 
-def resistors(x, y, width, chains):
-    """chains of series segments side by side between shorted dummies; returns each chain's end pads"""
+def resistors(x, y, width, chains, tie):
+    """chains of series segments side by side between dummies tied down to the tap at tie; returns the end pads"""
     pitch = width + 0.48
     order = [None] + [(k, length) for k, chain in enumerate(chains) for length in chain] + [None]
     tallest = max(max(chain) for chain in chains)
@@ -243,7 +233,7 @@ def resistors(x, y, width, chains):
         ends.append((members[0][1], members[-1][2] if len(members) % 2 else members[-1][1]))
     for owner, lower, upper in pads:
         if owner is None:
-            box("met1", lower.center().x - 0.15, lower.bottom, lower.center().x + 0.15, upper.top)
+            box("met1", lower.center().x - 0.15, tie, lower.center().x + 0.15, upper.top)
     right = x + len(order) * pitch - 0.48
     box("rpm", x - 0.29, y - HEAD - 0.2, right + 0.29, y + tallest + HEAD + 0.2)
     box("psdm", x - 0.11, y - HEAD - 0.11, right + 0.11, y + tallest + HEAD + 0.11)
@@ -251,10 +241,10 @@ def resistors(x, y, width, chains):
     return ends
 
 
-def pad_rail(pad, net, dy):
+def pad_rail(pad, net, dy, across=False):
     cy = pad.center().y + dy
     via(pad.center().x, cy)
-    rail(net, cy, pad.center().x, pad.center().x)
+    rail(net, cy, pad.center().x, pad.center().x, across)
 
 
 def mim(x, y, size):
@@ -266,17 +256,17 @@ def mim(x, y, size):
 
 
 def miller(x, y, top_net, bottom_net, top_x, bottom_x):
-    """one Cc unit, the bottom plate tabbed out high to its trunk, the top plate low"""
+    """one Cc unit, the bottom plate tabbed out low to its trunk, the top plate high"""
     size = 31.5
     mim(x, y, size)
     edge = x if top_x < x else x + size
-    box("met3", edge, y + size - 3.0, bottom_x, y + size - 2.0)
-    box("met3", bottom_x - 0.2, y + size - 3.0, bottom_x + 0.2, y + size - 2.0)
-    reach[bottom_net, round(bottom_x, 3)] = y + size - 2.5
-    box("met4", edge + (1.0 if top_x < x else -1.0), y + 1.0, top_x, y + 2.0)
-    box("met4", top_x - 0.3, y + 1.0, top_x + 0.3, y + 2.0)
-    box("via3", top_x - 0.1, y + 1.4, top_x + 0.1, y + 1.6)
-    reach[top_net, round(top_x, 3)] = y + 1.5
+    box("met3", edge, y + 1.0, bottom_x, y + 2.0)
+    box("met3", bottom_x - 0.2, y + 1.0, bottom_x + 0.2, y + 2.0)
+    reach[bottom_net, round(bottom_x, 3)] = y + 1.5
+    box("met4", edge + (1.0 if top_x < x else -1.0), y + size - 2.0, top_x, y + size - 1.0)
+    box("met4", top_x - 0.3, y + size - 2.0, top_x + 0.3, y + size - 1.0)
+    box("via3", top_x - 0.1, y + size - 1.6, top_x + 0.1, y + size - 1.4)
+    reach[top_net, round(top_x, 3)] = y + size - 1.5
 
 
 HALF = 0.8
@@ -286,20 +276,10 @@ WIDE = 20.6
 tap(-WIDE, WIDE, 0.0, "n")
 y = 1.225
 
-# second-stage sinks, one side each
-sink = [None] + ["vbn"] * 12 + [None]
-sink_sd = ["vss", "vss"] + ["outp", "vss"] * 6 + ["vss"]
-row(-HALF - span(sink, 1), y, 8, 1, sink_sd, sink, "n", ["vss", "outp", "outn"], reps=2)
-row(HALF, y, 8, 1, [n.replace("outp", "outn") for n in sink_sd], sink, "n", ["vss", "outp", "outn"], reps=2)
-y = next_row(y, 8, "n")
-
-# tails
-tail = [None] + ["vbn"] * 12 + [None]
-row(-span(tail, 1) / 2, y, 4, 1, ["vss", "vss"] + ["tail", "vss"] * 6 + ["vss"], tail, "n", ["vss", "tail"])
-y = next_row(y, 4, "n")
-tails = [None] + ["vbn"] * 15 + [None]
-tails_sd = ["vss", "vss"] + ["ct", "vss"] * 4 + ["rt", "vss"] * 3 + ["rt", "rt"]
-row(-span(tails, 1) / 2, y, 4, 1, tails_sd, tails, "n", ["vss", "ct", "rt"])
+# tails, dummies at the ends
+tails = [None] + ["vbn"] * 27 + [None]
+tails_sd = ["vss", "vss"] + ["ct", "vss"] * 2 + ["tail", "vss"] * 6 + ["ct", "vss"] * 2 + ["rt", "vss"] * 3 + ["rt", "rt"]
+row(-span(tails, 1) / 2, y, 4, 1, tails_sd, tails, "n", ["vss", "tail", "ct", "rt"])
 y = next_row(y, 4, "n")
 
 # cmfb pair, AABBBBAA
@@ -307,14 +287,13 @@ paired(y, 10, 0.5, ["ct", "vcmfb", "ct", "dref", "ct", "dref", "ct", "vcmfb", "c
        ["mid"] * 2 + ["vcm"] * 4 + ["mid"] * 2, "n", ["vss", "ct", "vcmfb", "dref"], ["mid"], "vss")
 y = next_row(y, 10, "n")
 
-# replica followers
-paired(y, 8, 0.5, ["vdd", "rt", "vdd", "rt", "vdd"], ["inp", "inn", "inn", "inp"], "n",
-       ["vss", "vdd", "rt"], ["inp"], "vss")
-y = next_row(y, 8, "n")
-
-# input pair, AABBBBAA
-paired(y, 8, 0.5, ["tail", "dp", "tail", "dn", "tail", "dn", "tail", "dp", "tail"],
-       ["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2, "n", ["vss", "tail", "dp", "dn"], ["inp"], "vss")
+# input pair, AABBBBAA, with the replica followers outside its dummies on the same gate strips
+order = ["vss", "tail", "dp", "dn", "vdd", "rt"]
+pair = ["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2
+paired(y, 8, 0.5, ["tail", "dp", "tail", "dn", "tail", "dn", "tail", "dp", "tail"], pair, "n", order, ["inp"], "vss")
+offset = span(pair, 0.5) / 2 + 1.4 + span([None], 0.5)
+row(-offset - span(["inp"] * 2, 0.5), y, 8, 0.5, ["vdd", "rt", "vdd"], ["inp", "inn"], "n", order, up=["inp"])
+row(offset, y, 8, 0.5, ["vdd", "rt", "vdd"], ["inn", "inp"], "n", order, up=["inp"])
 y = next_row(y, 8, "n")
 
 # nmos cascodes, ABBA islands
@@ -330,8 +309,19 @@ ty = island_row(ty, "n", [
     (-12.0, 2.67, 0.5, ["vbnc", "shift"], ["vbnc"]),
     (-7.0, 0.42, 0.15, ["enb", "vss", "trkb"], ["en", "trk"]),
     (-span(["trk"], 0.15, 0.35) / 2, 1, 0.15, ["o1p", "o1n"], ["trk"]),
-    (5.0, 1, 0.15, ["outp", "vcm", "outn"], ["enb", "enb"]),
+    (-3.0 - span(["enb"], 0.15, 0.35), 1, 0.15, ["outp", "vcm"], ["enb"]),
+    (3.0, 1, 0.15, ["vcm", "outn"], ["enb"]),
 ], ["outp", "vcm", "outn", "o1p", "o1n", "enb", "vss", "trkb", "vbnc", "shift"], ["enb", "trk", "en", "vbnc"])
+
+# nulling resistors, next to the o1 rows
+y = ty + 0.205 + 1.0 + HEAD
+(o1p, czp), (o1n, czn) = resistors(-6.66, y, 2.85, [[10.6], [10.6]], ty)
+pad_rail(o1p, "o1p", -0.4)
+pad_rail(o1n, "o1n", -0.4)
+pad_rail(czp, "czp", -0.4, True)
+pad_rail(czn, "czn", 0.4, True)
+ty = y + 10.6 + HEAD + 1.0 + 0.205
+tap(-WIDE, WIDE, ty, "n")
 nwell_bottom = ty + 0.6
 
 # pmos, bottom up
@@ -341,9 +331,9 @@ ty = island_row(ty, "p", [
     (-16.0, 2, 2, ["vbnc", "vdd", "vbnc"], ["vbpc", "vbpc"]),
     (-9.0, 0.84, 0.15, ["enb", "vdd", "trkb"], ["en", "trk"]),
     (-6.0, 1, 0.15, ["vcmfb", "vdd"], ["en"]),
-    (-span(["en"] * 2, 0.15, 0.35) / 2, 1, 0.15, ["o1p", "vdd", "o1n"], ["en", "en"]),
-    (3.0, 2, 0.15, ["o1p", "o1n"], ["trkb"]),
-    (6.0, 2, 0.15, ["outp", "vcm", "outn"], ["en", "en"]),
+    (-span(["en"] * 4, 0.15, 0.35) / 2, 1, 0.15, ["o1n", "o1p", "vdd", "o1n", "o1p"], ["trkb", "en", "en", "trkb"]),
+    (-3.0 - span(["en"], 0.15, 0.35), 2, 0.15, ["outp", "vcm"], ["en"]),
+    (3.0, 2, 0.15, ["vcm", "outn"], ["en"]),
 ], ["outp", "vcm", "outn", "o1p", "o1n", "vdd", "vcmfb", "enb", "trkb", "vbnc"], ["en", "trkb", "trk", "vbpc"])
 y = ty + 0.205 + 0.3 + 0.72
 
@@ -351,8 +341,16 @@ y = ty + 0.205 + 0.3 + 0.72
 unit = span(["vbpc"] * 2, 0.5)
 order = ["sp", "o1p", "o1n", "sn"]
 for k, side in enumerate("pnnppnnp"):
-    row(-4 * unit - 2.45 + k * (unit + 0.7), y, 10, 0.5, ["s" + side, "o1" + side, "s" + side], ["vbpc"] * 2, "p", order, reps=2)
+    row(-4 * unit - 2.45 + k * (unit + 0.7), y, 10, 0.5, ["s" + side, "o1" + side, "s" + side], ["vbpc"] * 2, "p", order)
 y = next_row(y, 10, "p")
+
+# second-stage sources, lvt, one side each
+stage = [None] + ["o1p"] * 10 + [None]
+stage_sd = ["vdd", "vdd"] + ["outp", "vdd"] * 5 + ["vdd"]
+row(-HALF - span(stage, 1), y, 20, 1, stage_sd, stage, "p", ["vdd", "outp", "outn"], lvt=True, reps=2)
+row(HALF, y, 20, 1, [n.replace("outp", "outn") for n in stage_sd], [n and "o1n" for n in stage], "p",
+    ["vdd", "outp", "outn"], lvt=True, reps=2)
+y = next_row(y, 20, "p")
 
 # cmfb-driven sources, pairs ABBAABBA
 source = [None] + ["vcmfb"] * 16 + [None]
@@ -367,108 +365,114 @@ y = next_row(y, 9.375, "p")
 load = [None] + ["vcmfb"] * 2 + ["dref"] * 4 + ["vcmfb"] * 2 + [None]
 row(-span(load, 0.5) / 2, y, 12.5, 0.5, ["vdd", "vdd", "vcmfb", "vdd", "dref", "vdd", "dref", "vdd", "vcmfb", "vdd", "vdd"],
     load, "p", ["vdd", "vcmfb", "dref"], up=["vcmfb"], reps=2)
-y = next_row(y, 12.5, "p")
-
-# second-stage sources, lvt, one side each
-stage = [None] + ["o1p"] * 10 + [None]
-stage_sd = ["vdd", "vdd"] + ["outp", "vdd"] * 5 + ["vdd"]
-row(-HALF - span(stage, 1), y, 20, 1, stage_sd, stage, "p", ["vdd", "outp", "outn"], lvt=True, reps=3)
-row(HALF, y, 20, 1, [n.replace("outp", "outn") for n in stage_sd], [n and "o1n" for n in stage], "p",
-    ["vdd", "outp", "outn"], lvt=True, reps=3)
-ty = y + 20 + 0.72 + 0.3 + 0.205
+ty = y + 12.5 + 0.72 + 0.3 + 0.205
 tap(-WIDE, WIDE, ty, "p")
 box("nwell", -WIDE - 0.5, nwell_bottom, WIDE + 0.5, ty + 0.6)
 
-# averager and level shift
+# second-stage sinks, one side each
 ty += 2.5
 tap(-WIDE, WIDE, ty, "n")
-y = ty + 0.205 + 1.0 + HEAD
-(outp, mid_p), (mid_n, outn) = resistors(-12.85, y, 0.69, [[20.0] * 10, [20.0] * 10])
-box("met1", mid_p.left, mid_p.bottom, mid_n.right, mid_p.top)
-pad_rail(outp, "outp", 0.69)
-pad_rail(mid_p, "mid", 0.23)
-pad_rail(outn, "outn", -0.23)
-((rt, shift),) = resistors(15.0, y, 0.35, [[11.665] * 3])
-pad_rail(rt, "rt", -0.69)
-pad_rail(shift, "shift", 0.0)
-ty = y + 20 + HEAD + 1.0 + 0.205
+y = ty + 0.205 + 0.3 + 0.72
+sink = [None] + ["vbn"] * 12 + [None]
+sink_sd = ["vss", "vss"] + ["outp", "vss"] * 6 + ["vss"]
+row(-HALF - span(sink, 1), y, 8, 1, sink_sd, sink, "n", ["vss", "outp", "outn"])
+row(HALF, y, 8, 1, [n.replace("outp", "outn") for n in sink_sd], sink, "n", ["vss", "outp", "outn"])
+ty = y + 8 + 0.72 + 0.3 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 
-# nulling resistors between the bridges
+# averager with the level shift and the cmfb bridges beside it
 y = ty + 0.205 + 1.0 + HEAD
-(o1p, czp), (o1n, czn) = resistors(-6.66, y, 2.85, [[10.6], [10.6]])
-pad_rail(o1p, "o1p", -0.4)
-pad_rail(o1n, "o1n", -0.4)
-pad_rail(czp, "czp", -0.4)
-pad_rail(czn, "czn", 0.4)
+(outp, mid_p), (mid_n, outn) = resistors(-7.255, y, 0.69, [[33.335] * 6] * 2, ty)
+box("met1", mid_p.left, mid_p.bottom, mid_n.right, mid_p.top)
+pad_rail(outp, "outp", 0.69, True)
+pad_rail(mid_p, "mid", 0.23)
+pad_rail(outn, "outn", -0.23, True)
+((rt, shift),) = resistors(15.5, y + 2.5, 0.35, [[17.5, 17.5]], ty)
+pad_rail(rt, "rt", -0.69)
+pad_rail(shift, "shift", 0.23)
+
+# bridges, top plates joined on met4 and dropped to mid between them
+yb = y + 22.0
 for x, net, low in ((-19.0, "outp", 1.0), (9.0, "outn", 0.0)):
-    mim(x, y + 2.0, 10.0)
-    box("met3", x - 0.2, y + low, x + 10.2, y + 1.8)
-    cuts("via2", x, y + low + 0.2, x + 10.0, y + low + 0.6, 0.2, 0.2)
-    rail(net, y + low + 0.4, x, x + 10.0)
-box("met4", -9.2, y + 6.0, 9.2, y + 8.0)
-box("met3", -0.6, y + 6.4, 0.6, y + 7.6)
-box("via3", 0.2, y + 6.9, 0.4, y + 7.1)
-box("via2", -0.4, y + 6.9, -0.2, y + 7.1)
-rail("mid", y + 7.0, -0.3, -0.3)
-ty = y + 12.6 + 1.0 + 0.205
+    mim(x, yb + 2.0, 10.0)
+    box("met3", x - 0.2, yb + low, x + 10.2, yb + 1.8)
+    cuts("via2", x, yb + low + 0.2, x + 10.0, yb + low + 0.6, 0.2, 0.2)
+    rail(net, yb + low + 0.4, x, x + 10.0)
+box("met4", -9.2, yb + 6.0, 9.2, yb + 8.0)
+box("met3", -0.6, yb + 6.4, 0.6, yb + 7.6)
+box("via3", 0.2, yb + 6.9, 0.4, yb + 7.1)
+box("via2", -0.4, yb + 6.9, -0.2, yb + 7.1)
+rail("mid", yb + 7.0, -0.3, -0.3)
+ty = max(y + 33.335 + HEAD, yb + 12.2) + 1.0 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 
 # trunks, inside out; the Cc square's own trunks are outermost
-left = ["o1p", "dp", "sp", "inp", "ct", "mid", "vcm", "en", "enb", "shift", "tail", "vcmfb", "vbpc", "vbn",
-        "vdd", "vss", "czn", "outn", "czp", "outp"]
-right = ["o1n", "dn", "sn", "inn", "rt", "dref", "vbnc", "trk", "trkb", "", "tail", "vcmfb", "vbpc", "vbn",
-         "vdd", "vss", "czp", "outp", "czn", "outn"]
+left = ["", "dp", "sp", "inp", "ct", "mid", "vcm", "en", "enb", "", "tail", "vcmfb", "vbpc", "vbn",
+        "vdd", "vss", "outn", "czn", "outp", "czp"]
+right = ["", "dn", "sn", "inn", "rt", "dref", "vbnc", "trk", "trkb", "shift", "tail", "vcmfb", "vbpc", "vbn",
+         "vdd", "vss", "outp", "czp", "outn", "czn"]
 for k, (a, b) in enumerate(zip(left, right)):
     trunks.setdefault(a, []).append(-WIDE - 1.0 - 0.8 * k)
     trunks.setdefault(b, []).append(WIDE + 1.0 + 0.8 * k)
 
+# the first and second stage outputs also run up the axis, where their rows are
+CENTRE = {"o1p": -1.0, "o1n": 1.0, "outp": -3.0, "outn": 3.0}
+for net, x in CENTRE.items():
+    trunks.setdefault(net, []).append(x)
+
 # miller capacitor, 2 by 2 cross-coupled
 edge = WIDE + 1.0 + 0.8 * 16 - 1.6
 y = ty + 2.0
-miller(-edge, y, "czn", "outn", -edge - 1.6, -edge - 2.4)
-miller(edge - 31.5, y, "czp", "outp", edge + 1.6, edge + 2.4)
-miller(-edge, y + 33.4, "czp", "outp", -edge - 3.2, -edge - 4.0)
-miller(edge - 31.5, y + 33.4, "czn", "outn", edge + 3.2, edge + 4.0)
+miller(-edge, y, "czn", "outn", -edge - 2.4, -edge - 1.6)
+miller(edge - 31.5, y, "czp", "outp", edge + 2.4, edge + 1.6)
+miller(-edge, y + 33.4, "czp", "outp", -edge - 4.0, -edge - 3.2)
+miller(edge - 31.5, y + 33.4, "czn", "outn", edge + 4.0, edge + 3.2)
 
+# rails run out to the nearest trunk for nets on the axis, else to the trunks on their own side
 spans = {}
-for net, ry, x1, x2 in rails:
+for net, ry, x1, x2, across in rails:
     xs = trunks.get(net, [])
+    if not across and net in CENTRE:
+        xs = [min(xs, key=lambda x: max(x1 - x, x - x2, 0))]
+    if not across and x2 < 0 and min(xs) < 0:
+        xs = [x for x in xs if x < 0]
+    if not across and x1 > 0 and max(xs) > 0:
+        xs = [x for x in xs if x > 0]
     a, b = min([x1] + xs) - 0.2, max([x2] + xs) + 0.2
     key = (net, round(ry, 3))
     spans[key] = (min(a, spans.get(key, (a, b))[0]), max(b, spans.get(key, (a, b))[1]))
 for (net, ry), (a, b) in spans.items():
     box("met2", a, ry - RAIL / 2, b, ry + RAIL / 2)
-    for x in trunks.get(net, []):
+    for x in [x for x in trunks.get(net, []) if a < x < b]:
         box("via2", x - 0.1, ry - 0.1, x + 0.1, ry + 0.1)
+ends = {}
 for net, xs in trunks.items():
-    ys = [ry for (n, ry) in spans if n == net]
     for x in xs:
+        ys = [ry for (n, ry), (a, b) in spans.items() if n == net and a < x < b]
         if ys:
-            top_y = max(ys + [reach.get((net, round(x, 3)), -1.0)])
-            box("met3", x - 0.2, min(ys) - 0.35, x + 0.2, top_y + 0.35)
+            ends[net] = (x, max(ys + [reach.get((net, round(x, 3)), -1.0)]))
+            box("met3", x - 0.2, min(ys) - 0.35, x + 0.2, ends[net][1] + 0.35)
 
 # ports
 for net in "vdd vss en trk inp inn outp outn vcm vbn vbpc".split():
-    x = trunks[net][0]
-    ys = [ry for (n, ry) in spans if n == net]
-    top.shapes(layer["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(x, max(ys)))))
-
-# overlapping rails of different nets
-seen = {}
-for (net, ry), (a, b) in spans.items():
-    for (other, oy), (c, d) in spans.items():
-        if other != net and abs(oy - ry) < RAIL + 0.135 and a < d and c < b and (other, net) not in seen:
-            seen[net, other] = True
-            print("rail clash", net, other, ry, oy)
+    top.shapes(layer["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(*ends[net]))))
 
 layout.write(sys.argv[1])
 
 if "--png" in sys.argv:
     import klayout.lay as lay
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
     view.show_layout(layout, False)
-    view.load_layer_props("/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    view.clear_layers()
+    for name, colour in (("nwell", 0xd8d8d8), ("diff", 0x2e9e3e), ("poly", 0xd03030), ("polyres", 0x802020),
+                         ("met1", 0x3050d0), ("met2", 0xb040c0), ("met3", 0x20a0b0), ("met4", 0xe0a000)):
+        node = lay.LayerPropertiesNode()
+        node.source = "%d/%d@1" % LAYERS[name]
+        node.fill_color = node.frame_color = colour
+        node.dither_pattern = 0 if name == "nwell" else 5
+        view.insert_layer(view.end_layers(), node)
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(sys.argv[sys.argv.index("--png") + 1], 900, 900, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(sys.argv[sys.argv.index("--png") + 1], 400, 1100, 0, 0, 0, db.DBox(), False)

@@ -185,7 +185,8 @@ def mid_band(frequencies, response, top=100e3):
 
 
 def hold_loop(folder, vdd):
-    margins = {"diff": [], "cm": []}
+    margins = {"diff": [], "cm": [], "cm_closed": []}
+    references = []
     figures = {}
     for level in ("0", "1", "-1"):
         point = measure.read_table(os.path.join(folder, f"hold_loop_op_{level}.dat"), rows=1)
@@ -201,17 +202,19 @@ def hold_loop(folder, vdd):
             raise MeasureError(f"at {level} V the sweeps differ in frequency")
         loop = [measure.double_injection(tv, ti) for tv, ti in
                 zip(measure.complex_column(voltage, "tv"), measure.complex_column(current, "ti"))]
-        unity, margin = measure.phase_margin(frequencies, loop)
-        margins["diff"].append((margin, unity))
-        follower = measure.complex_column(common, "h")
-        reference = mid_band(frequencies, follower)
-        loop = [measure.follower_loop_gain(h, follower[reference]) for h in follower[reference + 1:]]
-        unity, margin = measure.phase_margin(frequencies[reference + 1:], loop)
-        margins["cm"].append((margin, unity))
-    for mode in ("diff", "cm"):
-        margin, unity = worst(margins[mode], key=lambda pair: -pair[0])
+        margins["diff"].append(measure.phase_margin(frequencies, loop)[::-1])
+        for mode, name in (("cm", "hm"), ("cm_closed", "h")):
+            follower = measure.complex_column(common, name)
+            reference = mid_band(frequencies, follower)
+            loop = [measure.follower_loop_gain(h, follower[reference]) for h in follower[reference + 1:]]
+            margins[mode].append(measure.phase_margin(frequencies[reference + 1:], loop)[::-1])
+            if mode == "cm":
+                references.append(abs(follower[reference]))
+    for mode, pairs in margins.items():
+        margin, unity = worst(pairs, key=lambda pair: -pair[0])
         figures[f"pm_{mode}_deg"] = margin
         figures[f"ugf_{mode}_mhz"] = unity / 1e6
+    figures["cm_reference_gain"] = max(references)
     return figures
 
 

@@ -98,9 +98,11 @@ def exact_margin(loop):
     return 180 + math.degrees(cmath.phase(loop(frequency)))
 
 
-def write_complex(path, name, frequencies, values):
-    lines = [f" frequency {name} {name}"]
-    lines += [f" {f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(frequencies, values)]
+def write_complex(path, frequencies, **vectors):
+    lines = [" frequency " + " ".join(f"{name} {name}" for name in vectors)]
+    for index, f in enumerate(frequencies):
+        values = [vector[index] for vector in vectors.values()]
+        lines.append(f" {f:.12e} " + " ".join(f"{v.real:.12e} {v.imag:.12e}" for v in values))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -112,14 +114,18 @@ def test_hold_loop_takes_the_smallest_margin(tmp_path, order):
         (tmp_path / f"hold_loop_op_{level}.dat").write_text(f" vdd state vout\n 1.8 1.8 {level}\n")
         loop = two_pole(3e4, 1e3, second_pole)
         forward = [loop(f) * (1 + ratio) for f in frequencies]
-        write_complex(tmp_path / f"hold_loop_tv_{level}.dat", "tv", frequencies, [t + ratio for t in forward])
-        write_complex(tmp_path / f"hold_loop_ti_{level}.dat", "ti", frequencies, [(t + 1) / ratio for t in forward])
-        common = two_pole(500, 20e3, 2 * second_pole)
-        write_complex(tmp_path / f"hold_loop_cm_{level}.dat", "h", frequencies,
-                      [2.3 * common(f) / (1 + common(f)) for f in frequencies])
+        write_complex(tmp_path / f"hold_loop_tv_{level}.dat", frequencies, tv=[t + ratio for t in forward])
+        write_complex(tmp_path / f"hold_loop_ti_{level}.dat", frequencies, ti=[(t + 1) / ratio for t in forward])
+        output = two_pole(500, 20e3, 2 * second_pole)
+        error = two_pole(300, 20e3, 3 * second_pole)
+        write_complex(tmp_path / f"hold_loop_cm_{level}.dat", frequencies,
+                      h=[2.3 * output(f) / (1 + output(f)) for f in frequencies],
+                      hm=[1.43 * error(f) / (1 + error(f)) for f in frequencies])
     figures = post.hold_loop(str(tmp_path), VDD)
     assert figures["pm_diff_deg"] == pytest.approx(exact_margin(two_pole(3e4, 1e3, 10e6)), abs=0.5)
-    assert figures["pm_cm_deg"] == pytest.approx(exact_margin(two_pole(500, 20e3, 20e6)), abs=1.0)
+    assert figures["pm_cm_deg"] == pytest.approx(exact_margin(two_pole(300, 20e3, 30e6)), abs=1.0)
+    assert figures["pm_cm_closed_deg"] == pytest.approx(exact_margin(two_pole(500, 20e3, 20e6)), abs=1.0)
+    assert figures["cm_reference_gain"] == pytest.approx(1.43, rel=0.01)
 
 
 def test_hold_loop_rejects_track_state(tmp_path):
