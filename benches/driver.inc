@@ -1,7 +1,9 @@
 * the whole driver with its references, input resistance and hub load
 .include cells/rousehold.spice
-.param vcmi_level={vdd/2+0.1}
-.param vin_cm={vdd/2}
+.param vin_shift=0
+.param vcmi_shift=0
+.param vcmi_level={vdd/2+0.13+vcmi_shift}
+.param vin_cm={vdd/2+vin_shift}
 
 vdd vdd 0 {vdd}
 xdut vdd 0 en clk ready inp inn vcm vcmi outp outn rousehold

@@ -1,6 +1,6 @@
 ota open-loop ac at the hold common mode
 
-.param vcmi={vdd/2+0.1}
+.param vcmi={vdd/2+0.13}
 .param vicm={vcmi+0.9-vdd/2}
 
 * supplies and levels

@@ -3,7 +3,7 @@ ota operating point, first-stage headroom and second-stage poles, built from the
 .include cells/ota_stage2.spice
 .include cells/cmfb.spice
 
-.param vcmi={vdd/2+0.1}
+.param vcmi={vdd/2+0.13}
 .param hold=1
 .param vicm={vcmi+hold*(0.9-vdd/2)}
 .param vdiff=0

@@ -1,6 +1,6 @@
 ota closed-loop 1 V differential step in a flip-around hold configuration
 
-.param vcmi={vdd/2+0.1}
+.param vcmi={vdd/2+0.13}
 .param vicm={vcmi+0.9-vdd/2}
 
 * supplies and levels

@@ -1,6 +1,6 @@
 wake from power-down with clk high, with clk low, with a clk fall 20 ns after en and with the first clk fall right after ready
 .include cells/rousehold.spice
-.param vcmi_level={vdd/2+0.1}
+.param vcmi_level={vdd/2+0.13}
 .param vin_cm={vdd/2}
 
 vdd vdd 0 {vdd}

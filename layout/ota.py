@@ -64,7 +64,11 @@ def implant(kind, x1, y1, x2, y2):
 
 
 def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1):
-    """one diffusion, gates on the bottom strip unless named in up, None a dummy tied to its outer neighbour"""
+    """one diffusion, gates on the bottom strip unless named in up, None a dummy tied to its outer neighbour
+
+    Each net of order gets its own rail height over the diffusion. Islands side by side must share the order,
+    else two nets would meet on one rail.
+    """
     pitch = l + SD
     x2 = x + len(gates) * pitch + SD
     box("diff", x, y, x2, y + w)
