@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout test unit signoff pending sample crossings clean
+.PHONY: all build layout test unit signoff pending sample figures crossings clean
 
 all: build
 
@@ -34,13 +34,19 @@ pending:
 
 test: unit layout signoff pending
 
-sample: build
-	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold --corner tt --samples 0
-	$(BIN)/python -m rousehold.plots track_hold build/signoff/rousehold.sim.track_hold/spec/track_hold/tt/track_hold.dat doc/track_hold_tt.png
+SAMPLE := build/sample/spec/track_hold/tt/track_hold.dat
 
-CROSSINGS := ss_cold_lowrc,ss_hot_lowrc,ff_hot_lowvdd,ff_hot_highrc,ff_cold_lowvdd,tt_hot_lowvdd_lowrc
+sample: layout
+	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold --corner tt --samples 0 --out build/sample
+	$(BIN)/python -m rousehold.plots track_hold $(SAMPLE) build/track_hold_tt.png
 
-crossings: build
+figures: sample
+	cp build/track_hold_tt.png doc/track_hold_tt.png
+	$(BIN)/python layout/ota.py build/gds/ota.gds --png doc/ota_layout.png
+
+CROSSINGS := ss_cold_lowrc,ss_cold_highvdd,ff_hot_lowvdd,ff_hot_highrc,ff_cold_lowvdd,tt_hot_lowvdd_lowrc
+
+crossings: layout
 	PATH=$(abspath $(BIN)):$$PATH signoff sim sweeps/crossings.toml bias_start ota_ac phases track_hold wake \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 

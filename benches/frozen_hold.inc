@@ -1,17 +1,10 @@
 * the driver frozen in hold, top plates broken open at the ota inputs
-* blocks as in the top cell, with its wire loads
+* blocks as in the top cell, with its wire load
 vdd vdd 0 {vdd}
 xbias vdd 0 en vbn vbpc ready bias
 xota vdd 0 en trk gate_n gate_p outp outn vcm vbn vbpc ota
 xsh vdd 0 en ready clk inp inn vcmi xp xn outp outn trk sample_hold
-cw_vbn vbn 0 60f
-cw_vbpc vbpc 0 30f
-cw_trk trk 0 20f
 cw_ready ready 0 20f
-cw_xp xp 0 10f
-cw_xn xn 0 10f
-cw_outp outp 0 80f
-cw_outn outn 0 80f
 
 * loop break, series source toward the gate and shunt current into it
 vbreakp gate_p xp dc 0 ac 0

@@ -176,3 +176,75 @@ Review of the changed plan
      - Body-to-rail devices sit in rail-tied wells of their own, and
        body-to-terminal devices in the switched well.
      - sample_hold netlist, phases bench
+
+Review of the plan for the corners and the drawn core
+-----------------------------------------------------
+
+The plan for the cascode bias, the fifth corner, the common-mode loop
+measurement, the layout and the model was reviewed by one reviewer who saw
+only the specification and the plan, reading the netlists for numbers.
+Nothing was simulated. The numbering continues from the tables above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Breaking the common-mode loop at the top plates measures the wrong
+       loop. The CMFB loop never passes through that break, which sees only
+       the sampling capacitors and the tail's output conductance (T near
+       0.005, no crossover), and vcmfb is no port of the extracted cell.
+     - serious
+     - The common-mode loop gain is taken at the CMFB pair's error, from the
+       averager midpoint with an AC source on vcm, in hold at 0 and +/-1 V,
+       as T = v(mid)/(K v(vcm) - v(mid)). K is the low-frequency gain from
+       vcm to mid, which the second common-mode loop through the sampling
+       capacitors raises to 1.4 to 2.7 at the hot corners. The midpoint is
+       probed by its schematic name.
+     - pm_cm at every corner on the extracted ota (hold_loop)
+   * - 17
+     - A replica in the bias cell can't see the OTA input level. At ff_hot
+       in hold the input common mode is 0.88 V, and the tail keeps 4 mV
+       whatever vbnc is.
+     - serious
+     - vbnc is made inside the ota from a replica that senses its inputs,
+       and the tail is mended by the choice of vcmi (vdd/2 + 0.13 V, which
+       holds the hold-phase level at 1.03 V at every supply).
+     - stack_margin at every corner (ota_op)
+   * - 18
+     - A replica leg with a mirrored tail below and a PMOS source above has
+       two current sources in series, and a 1% mismatch moves vbnc by about
+       0.1 V.
+     - serious
+     - The replica inputs form a source follower that pins the replica tail
+       node. vbnc is stacked on it through a res_high_po level shift and a
+       diode at cascode density, fed by one PMOS whose current the follower
+       absorbs.
+     - stack_margin (ota_op), bias_start, make crossings
+   * - 19
+     - One unity-gain frequency and margin per corner can't predict 0.1%
+       settling within 15%, because the loop changes with the held value and
+       the hold delay alone is 13% of the settling time at ff_hot.
+     - serious
+     - The model takes T(s) at the hold point of the final value, and the
+       hold delay and gate resistance from the phase generator's bench.
+     - model_agreement, pending with the model
+   * - 20
+     - The CMFB bridge capacitors had their top plate on the outputs, while
+       the layout puts it on mid and LVS compares MIM plates.
+     - minor
+     - The bridges are turned round in cells/cmfb.spice.
+     - lvs of signoff/ota.toml
+   * - 21
+     - An extracted netlist has no device probes, so the stack margin and
+       the pole and zero figures of ota_ac would fail once the ota is drawn.
+     - minor
+     - These figures come from ota_op, which builds the OTA from its
+       sub-blocks on the schematic. ota_ac reads node voltages only.
+     - stack_margin (ota_op), dc_gain and gain_swing on the extracted ota
+       (ota_ac)
