@@ -34,10 +34,11 @@ rinn inn_src inn 1k
 cloadp outp 0 5p
 cloadn outn 0 5p
 
-* hold state: the arm latch keeps its state with clk low, so a pull-up sets it. It carries
-* no current once the latch agrees, and the other nodesets only start the operating point.
+* hold state: the arm latch keeps its state with clk low, so a pull on each side sets it. They
+* carry no current once the latch agrees, and the other nodesets only start the operating point.
 varm arm_level 0 {vdd}
 rarm arm_level xsh.xphases.arm 10k
+rarm_b xsh.xphases.arm_b 0 10k
 .nodeset v(xsh.xphases.arm_b)=0 v(xsh.xphases.request)={vdd} v(xsh.xphases.request_b)=0
 .nodeset v(xsh.phi_hold)={vdd} v(xsh.phi_track)=0 v(trk)=0 v(xsh.xphases.hold_enable)={vdd} v(xsh.xphases.track_enable)=0
 .nodeset v(vbn)=0.72 v(xota.o1p)={vdd-0.75} v(xota.o1n)={vdd-0.75} v(xota.vcmfb)={vdd-1.05}

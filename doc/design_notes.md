@@ -12,7 +12,9 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **PMOS headroom in the core.** pfet_01v8 needs about 1.19 V of Vsg at 10 uA in 8/1. With the reference design's PMOS width the core NMOS sat near triode at ss_cold, so the PMOS unit width was doubled.
 
-**vbnc did not fit the OTA's stack.** A narrow diode at Iu/2 gave vbnc near 1.0 V, which left the input pair in triode. A sweep of a fixed vbnc in the ota_ac bench found the window that keeps every first-stage device 60 mV or more out of triode: 1.31 to 1.45 V at ss_cold, 1.37 to 1.49 V at ss_hot, 1.25 to 1.6 V at tt and above 1.2 V at ff_hot. The long diode (0.42/6) now gives 1.27, 1.43, 1.49 and 1.62 V at those corners. Its rise with temperature is steeper than the window's, so ss_cold keeps only 71 mV and ss_hot 57 mV of stack margin.
+**vbnc rose with the unit current.** The diode in the bias cell put the NMOS cascodes 46 mV into triode at ss_hot_lowrc (1.62 V, 85 C, low resistors), and it could not see the OTA's input level, so at ff_hot the tail kept 4 mV whatever vbnc was. vbnc is now made inside the ota. A source follower on the OTA's own inputs pins a replica of the tail node, and vbnc stacks a res_high_po level shift and a diode at cascode density on it. The first cut with a 20 kOhm shift left the pair 3 mV into triode at ss_hot_lowrc. The shift was raised to about 31 kOhm and vcmi moved from a fixed 0.97 V to vdd/2 + 0.13 V, which holds the hold-phase input level at 1.03 V at every supply and gives the tail 71 mV at ff_hot (ota_op).
+
+**vbnc did not fit the OTA's stack (first circuit).** A narrow diode at Iu/2 gave vbnc near 1.0 V, which left the input pair in triode. A sweep of a fixed vbnc in the ota_ac bench found the window that keeps every first-stage device 60 mV or more out of triode: 1.31 to 1.45 V at ss_cold, 1.37 to 1.49 V at ss_hot, 1.25 to 1.6 V at tt and above 1.2 V at ff_hot. The long diode (0.42/6) now gives 1.27, 1.43, 1.49 and 1.62 V at those corners. Its rise with temperature is steeper than the window's, so ss_cold keeps only 71 mV and ss_hot 57 mV of stack margin.
 
 ## OTA
 
@@ -30,11 +32,17 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Cancellation drifts apart away from tt.** With the real bias cell and Cc = 4 pF, p2 and the zero are 40.3 and 44.7 MHz at tt, but 41.0 and 34.3 MHz at ss_cold and 42.1 and 60.0 MHz at ff_hot (ota_ac). gm2 is the gm of a pfet_01v8_lvt, which does not follow the constant-gm NMOS core as closely as an NMOS would. The open-loop margin stays above 71 deg at every corner.
 
-**Tail at the edge of saturation at ff_hot.** At 1.98 V the hold-phase input common mode is 0.88 V, and the tail keeps only 4 mV above its Vdsat (ota_ac, ff_hot). The differential gain is unaffected (98 dB).
+**Tail at the edge of saturation at ff_hot.** At 1.98 V the hold-phase input common mode was 0.88 V with a fixed vcmi, and the tail kept only 4 mV above its Vdsat (ota_ac, ff_hot). The vcmi that tracks vdd/2 mended it (see vbnc above).
+
+**Gain lost at full swing.** At +/-1 V in hold the output at 1.4 V leaves the second-stage PMOS 0.22 V on 1.62 V. With 6 x 20/1 at 300 uA its Vdsat was 0.36 to 0.44 V, and the open-loop gain fell to 72 dB at ss_hot and 58 dB at ss_hot_lowrc (ota_ac). The stage is now 10 x 20/1 at 240 uA, which gives 74 dB at ss_hot_lowrc and 82 dB at ss_hot. A shorter PMOS (L = 0.5) gave more gain but lowered its Vsg so far that the first-stage PMOS cascode went 210 mV into triode at ff_hot, because o1 sits at vdd - Vsg2.
+
+**First-stage PMOS cascode squeezed at ff_hot.** Widening the second stage raised o1 and left the PMOS cascode 28 mV into triode at ff_hot, while the CMFB-driven sources kept 306 mV. The vbpc diode in the bias cell was widened from 1/2 to 2/2. Its Vsg now leans less on the overdrive, which is largest at ff_hot, so vbpc rises there and the split moves to the cascode (70 mV at ff_hot, sources 70 mV at ss_cold, ota_op).
+
+**Operating point latched with the outputs at ground.** The first ota_op deck closed the DC point through 1 GOhm from each output to the opposite input, as ota_ac did. At ss_cold the operating point also solved with both outputs near 0 V and the inputs at 0.16 V, a state that the common-mode path through that feedback keeps. ota_op and ota_ac now feed back only the differential output around a fixed input common mode.
 
 ## Sample-and-hold
 
-**Deep n-well junction left out of the schematic.** The kit's pw2dn diode resolves its series resistance to about 2e-11 Ohm, its current is quantised at several uA, and the transient stops with "timestep too small". The p-well to deep n-well junction is therefore not in the netlist. The phases bench checks instead that every switched p-well stays below vdd.
+**Deep n-well junction as a stand-in.** The PDK's pw2dn diode can't be simulated. ngspice divides its series resistance of 9e-10 Ohm by the area in um2, which leaves about 1e-11 Ohm for a pocket. The junction current is then quantised to microamps and the transient stops with "timestep too small", whether the well is one diode or is split into units. Every switched_body_gate therefore has a stand-in diode from its p-well to vdd, written from the pw2dn figures at the corner (saturation current and capacitance per area and per perimeter, with their grading and temperature terms) and with no series resistance. Its capacitance matches the PDK's diode from -40 to 85 C. The pocket is sized for the nmos, its p-well tie and a p-tap, 2.76 um by wn + 0.8 um. The junction stays reverse-biased by at least 0.29 V (input gate at the sampling edge, ss_hot_lowrc, phases). The input-gate pockets raise the full-scale held error by 0.1 to 0.27 mV (track_hold), because late_track releases their bodies together with phi_early while the input gates still conduct.
 
 **Power-down leakage of the phase logic.** The first cut drew 1.34 uA at ff_hot, because a 0.15 um pfet_01v8 leaks about 53 nA/um there and the LVT n-well tie at L = 0.35 leaked 0.29 uA. Logic pfets moved to L = 0.25 and the tie to L = 1, which brought the block to 4 nA (phases, ff_hot).
 
@@ -45,6 +53,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **No supply in the frozen-hold benches.** The first hold_loop deck had no vdd source, and the operating point came out with vdd at 0.74 V. The shared frozen-hold netlist now drives vdd.
 
 **Hold state lost in the operating point.** With clk low, the arm latch is bistable, and at ss_cold the operating point settled with the latch reset, in track. Nodesets are released during gmin stepping, so a 100 kOhm pull-up from a bench source now sets the latch. It carries no current once the latch agrees.
+
+**Common-mode loop gain read negative at low frequency.** The error-signal reading T = v(mid)/(v(vcm) - v(mid)) gave -342 at tt and -3.4 at ff_hot below 1 MHz. The gain from vcm to mid is not 1 at low frequency but K = 1.003 at tt, 1.43 at ff_hot and 2.65 at ss_hot, because the second common-mode loop through the sampling capacitors (below) shares the first stage with the CMFB. The reading is then K T/(1 + (1 - K) T). The loop gain is taken as T = v(mid)/(K v(vcm) - v(mid)), with K read where the response is flat below 100 kHz. This equals the plain error reading where K = 1.
+
+**Hold state lost at ss_cold.** After the second-stage and vcmi changes, the hold_loop operating point came out in track at +/-1 V at ss_cold, with arm at 0.66 V against its 100 kOhm pull-up. A 10 kOhm pull-up was enough on the schematic but not with the extracted ota. The latch is now pulled on both sides through 10 kOhm (arm up, arm_b down), which carries no current once the latch agrees.
 
 **Common-mode loop through the sampling capacitors.** In hold the top plates follow the output common mode through Cs, and the input pair's common-mode gain closes a second, positive, common-mode loop around the OTA. At ss_hot the output common mode follows vcm with a gain of 2.35 instead of 1, so this loop has about 0.57 of the CMFB loop's gain there. The CMFB still dominates, and pm_cm is taken from the response to vcm normalised to its mid-band value. A larger CMFB gain, or less common-mode gain in the first stage (a longer tail), would widen the gap.
 
