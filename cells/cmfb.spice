@@ -4,9 +4,9 @@
 xavp outp mid vss sky130_fd_pr__res_high_po_0p69 l=200
 xavn outn mid vss sky130_fd_pr__res_high_po_0p69 l=200
 
-* bridges, 0.2 pF each, keep the averager pole off the loop; top plate on mid
-xbrp mid outp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xbrn mid outn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* bridges, 0.4 pF each, put the averager zero near its pole below the cm crossover; top plate on mid
+xbrp mid outp sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xbrn mid outn sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 
 * tail, 4 x 8/1 = 8 Iu = 80 uA (was 15/1 at 32 uA per pair)
 xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58

@@ -11,6 +11,9 @@ LAYERS = {
 }
 
 SD = 0.29
+CC_SIZE = 27.4
+RZ_LENGTH = 14.6
+BRIDGE_SIZE = 14.1
 STRIP = 0.35
 RAIL = 0.32
 
@@ -261,7 +264,7 @@ def mim(x, y, size):
 
 def miller(x, y, top_net, bottom_net, top_x, bottom_x):
     """one Cc unit, the bottom plate tabbed out low to its trunk, the top plate high"""
-    size = 31.5
+    size = CC_SIZE
     mim(x, y, size)
     edge = x if top_x < x else x + size
     box("met3", edge, y + 1.0, bottom_x, y + 2.0)
@@ -319,12 +322,12 @@ ty = island_row(ty, "n", [
 
 # nulling resistors, next to the o1 rows
 y = ty + 0.205 + 1.0 + HEAD
-(o1p, czp), (o1n, czn) = resistors(-6.66, y, 2.85, [[10.6], [10.6]], ty)
+(o1p, czp), (o1n, czn) = resistors(-6.66, y, 2.85, [[RZ_LENGTH], [RZ_LENGTH]], ty)
 pad_rail(o1p, "o1p", -0.4)
 pad_rail(o1n, "o1n", -0.4)
 pad_rail(czp, "czp", -0.4, True)
 pad_rail(czn, "czn", 0.4, True)
-ty = y + 10.6 + HEAD + 1.0 + 0.205
+ty = y + RZ_LENGTH + HEAD + 1.0 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 nwell_bottom = ty + 0.6
 
@@ -397,17 +400,17 @@ pad_rail(shift, "shift", 0.23)
 
 # bridges, top plates joined on met4 and dropped to mid between them
 yb = y + 22.0
-for x, net, low in ((-19.0, "outp", 1.0), (9.0, "outn", 0.0)):
-    mim(x, yb + 2.0, 10.0)
-    box("met3", x - 0.2, yb + low, x + 10.2, yb + 1.8)
-    cuts("via2", x, yb + low + 0.2, x + 10.0, yb + low + 0.6, 0.2, 0.2)
-    rail(net, yb + low + 0.4, x, x + 10.0)
+for x, net, low in ((-19.0, "outp", 1.0), (19.0 - BRIDGE_SIZE, "outn", 0.0)):
+    mim(x, yb + 2.0, BRIDGE_SIZE)
+    box("met3", x - 0.2, yb + low, x + BRIDGE_SIZE + 0.2, yb + 1.8)
+    cuts("via2", x, yb + low + 0.2, x + BRIDGE_SIZE, yb + low + 0.6, 0.2, 0.2)
+    rail(net, yb + low + 0.4, x, x + BRIDGE_SIZE)
 box("met4", -9.2, yb + 6.0, 9.2, yb + 8.0)
 box("met3", -0.6, yb + 6.4, 0.6, yb + 7.6)
 box("via3", 0.2, yb + 6.9, 0.4, yb + 7.1)
 box("via2", -0.4, yb + 6.9, -0.2, yb + 7.1)
 rail("mid", yb + 7.0, -0.3, -0.3)
-ty = max(y + 33.335 + HEAD, yb + 12.2) + 1.0 + 0.205
+ty = max(y + 33.335 + HEAD, yb + BRIDGE_SIZE + 2.2) + 1.0 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 
 # trunks, inside out; the Cc square's own trunks are outermost
@@ -428,9 +431,9 @@ for net, x in CENTRE.items():
 edge = WIDE + 1.0 + 0.8 * 16 - 1.6
 y = ty + 2.0
 miller(-edge, y, "czn", "outn", -edge - 2.4, -edge - 1.6)
-miller(edge - 31.5, y, "czp", "outp", edge + 2.4, edge + 1.6)
-miller(-edge, y + 33.4, "czp", "outp", -edge - 4.0, -edge - 3.2)
-miller(edge - 31.5, y + 33.4, "czn", "outn", edge + 4.0, edge + 3.2)
+miller(edge - CC_SIZE, y, "czp", "outp", edge + 2.4, edge + 1.6)
+miller(-edge, y + CC_SIZE + 1.9, "czp", "outp", -edge - 4.0, -edge - 3.2)
+miller(edge - CC_SIZE, y + CC_SIZE + 1.9, "czn", "outn", edge + 4.0, edge + 3.2)
 
 # rails run out to the nearest trunk for nets on the axis, else to the trunks on their own side
 spans = {}
