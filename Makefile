@@ -47,7 +47,7 @@ figures: sample
 CROSSINGS := ss_cold_lowrc,ss_cold_highvdd,ff_hot_lowvdd,ff_hot_highrc,ff_cold_lowvdd,tt_hot_lowvdd_lowrc
 
 crossings: layout
-	PATH=$(abspath $(BIN)):$$PATH signoff sim sweeps/crossings.toml bias_start ota_ac phases track_hold wake \
+	PATH=$(abspath $(BIN)):$$PATH signoff sim sweeps/crossings.toml bias_start ota_ac ota_op hold_loop phases track_hold wake \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 
 clean:
