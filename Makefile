@@ -17,6 +17,7 @@ build: $(BIN)/python
 	@for deck in cells/*.spice; do test -s $$deck || { echo "empty netlist $$deck"; exit 1; }; done
 
 layout: build
+	mkdir -p build/gds
 	$(BIN)/python layout/ota.py build/gds/ota.gds
 
 unit: build

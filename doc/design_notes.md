@@ -12,7 +12,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **PMOS headroom in the core.** pfet_01v8 needs about 1.19 V of Vsg at 10 uA in 8/1. With the reference design's PMOS width the core NMOS sat near triode at ss_cold, so the PMOS unit width was doubled.
 
-**vbnc rose with the unit current.** The diode in the bias cell put the NMOS cascodes 46 mV into triode at ss_hot_lowrc (1.62 V, 85 C, low resistors), and it could not see the OTA's input level, so at ff_hot the tail kept 4 mV whatever vbnc was. vbnc is now made inside the ota. A source follower on the OTA's own inputs pins a replica of the tail node, and vbnc stacks a res_high_po level shift and a diode at cascode density on it. The first cut with a 20 kOhm shift left the pair 3 mV into triode at ss_hot_lowrc. The shift was raised to about 31 kOhm and vcmi moved from a fixed 0.97 V to vdd/2 + 0.13 V, which holds the hold-phase input level at 1.03 V at every supply and gives the tail 71 mV at ff_hot (ota_op).
+**vbnc rose with the unit current.** The diode in the bias cell put the NMOS cascodes 46 mV into triode at ss_hot_lowrc (1.62 V, 85 C, low resistors), and it could not see the OTA's input level, so at ff_hot the tail kept 4 mV whatever vbnc was. vbnc is now made inside the ota. A source follower on the OTA's own inputs pins a replica of the tail node, and vbnc stacks a res_high_po level shift and a diode at cascode density on it. The first cut with a 22 um shift (about 25 kOhm) left the pair 3 mV into triode at ss_hot_lowrc. The shift was lengthened to 35 um (about 40 kOhm) and vcmi moved from a fixed 0.97 V to vdd/2 + 0.13 V, which holds the hold-phase input level at 1.03 V at every supply. Every first-stage device then keeps at least 69 mV in hold at the five corners (ota_op).
 
 **vbnc did not fit the OTA's stack (first circuit).** A narrow diode at Iu/2 gave vbnc near 1.0 V, which left the input pair in triode. A sweep of a fixed vbnc in the ota_ac bench found the window that keeps every first-stage device 60 mV or more out of triode: 1.31 to 1.45 V at ss_cold, 1.37 to 1.49 V at ss_hot, 1.25 to 1.6 V at tt and above 1.2 V at ff_hot. The long diode (0.42/6) now gives 1.27, 1.43, 1.49 and 1.62 V at those corners. Its rise with temperature is steeper than the window's, so ss_cold keeps only 71 mV and ss_hot 57 mV of stack margin.
 
