@@ -95,6 +95,7 @@ alterparam vdiff = 0
 alterparam hold = 1
 reset
 op
+* ten second-stage fingers a side
 let gm2 = 10*@m.xstage2.xcsp1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let c1 = 10*@m.xstage2.xcsp1.msky130_fd_pr__pfet_01v8_lvt[cgg]+0.1e-12
 let rz = @r.xstage2.xrzp.x0.rhead[r]+@r.xstage2.xrzp.x0.rbody[r]

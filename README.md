@@ -5,11 +5,11 @@ Rousehold is a fully differential flip-around sample-and-hold driver on the SKY1
 ```
               en ──────────────┐
                                v
-          ┌────────────────────────────┐  vbn, vbnc, vbpc  ┌────────────────────────────┐
+          ┌────────────────────────────┐     vbn, vbpc     ┌────────────────────────────┐
           │ bias                       │──────────────────>│ ota                        │
           │ constant-gm on res_high_po │                   │ telescopic first stage     │
           │ start-up, power-down,      │                   │ PMOS second stage, Cc + Rz │
-          │ ready flag                 │                   │ CMFB on vcm                │──> outp, outn (5 pF each)
+          │ ready flag                 │                   │ CMFB on vcm, vbnc replica  │──> outp, outn (5 pF each)
           └────────────────────────────┘                   └────────────────────────────┘       │
                  │ ready                        xp -> inn, xn -> inp ^    ^ trk                 │
                  v                                                   │    │                     │
@@ -21,37 +21,43 @@ Rousehold is a fully differential flip-around sample-and-hold driver on the SKY1
 
 ## Results
 
-Figures from the schematic netlists (junction areas and estimated wire loads, no layout yet), from a whole `signoff run signoff/rousehold.toml` as `make test` and CI make it. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ff_hot (1.98 V, 85 C).
+Figures from the CI run of `make test` (a whole `signoff run signoff/rousehold.toml`) on a clean clone, with the ota simulated from its extracted layout and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| open-loop differential DC gain | at least 70 dB | 90.3 dB | ss_hot | met on the schematic; the extracted core is not drawn yet |
-| hold-loop phase margin, differential | at least 55 deg | 80.7 deg | ff_hot | met on the schematic |
-| hold-loop phase margin, common mode | at least 45 deg | 58.4 deg | ff_hot | met on the schematic |
-| 1 V step to 0.1% after the hold edge | at most 200 ns | 110.8 ns | ss_cold | met |
-| wake, en to held output within 0.1% | at most 1000 ns | 744.9 ns | ss_cold | met |
-| active supply current | at most 1.4 mA | 0.917 mA | tt | met |
-| power-down supply current | at most 1 uA | 0.316 uA | ff_hot | met |
-| input-referred offset, 3-sigma | within 12 mV | -6.5 mV | tt, 40 seeds | met |
-| held output against the sampled input | at most 2 mV | 0.33 mV | tt | met |
-| bias start-up | at most 500 ns | 239.6 ns | ss_hot | met |
+| open-loop differential DC gain | at least 70 dB | 96.0 dB | ss_hot_lowrc | met, extracted ota |
+| hold-loop phase margin, differential | at least 55 deg | 68.0 deg | ff_hot | met, extracted ota |
+| hold-loop phase margin, common mode | at least 45 deg | 59.3 deg | ss_hot_lowrc | met, extracted ota |
+| 1 V step to 0.1% after the hold edge | at most 200 ns | 112.0 ns | ss_cold | met, extracted ota |
+| wake, en to held output within 0.1% | at most 1000 ns | 736.3 ns | ss_cold | met, extracted ota |
+| active supply current | at most 1.4 mA | 0.829 mA | tt | met, extracted ota |
+| power-down supply current | at most 1 uA | 0.465 uA | ff_hot | met, extracted ota |
+| input-referred offset, 3-sigma | within 12 mV | -4.7 mV | tt, 40 seeds | met, extracted ota |
+| held output against the sampled input | at most 2 mV | 0.54 mV | tt | met, extracted ota |
+| bias start-up | at most 500 ns | 234.5 ns | ss_hot | met |
 | model against transistors | at most 15% | | | not built (pending) |
-| settling at the slow corners (stretch) | at most 120 ns | 110.8 ns | ss_cold | met on the schematic |
-| sampled noise, estimate from .noise (stretch) | at most 300 uV | 191.2 uV | ff_hot | met |
+| settling at the slow corners (stretch) | at most 120 ns | 112.0 ns | ss_cold | met, extracted ota |
+| sampled noise, estimate from .noise (stretch) | at most 300 uV | 204.4 uV | ff_hot | met |
 
-The project's own rows from the design review (settling over five mismatch seeds at ss_cold, no hold before a valid clk fall, common-mode drift and droop over a 5 us hold, phase-generator non-overlap and ordering) are all met. What is not built yet stands in [signoff/pending](signoff/pending), which CI prints.
+The project's own rows are met as well: settling over five mismatch seeds at ss_cold (118.7 ns at worst), the held value at the ends of the input common-mode and vcmi ranges (0.57 mV), the open-loop gain at +/-1 V output (76.1 dB against 70), the least first-stage Vds - Vdsat in hold (69.7 mV against 50, schematic sub-blocks), no hold before a valid clk fall, common-mode drift and droop over a 5 us hold, and phase-generator non-overlap and ordering. The drawn ota passes its own configuration, signoff/ota.toml, with SIGNOFF PASS (DRC, LVS, extraction, its gain row and its planted layout fault). What is not built yet stands in [signoff/pending](signoff/pending), which CI prints.
 
 ## Use
 
-The sign-off tool `signoff` is needed: it is installed on the project's machines and is not part of this repository. It runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. ngspice and the sky130A PDK under `$PDK_ROOT` are needed as well. Python packages (numpy, matplotlib, pytest) are installed by `make` into `build/venv`.
+The sign-off tool `signoff` is needed: it is installed on the project's machines and is not part of this repository. It runs the benches at every corner and holds each figure to the specification. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list. ngspice and the sky130A PDK under `$PDK_ROOT` are needed as well. Python packages (numpy, matplotlib, pytest, klayout) are installed by `make` into `build/venv`.
 
-Run the whole circuit sampling at the typical corner, and plot the held output to doc/track_hold_tt.png:
+Draw the ota into build/gds/ota.gds:
+
+```
+make layout
+```
+
+Run the whole circuit sampling at the typical corner, and plot the held output to build/track_hold_tt.png (`make figures` also copies it to doc/ and redraws doc/ota_layout.png):
 
 ```
 make sample
 ```
 
-Run the tests (measurement unit tests, `signoff run` on every configuration in signoff/, and the pending list):
+Run the tests (measurement unit tests, the layout, `signoff run` on every configuration in signoff/, and the pending list):
 
 ```
 make test
@@ -64,10 +70,11 @@ make test
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits, and the top cell rousehold |
+| layout/ | the klayout.db script that draws the ota |
 | benches/ | ngspice decks, one for each row's bench |
 | rousehold/ | measurement code that turns bench waveforms into figures, and plots |
-| tests/ | unit tests of the measurement code, on synthetic records that the tests build |
-| signoff/ | the sign-off configuration, its copy of the locked limits, and the pending list |
+| tests/ | unit tests of the measurement code, on synthetic records that the tests build; tests/cases/ holds the planted layout fault |
+| signoff/ | the sign-off configurations (the driver, and the drawn ota on its own), the copy of the locked limits, and the pending list |
 | sweeps/ | configurations for runs outside CI |
 | doc/ | datasheet, design review, design notes, crossings |
 

@@ -6,11 +6,11 @@ The driver contains three blocks, each a hand-written SPICE subcircuit.
 
 | Cell | Files | Contents |
 |---|---|---|
-| bias | cells/bias.spice | constant-gm core on a res_high_po resistor, start-up, diode-connected mirrors for vbn, vbnc and vbpc, power-down switches, ready flag |
-| ota | cells/ota.spice, ota_stage1.spice, ota_stage2.spice, cmfb.spice | telescopic-cascode first stage, PMOS common-source second stage with Miller Cc and nulling Rz, continuous-time CMFB, first-stage short in track, power-down clamps |
+| bias | cells/bias.spice | constant-gm core on a res_high_po resistor, start-up, diode-connected mirrors for vbn and vbpc, power-down switches, ready flag |
+| ota | cells/ota.spice, ota_stage1.spice, ota_stage2.spice, cmfb.spice, drawn by layout/ota.py | telescopic-cascode first stage with its own vbnc replica, PMOS common-source second stage with Miller Cc and nulling Rz, continuous-time CMFB, first-stage short in track, power-down clamps |
 | sample_hold | cells/sample_hold.spice, clock_phases.spice | 1 pF sampling capacitors, LVT transmission gates with switched bodies, output equaliser, phase generator with the arm latch |
 
-The top cell rousehold (cells/rousehold.spice) joins them with estimated wire loads. The flip-around capacitor returned to outp sits on the OTA's inverting input, so xp drives the OTA's inn and xn its inp.
+The top cell rousehold (cells/rousehold.spice) joins them. The ota is drawn and is simulated from its extracted layout, while bias and sample_hold are schematics with junction areas and an estimated wire load on ready. The flip-around capacitor returned to outp sits on the OTA's inverting input, so xp drives the OTA's inn and xn its inp.
 
 ## Ports
 
@@ -21,14 +21,14 @@ The top cell rousehold (cells/rousehold.spice) joins them with estimated wire lo
 | en | input | high wakes the driver, low is power-down |
 | clk | input | high tracks; a falling edge that follows clk high with ready high samples and starts the hold |
 | ready | output | high once the bias and the OTA have recovered |
-| inp, inn | input | differential input, 1 V differential full scale, common mode vdd/2; may move over its whole range at any time, also during hold |
+| inp, inn | input | differential input, 1 V differential full scale, common mode vdd/2 +/- 50 mV; may move over its whole range at any time, also during hold |
 | vcm | input | 0.9 V output common-mode reference |
-| vcmi | input | OTA input common-mode level in track, 0.97 V |
+| vcmi | input | OTA input common-mode level in track, vdd/2 + 0.13 V +/- 30 mV |
 | outp, outn | output | held differential output, 5 pF on each |
 
 ## Operation
 
-In track the input gates connect inp and inn to the bottom plates of the sampling capacitors, the top plates (xp, xn) sit at vcmi, the outputs are shorted to each other and the OTA's first-stage outputs are shorted by trk. The CMFB holds the output common mode at vcm meanwhile. At the falling clk edge the early phase opens the top-plate gates first, so only their signal-independent charge is injected, and then the input gates open. After a non-overlap gap of 1.6 to 2.9 ns the hold gates connect the bottom plates to the outputs, and the OTA drives outp - outn to the sampled inp - inn. A rising clk edge opens the hold gates and returns the driver to track, with the top-plate gates closing before the input gates.
+In track the input gates connect inp and inn to the bottom plates of the sampling capacitors, the top plates (xp, xn) sit at vcmi, the outputs are shorted to each other and the OTA's first-stage outputs are shorted by trk. The CMFB holds the output common mode at vcm meanwhile. At the falling clk edge the early phase opens the top-plate gates first, so only their signal-independent charge is injected, and then the input gates open. After a non-overlap gap of 1.58 to 2.86 ns the hold gates connect the bottom plates to the outputs, and the OTA drives outp - outn to the sampled inp - inn. A rising clk edge opens the hold gates and returns the driver to track, with the top-plate gates closing before the input gates.
 
 | Phase | Switches closed | State |
 |---|---|---|
@@ -37,11 +37,13 @@ In track the input gates connect inp and inn to the bottom plates of the samplin
 | hold (after the non-overlap gap) | hold gates | outp - outn equals the sampled inp - inn |
 | power-down (en low) | as in track; first-stage outputs and CMFB node pulled to vdd, outputs clamped to vcm, bias off | leakage only |
 
-The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 267 to 468 ns after en over the corners, and a hold started 20 ns after ready settles as fast as any later one, so the OTA has recovered by then.
+The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 248 to 466 ns after en over the corners (wake), and a hold started 20 ns after ready settles as fast as any later one, so the OTA has recovered by then.
 
 ### Switch bodies
 
 Every sampling gate is an nfet_01v8_lvt in deep n-well in parallel with a pfet_01v8_lvt. A switched body goes to its terminal only about 16 to 28 ns after its gate closes, through a delayed copy of the phase, and returns to its rail the moment the gate opens. Until the plate has followed its new terminal, a body already tied to that terminal would forward-bias its junction. Body-to-rail devices sit in rail-tied wells of their own, and body-to-terminal devices in the switched well.
+
+Each nfet_01v8_lvt sits in a p-well pocket of its own in deep n-well tied to vdd, sized for the device, its p-well tie and a tap (2.76 um by wn + 0.8 um). The pocket junction is in the netlist as a stand-in diode (see Limitations). It stays reverse-biased by at least 0.29 V, at the input gate's sampling edge at ss_hot_lowrc.
 
 | Switch | Size, nfet / pfet (um) | Body while closed | Body while open |
 |---|---|---|---|
@@ -50,59 +52,130 @@ Every sampling gate is an nfet_01v8_lvt in deep n-well in parallel with a pfet_0
 | hold gates | 20/0.15, 60/0.35 | bottom plate, after the delay | rails |
 | output equaliser | 2/0.15, 4/0.35 | rails | rails |
 
+## Operating conditions
+
+| Quantity | Range |
+|---|---|
+| supply vdd | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| input common mode (inp + inn)/2 | vdd/2 +/- 50 mV |
+| vcmi | vdd/2 + 0.13 V +/- 30 mV, through at most 100 Ohm |
+| vcm | 0.9 V, through at most 100 Ohm |
+| load | 5 pF on each output |
+
+In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot. The held-value error there is at most 0.57 mV (CI run, extracted ota).
+
 ## Operating point
 
-| Quantity | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| unit current Iu (uA) | 10.3 | 7.0 | 9.5 | 14.6 |
-| vbn (V) | 0.72 | 0.74 | 0.71 | 0.71 |
-| vbnc (V) | 1.43 | 1.27 | 1.49 | 1.62 |
-| vdd - vbpc (V) | 1.48 | 1.44 | 1.42 | 1.55 |
-| first-stage output (V) | 1.03 | 0.73 | 0.85 | 1.29 |
-| smallest first-stage Vds - Vdsat (mV) | 108 | 71 | 57 | 4 (tail) |
+Figures from the CI run, bias_start and ota_op. ota_op builds the OTA from its sub-blocks on the schematic at the 0 V hold point.
 
-The OTA draws 120 uA in its tail, 300 uA in each second-stage branch and 80 uA in the CMFB at tt, all mirrored from vbn with nfet_01v8 of L = 1 um and W = 4 um per unit current.
+| Quantity | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
+|---|---|---|---|---|---|
+| unit current Iu (uA) | 10.3 | 7.0 | 9.5 | 14.1 | 14.6 |
+| vbn (V) | 0.72 | 0.74 | 0.71 | 0.74 | 0.71 |
+| vdd - vbpc (V) | 1.36 | 1.37 | 1.30 | 1.38 | 1.38 |
+| vbnc (V) | 1.42 | 1.28 | 1.38 | 1.38 | 1.56 |
+| first-stage output (V) | 1.13 | 0.80 | 0.95 | 0.90 | 1.42 |
+| OTA supply current (uA) | 827 | 574 | 768 | 1140 | 1168 |
+
+The OTA draws 120 uA in its tail, 240 uA in each second-stage branch, 80 uA in the CMFB and 70 uA in the vbnc replica at tt, all mirrored from vbn with nfet_01v8 of L = 1 um and W = 4 um per unit current.
+
+vbnc is made inside the ota. Two source followers on inp and inn, each half a pair side, pin a replica node rt at the tail node whatever the input level. vbnc is stacked on rt through a res_high_po level shift (35 um of the 0.35 um body, about 40 kOhm) and a diode at the cascodes' current density, fed by one PMOS at Iu whose current the followers absorb. The pair's drains then sit one shift above the tail, and the shift tracks the overdrives because Iu comes from a constant-gm core on the same resistor type.
+
+### First-stage stack
+
+Vds - Vdsat of one finger on each side of every first-stage group, the smaller of the two sides, from ota_op. Hold is the worse of 0 V and +/-1 V differential (the smaller figure is at +/-1 V where the two differ). Track has the inputs at vcmi.
+
+| Device | tt, 1.8 V | ss_cold, 1.62 V | ss_hot, 1.62 V | ss_hot_lowrc, 1.62 V | ff_hot, 1.98 V |
+|---|---|---|---|---|---|
+| tail, hold / track (mV) | 148 / 148 | 156 / 81 | 140 / 66 | 89 / 16 | 123 / 198 |
+| input pair, hold / track (mV) | 206 / 207 | 121 / 126 | 149 / 179 | 125 / 165 | 286 / 266 |
+| NMOS cascode, hold / track (mV) | 407 / 422 | 256 / 347 | 224 / 303 | 165 / 250 | 537 / 494 |
+| PMOS cascode, hold / track (mV) | 302 / 316 | 562 / 575 | 269 / 282 | 261 / 274 | 71 / 85 |
+| CMFB-driven source, hold / track (mV) | 125 / 125 | 70 / 71 | 131 / 133 | 150 / 155 | 179 / 177 |
+| least in hold (stack_margin, at least 50) | 124 | 70 | 131 | 89 | 71 |
+
+At 1.62 V the track-phase input level is 90 mV below the hold level, so the tail has the least room in track (16 mV at ss_hot_lowrc). At 1.98 V it is 90 mV above, and the PMOS cascode is the tightest device because the first-stage output sits at vdd less the second stage's Vsg. The second-stage PMOS is in triode at a 1.4 V output on 1.62 V (-88 mV at ss_hot_lowrc), which the gain at full swing below includes.
 
 ## Pole-zero cancellation
 
-Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. The zero and p2 are computed in ota_ac from gm2, the first-stage node capacitance, Rz at the operating point and the Rz Cc product measured in the AC sweep.
+Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. ota_op computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in its AC sweep (schematic, CI run).
 
-| Corner | p2 (MHz) | zero (MHz) | Rz (kOhm) | Cc (pF) |
-|---|---|---|---|---|
-| tt | 40.3 | 44.7 | 1.35 | 4.00 |
-| ss_cold | 41.0 | 34.3 | 1.53 | 4.37 |
-| ss_hot | 36.4 | 34.2 | 1.53 | 4.63 |
-| ff_hot | 42.1 | 60.0 | 1.16 | 3.65 |
+| Corner | p2 (MHz) | zero (MHz) | third pole, 1/(Rz C1) (MHz) | Rz (kOhm) | Cc (pF) |
+|---|---|---|---|---|---|
+| tt | 37.3 | 38.3 | 89 | 1.81 | 3.03 |
+| ss_cold | 38.9 | 30.0 | 91 | 2.05 | 3.31 |
+| ss_hot | 34.2 | 29.2 | 80 | 2.05 | 3.51 |
+| ss_hot_lowrc | 40.6 | 50.0 | 99 | 1.54 | 2.76 |
+| ff_hot | 37.9 | 50.5 | 95 | 1.55 | 2.76 |
 
-The zero follows p2 closely at tt and ss_hot. At ss_cold and ff_hot it moves by 16% and 43%, because gm2 is the gm of a pfet_01v8_lvt, which the NMOS constant-gm core does not set exactly.
+The zero follows p2 within 3% at tt and within 23% at the slow corners. With low resistors it moves 23 to 33% above p2, because gm2 is the gm of a pfet_01v8_lvt, which the NMOS constant-gm core does not set exactly.
 
 ## Performance
 
-The figures below are from the schematic netlists with junction areas and estimated wire loads, in a whole `signoff run signoff/rousehold.toml` (the run that `make test` and CI make). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high) and ff_hot (1.98 V, 85 C, low).
+The figures below are from the CI run of `make test` (a whole `signoff run signoff/rousehold.toml`) on a clean clone, with Cc at 3 pF and the bridges at 0.4 pF, with the ota simulated from its extracted layout (capacitance only) and bias and sample_hold as schematics. The figures in parentheses are the same benches with the ota's schematic, from `signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold --schematic --samples 0` on the same commit. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
 
-| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| settling of a 1 V step to 0.1% (ns) | at most 200 | 60.8 | 110.8 | 97.1 | 37.3 |
-| held-value error (mV) | at most 2 | 0.33 | 0.22 | 0.12 | 0.25 |
-| wake, en to held output within 0.1% (ns) | at most 1000 | 711 | 745 | 744 | 687 |
-| wake with the hold 20 ns after ready (ns) | | 420 | 593 | 550 | 323 |
-| ready after en (ns) | | 337 | 468 | 429 | 267 |
-| open-loop DC gain (dB) | at least 70 | 102.2 | 95.0 | 90.3 | 98.4 |
-| hold-loop phase margin, differential (deg) | at least 55 | 84.2 | 93.1 | 91.7 | 80.7 |
-| hold-loop phase margin, common mode (deg) | at least 45 | 71.5 | 78.0 | 67.5 | 58.4 |
-| hold-loop crossover, differential (MHz) | | 40.1 | 33.8 | 11.4 | 33.4 |
-| active supply current (mA) | at most 1.4 at tt | 0.917 | | | 1.275 |
-| power-down supply current (uA) | at most 1 at ff_hot | 0.002 | | | 0.316 |
-| bias start-up (ns) | at most 500 | 182 | 230 | 240 | 150 |
-| sampled noise, differential, estimate (uVrms) | at most 300 (stretch) | 167 | 140 | 176 | 191 |
-| output common-mode drift over 5 us (mV) | at most 20 | 0.0003 | 0.0075 | 0.0003 | 0.0003 |
-| held-value droop over 5 us, input reversed (mV) | at most 1 | 0.0004 | 0.0005 | 0.0007 | 0.00005 |
+| Figure | Limit | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
+|---|---|---|---|---|---|---|
+| open-loop DC gain (dB) | at least 70 | 103.6 (102.2) | 102.2 (99.8) | 99.5 (98.0) | 96.0 (94.4) | 98.3 (98.0) |
+| open-loop DC gain at +/-1 V out (dB) | at least 70 | 100.5 (99.1) | 93.6 (90.8) | 83.8 (81.8) | 76.1 (73.9) | 95.9 (95.6) |
+| hold-loop phase margin, differential (deg) | at least 55 | 70.6 (68.3) | 82.7 (78.8) | 93.0 (92.9) | 86.2 (85.7) | 68.0 (66.4) |
+| hold-loop phase margin, common mode (deg) | at least 45 | 78.8 (79.0) | 86.4 (87.5) | 71.3 (75.0) | 59.3 (64.4) | 70.4 (71.6) |
+| hold-loop crossover, differential (MHz) | | 52.8 | 45.3 | 13.3 | 16.3 | 50.5 |
+| settling of a 1 V step to 0.1% (ns) | at most 200 | 56.6 (50.7) | 112.0 (98.9) | 79.7 (72.2) | 50.1 (45.1) | 35.4 (32.6) |
+| held-value error (mV) | at most 2 | 0.54 (0.55) | 0.32 (0.28) | 0.32 (0.27) | 0.37 (0.31) | 0.53 (0.51) |
+| wake, en to held output within 0.1% (ns) | at most 1000 | 707 | 736 | 730 | 700 | 685 |
+| wake with the hold 20 ns after ready (ns) | | 418 | 581 | 535 | 323 | 320 |
+| ready after en (ns) | | 336 | 466 | 428 | 248 | 267 |
+| least first-stage Vds - Vdsat in hold (mV) | at least 50 | 124 | 70 | 131 | 89 | 71 |
+| active supply current (mA) | at most 1.4 at tt | 0.829 | | | | 1.173 |
+| power-down supply current (uA) | at most 1 at ff_hot | 0.003 | | | | 0.465 |
+| bias start-up (ns) | at most 500 | 178 | 226 | 234 | 204 | 147 |
+| sampled noise, differential, estimate (uVrms) | at most 300 (stretch) | 178 | 149 | 183 | 196 | 204 |
+| output common-mode drift over 5 us (mV) | at most 20 | 0.0002 | 0.0038 | 0.0005 | 0.0003 | 0.0003 |
+| held-value droop over 5 us, input reversed (mV) | at most 1 | 0.0006 | 0.0006 | 0.0013 | 0.0012 | 0.00001 |
+| non-overlap gap (ns) | at least 0.5 | 1.93 | 2.64 | 2.86 | 2.86 | 1.58 |
 
-The phase margins are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At -1 V and ss_hot, outn sits at 1.4 V with its PMOS near triode, which lowers the differential crossover to 11.4 MHz there.
+![track and hold at tt](track_hold_tt.png)
 
-Input-referred offset over 40 fixed mismatch seeds is -6.5 to +5.8 mV as 3-sigma about the mean at tt, against 12 mV. Settling at ss_cold over five mismatch seeds is 101 to 136 ns.
+The plot shows the whole driver at tt with the extracted ota, sampling +1 V, -1 V and 0.25 V with the input reversed in each hold (track_hold, made by `make figures`).
+
+The phase margins are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At +/-1 V and 1.62 V the output at 1.4 V leaves its PMOS in triode, which lowers the differential crossover to 13 to 16 MHz at the hot 1.62 V corners. The stretch row settle_slow (at most 120 ns at ss_cold and ss_hot, extracted) is met at 112.0 and 79.7 ns.
+
+Input-referred offset over 40 fixed mismatch seeds is -4.7 to +4.2 mV as 3-sigma about the mean at tt, against 12 mV. Settling at ss_cold over five mismatch seeds is 101 to 119 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.19 to 0.57 mV at ss_cold, ss_hot_lowrc and ff_hot.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the kT/C noise left on the sampling capacitors is integrated from .noise in the track state, the OTA and averager noise from .noise at the outputs in the hold state, and the two are added as powers.
+
+The common-mode phase margin is taken at the CMFB pair's error, from the averager midpoint with an AC source on vcm: T = v(mid)/(K v(vcm) - v(mid)), where K is the gain from vcm to mid where the response is flat below 100 kHz. A second, positive, common-mode loop runs through the sampling capacitors and the input pair's common-mode gain, and shares the first stage with the CMFB. It makes K 1.00 at tt, 1.03 at ss_cold, 1.35 at ff_hot and 2.4 at the hot 1.62 V corners, and the plain error reading v(mid)/(v(vcm) - v(mid)) is then negative at low frequency. The older estimate from the output common mode's response, normalised in the same way, is printed beside it as pm_cm_closed_deg (54.4 to 79.3 deg on the extracted ota) as a cross-check. It reads lower, because it takes the averager between the outputs and mid as flat, which its bridges and the pair's gate capacitance are not above a few MHz.
+
+## Layout
+
+![ota layout](ota_layout.png)
+
+The picture is drawn by layout/ota.py itself (`make figures`), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 260.0 um (19,295 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 11 ports (signoff/ota.toml, CI run). From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
+
+| Group | Arrangement |
+|---|---|
+| input pair, 4 fingers a side | A A B B B B A A between dummies, common gate and source strips, common centroid in x |
+| CMFB pair | A A B B B B A A, the same way |
+| tails | one row with dummies at the ends, the same 4 um finger as the bias unit |
+| cascodes | interleaved islands, mirrored about the cell's axis |
+| Cc | four 27.4 um MIM units in a 2 by 2 cross-coupled square, top plate (metal 4) on czp and czn |
+| bridges | two 14.1 um MIM units, top plate on mid |
+| Rz, averager, level shift | res_high_po segments side by side with a dummy at each end, heads on metal 1; the averager is six 33.3 um segments a side |
+
+The floorplan departs from the plan in three places. The pairs are A A B B B B A A rather than A B B A A B B A, which is still common-centroid and gives both drains equal diffusion. Cc sits above the cell, not over the second stage. Dummies are tied to vss as islands of their own.
+
+Extracted wiring capacitance from the CI run's extraction, against the plan's budget:
+
+| Net | Total (fF) | Of which the capacitors' own plates (fF) | Budget (fF) |
+|---|---|---|---|
+| o1p | 64.4 | | 50 |
+| o1n | 63.2 | | 50 |
+| outp | 278.5 | 140.8 (Cc), 23.0 (bridge) | 100 |
+| outn | 278.2 | 140.9 (Cc), 21.2 (bridge) | 100 |
+
+The sides match within 1.2 fF on o1 and 0.3 fF on the outputs, against 2 fF. Both budgets are exceeded. On o1, 31 fF is the second-stage gate's own overlap to its contacts and about 13 fF the PMOS cascode drains, so 50 fF can't be reached at these device sizes. On the outputs Magic counts the metal-4 top plate over the metal-3 bottom plate as wiring, which makes Cc about 4.3% larger than drawn, and the bottom plates add about 50 fF to the substrate. The remaining 115 fF on each output is wiring and device contacts. These loads are included in every extracted figure above.
 
 ## Changes from the reference design
 
@@ -112,39 +185,48 @@ The starting design is the fully differential two-stage OTA of the CMOS OpAmp Co
 |---|---|---|---|
 | first-stage tail | 33.33/1, 114 uA | 4 x 12/1, 120 uA | mirrored from the bias unit (4/1 at Iu) |
 | input pair | 50/1 | 4 x 8/0.5 each side | lower input capacitance and Vgs for tail headroom; offset still within budget |
-| NMOS cascodes | 20.65/1 | 2 x 8/0.5 | small drain area on the first-stage output |
+| NMOS cascodes | 20.65/1, gate from a bias voltage | 2 x 8/0.5, gate from a replica of the tail node inside the ota | vbnc follows the input level and the overdrives, so the pair and cascodes keep their margin at every corner |
 | PMOS cascodes | 33.6/1 | 2 x 40/0.5 | pfet_01v8 threshold near 1 V needs wide devices for low Vsg |
 | first-stage PMOS sources | 55.38/1, gate from a bias voltage | 3 x 25/0.5, gate from the CMFB diode | CMFB output is the diode-connected load on the sense side, so its pole is far above the common-mode crossover |
-| second stage | pfet 81/0.3, 572 uA | pfet_01v8_lvt 6 x 20/1, 300 uA | pfet_01v8 at ss_cold needs 1.27 V of Vsg, which leaves no room for the telescopic stack at 1.62 V |
-| second-stage sinks | 20.1/0.5 | 5 x 24/1 | mirrored from the bias unit |
-| Cc, Rz | 2.5 pF, 1.9 kOhm | 4 pF MIM, 1.35 kOhm res_high_po 2.85 um wide | Rz = (1 + CL/Cc)/gm2; 2.85 um keeps the head resistance small |
-| CMFB | one pair on each output, high-impedance output | res_high_po averager (95 kOhm) with 0.2 pF bridges, one pair, 80 uA | a pair on each output is fully steered by a 1 V hold |
+| second stage | pfet 81/0.3, 572 uA | pfet_01v8_lvt 10 x 20/1, 240 uA | pfet_01v8 at ss_cold needs 1.27 V of Vsg, which leaves no room for the telescopic stack at 1.62 V; the width keeps 76 dB of gain at a 1.4 V output on 1.62 V |
+| second-stage sinks | 20.1/0.5 | 4 x 24/1 | mirrored from the bias unit |
+| Cc, Rz | 2.5 pF, 1.9 kOhm | 3 pF MIM, 1.85 kOhm res_high_po 2.85 um wide | Rz = (1 + CL/Cc)/gm2; 2.85 um keeps the head resistance small; 3 pF for 112 ns at ss_cold |
+| CMFB | one pair on each output, high-impedance output | res_high_po averager (95 kOhm) with 0.4 pF bridges, one pair, 80 uA | a pair on each output is fully steered by a 1 V hold; bridges of 0.4 pF rather than 0.2 pF raised pm_cm at ss_hot_lowrc from 56.7 to 64.4 deg (schematic, hold_loop) |
 | bias | resistor-referenced diode chain, 10 kOhm | constant-gm core, 7.1 kOhm res_high_po, start-up, power-down, ready | gm tracks 1/R of the same resistor as Rz; power-down and wake |
 | sampling | none | flip-around with 1 pF MIM per side and LVT gates | kT/C noise near 100 uV at 85 C |
-| supply current | about 1.3 mA in the OTA (572 uA a side in the second stage) | 0.92 mA for the whole driver at tt | the 1.4 mA budget holds the bias, phases and drivers as well |
+| supply current | about 1.3 mA in the OTA (572 uA a side in the second stage) | 0.83 mA for the whole driver at tt | the 1.4 mA budget holds the bias, phases and drivers as well |
 
 ## Verification
 
-Every bench is a plain ngspice deck in benches/, run by `signoff` at the four corners. Inputs come through 1 kOhm per side, clk and en through 100 Ohm with 1 ns edges, vcm and vcmi through 100 Ohm, and each output carries 5 pF.
+Every bench is a plain ngspice deck in benches/, run by `signoff` at the five corners. Inputs come through 1 kOhm per side, clk and en through 100 Ohm with 1 ns edges, vcm and vcmi through 100 Ohm, and each output carries 5 pF. Benches that contain the ota use its extracted layout, except ota_op.
 
 | Bench | Configuration | Figures |
 |---|---|---|
 | bias_start | bias alone, from en and from a supply ramp, with OTA gate loads | t_start_ns, ready_ns |
-| ota_ac | OTA with the bias cell, open loop at the hold input common mode, DC point held by 1 GOhm | gain_db, ugf_mhz, p2_mhz, z_mhz, stack margins |
+| ota_ac | OTA with the bias cell, open loop at the hold input common mode, DC point held by 1 GOhm of differential feedback, at 0 and +/-1 V out | gain_db, gain_swing_db, ugf_mhz |
+| ota_op | OTA built from its sub-blocks on the schematic, so that device probes exist | stack_margin_mv and each group's margin in hold and track, p2_mhz, z_mhz |
 | ota_step | OTA in a capacitive feedback configuration, 1 V step | t_settle_ns (design bench, no row) |
 | phases | sample_hold alone with a stand-in for the OTA output | gap_ns, spurious_holds, tie delays, junction voltages |
-| hold_loop | whole driver frozen in hold at 0 and +/-1 V, loop broken at the OTA inputs | pm_diff_deg, pm_cm_deg |
-| track_hold | whole driver, samples of +1 V, -1 V and 0.25 V, the input reversed during each hold | t_settle_ns, held_error_mv |
+| hold_loop | whole driver frozen in hold at 0 and +/-1 V, loop broken at the OTA inputs, AC source on vcm | pm_diff_deg, pm_cm_deg, pm_cm_closed_deg |
+| track_hold | whole driver, samples of +1 V, -1 V and 0.25 V, the input reversed during each hold; also at the ends of the input and vcmi ranges | t_settle_ns, held_error_mv |
 | wake | whole driver from power-down, four cases of en, clk and ready | t_wake_ns, spurious_hold_mv |
 | power | one clock period awake, then 10 us asleep with a full-scale input | i_active_ma, i_pd_ua |
 | offset | zero input, held output, 40 mismatch seeds | offset_mv |
 | noise | .noise in track and in hold | vn_diff_uv |
 | long_hold | one +1 V sample held 5 us while the input reverses | cm_drift_mv, droop_mv |
 
+signoff/ota.toml signs the drawn ota off on its own: DRC, LVS, extraction, the open-loop gain of the extracted ota alone at tt, ss_hot_lowrc and ff_hot (96.0 to 103.6 dB, CI run), and a planted layout fault (one pair of inn fingers drawn onto dp), which LVS must catch.
+
 Settling time is measured from the 50% crossing of the falling clk edge to the last time the differential output leaves a 1 mV band around its value 400 to 440 ns into the hold. The input is reversed 450 ns into every hold, and the held-value error is read at the end of the hold, after that reversal.
 
-The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The common-mode loop is inside the OTA and can't be broken from outside, so its loop gain is taken from the response of the output common mode to vcm, normalised to its mid-band value, T = H/(1 - H). This assumes that vcm and the averaged outputs reach the CMFB pair with the same gain. A second, positive, common-mode loop runs through the sampling capacitors and the input pair's common-mode gain, and it is included in that response.
+The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The common-mode loop gain is taken at the CMFB pair, as described under Performance.
 
 ## Limitations
 
-The OTA core is not drawn yet, so the rows that the specification sets on the extracted core (DC gain, both phase margins and the slow-corner settling) are met on the schematic only. The Python model is not built yet. The p-well to deep n-well junctions of the switches are not in the schematic, because the PDK's diode model stops the transient. Crossings beyond the four corners are recorded in doc/crossings.md.
+- The p-well to deep n-well junctions of the switches are a stand-in diode written from the PDK's pw2dn figures without series resistance, because the PDK's own diode stops the transient in ngspice.
+- Only the ota is drawn. bias and sample_hold are schematics, and the wires between the blocks are not modelled except an estimated 20 fF on ready.
+- signoff's row table labels every row "met on the schematic" in this configuration of kind models, although the ota in those runs is its extracted netlist (304 wiring capacitors in each run's cells.spice).
+- The open-loop gain at +/-1 V is 76.1 dB at ss_hot_lowrc against the plan's aim of 78 dB (the limit is 70 dB).
+- The extraction exceeds the plan's budget on o1 and the outputs (see Layout).
+- The Python model is not built yet.
+- Crossings beyond the five corners are recorded in doc/crossings.md.

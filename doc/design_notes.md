@@ -28,6 +28,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Settling too slow with Cc = 8 pF, then 6 pF.** ota_step gave 163 ns at ss_hot with 8 pF, and Cc was cut to 6 pF. In the whole circuit, 6 pF still gave 178 ns at ss_cold (track_hold), and 211 ns on one of five mismatch seeds there (settle_mismatch). The hold-loop margins were above 86 deg, so Cc was cut to 4 pF and Rz raised from 1.10 to 1.35 kOhm to keep the zero on p2. Settling at ss_cold fell to 111 ns, and to 101 to 136 ns over the five seeds, with the worst margin at 58 deg (common mode, ff_hot).
 
+**Slow-corner settling missed 120 ns on the extracted ota.** With the wider second stage and Cc = 4 pF, track_hold settled in 123 ns at ss_cold on the schematic, and the extracted ota adds about 10%. The differential margin was 77 to 94 deg, so Cc was cut to 3 pF and Rz lengthened to 14.6 um (1.85 kOhm at tt) to keep the zero on p2. Settling at ss_cold fell to 99 ns on the schematic and 112 ns extracted.
+
+**Common-mode margin thin with Cc = 3 pF.** On the extracted ota pm_cm fell to 48.8 deg at ss_hot_lowrc (57 deg on the schematic), near its 45 deg limit. The 0.2 pF bridges put the averager's zero at about 8 MHz, near the common-mode crossover, with its pole below it. Bridges of 0.4 pF move both well below the crossover and raised pm_cm to 59.3 deg extracted (hold_loop), with no change in settling.
+
 **Wake with floating inputs latched the outputs low.** With the OTA inputs floating during wake, the outputs fell, the feedback capacitors pulled the inputs down and the pair turned off. The inputs must sit at vcmi through power-down and until ready, as the track phase gives. The OTA then recovers within about 280 ns of en at ss_cold.
 
 **Cancellation drifts apart away from tt.** With the real bias cell and Cc = 4 pF, p2 and the zero are 40.3 and 44.7 MHz at tt, but 41.0 and 34.3 MHz at ss_cold and 42.1 and 60.0 MHz at ff_hot (ota_ac). gm2 is the gm of a pfet_01v8_lvt, which does not follow the constant-gm NMOS core as closely as an NMOS would. The open-loop margin stays above 71 deg at every corner.
