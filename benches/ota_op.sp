@@ -86,32 +86,34 @@ foreach point $points
   if index ne 4
     let hold_margin = (hold_margin + margin - abs(hold_margin - margin))/2
   end
+
+  * second stage at the 0 V hold point, ten fingers a side
+  if index eq 1
+    let gm2 = 10*@m.xstage2.xcsp1.msky130_fd_pr__pfet_01v8_lvt[gm]
+    let c1 = 10*@m.xstage2.xcsp1.msky130_fd_pr__pfet_01v8_lvt[cgg]+0.1e-12
+    let rz = @r.xstage2.xrzp.x0.rhead[r]+@r.xstage2.xrzp.x0.rbody[r]
+    let out_cm_v = (v(outp)+v(outn))/2
+    let o1_v = v(o1p)
+    let vbnc_v = v(xstage1.vbnc)
+    echo "out_cm_v = $&out_cm_v"
+    echo "o1_v = $&o1_v"
+    echo "vbnc_v = $&vbnc_v"
+    set gm2 = $&gm2
+    set c1 = $&c1
+    set rz = $&rz
+  end
 end
 let stack_margin_mv = 1e3*hold_margin
 echo "stack_margin_mv = $&stack_margin_mv"
 
-* second stage at the 0 V hold point
+* back to the 0 V hold point, whose operating point the ac run solves again
 alterparam vdiff = 0
 alterparam hold = 1
 reset
-op
-* ten second-stage fingers a side
-let gm2 = 10*@m.xstage2.xcsp1.msky130_fd_pr__pfet_01v8_lvt[gm]
-let c1 = 10*@m.xstage2.xcsp1.msky130_fd_pr__pfet_01v8_lvt[cgg]+0.1e-12
-let rz = @r.xstage2.xrzp.x0.rhead[r]+@r.xstage2.xrzp.x0.rbody[r]
-let out_cm_v = (v(outp)+v(outn))/2
-let o1_v = v(o1p)
-let vbnc_v = v(xstage1.vbnc)
-echo "out_cm_v = $&out_cm_v"
-echo "o1_v = $&o1_v"
-echo "vbnc_v = $&vbnc_v"
-set gm2 = $&gm2
-set c1 = $&c1
-set rz = $&rz
 
 * cancellation: rz*cc is read from the branch voltages at 1 MHz (index 120), which gives cc at this corner.
 * the zero is 1/(cc (rz - 1/gm2)) and p2 the two-stage gm2 cc/(c1 cc + c1 cl + cc cl), with cl the
-* 6.2 pF load plus 0.4 pF of bridges and drains, and c1 the second-stage gate plus 0.1 pF of drains and rz.
+* 6.2 pF load plus 0.4 pF of bridge and 0.2 pF of drains, and c1 the second-stage gate plus 0.1 pF of drains and rz.
 alter @vacp[acmag] = 0.5
 alter @vacn[acmag] = 0.5
 alter @vacn[acphase] = 180
@@ -124,7 +126,7 @@ let v1 = v(o1p)-v(o1n)
 let vz = v(xstage2.czp)-v(xstage2.czn)
 let rzcc = imag((v1-vz)/(vz-vo))/(2*pi*frequency)
 let cc = rzcc[120]/rz
-let cl = 6.6e-12
+let cl = 6.8e-12
 let z_mhz = 1/(2*pi*1e6*cc*(rz-1/gm2))
 let p2_mhz = gm2*cc/(2*pi*1e6*(c1*cc+c1*cl+cc*cl))
 let p3_mhz = 1/(2*pi*1e6*rz*c1)

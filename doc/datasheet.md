@@ -103,13 +103,13 @@ Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the se
 
 | Corner | p2 (MHz) | zero (MHz) | third pole, 1/(Rz C1) (MHz) | Rz (kOhm) | Cc (pF) |
 |---|---|---|---|---|---|
-| tt | 37.3 | 38.3 | 89 | 1.81 | 3.03 |
-| ss_cold | 38.9 | 30.0 | 91 | 2.05 | 3.31 |
-| ss_hot | 34.2 | 29.2 | 80 | 2.05 | 3.51 |
-| ss_hot_lowrc | 40.6 | 50.0 | 99 | 1.54 | 2.76 |
-| ff_hot | 37.9 | 50.5 | 95 | 1.55 | 2.76 |
+| tt | 36.3 | 38.3 | 89 | 1.81 | 3.03 |
+| ss_cold | 37.9 | 30.0 | 91 | 2.05 | 3.31 |
+| ss_hot | 33.3 | 29.2 | 80 | 2.05 | 3.51 |
+| ss_hot_lowrc | 39.5 | 50.0 | 99 | 1.54 | 2.76 |
+| ff_hot | 36.9 | 50.5 | 95 | 1.55 | 2.76 |
 
-The zero follows p2 within 3% at tt and within 23% at the slow corners. With low resistors it moves 23 to 33% above p2, because gm2 is the gm of a pfet_01v8_lvt, which the NMOS constant-gm core does not set exactly.
+The zero follows p2 within 6% at tt and within 21% at the slow corners. With low resistors it moves 27 to 37% above p2, because gm2 is the gm of a pfet_01v8_lvt, which the NMOS constant-gm core does not set exactly.
 
 ## Performance
 
