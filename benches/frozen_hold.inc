@@ -12,12 +12,14 @@ vbreakn gate_n xn dc 0 ac 0
 ibreakp 0 gate_p dc 0 ac 0
 ibreakn 0 gate_n dc 0 ac 0
 
-* dc path for the floating top plates, open above 1 Hz
+* dc path for the floating top plates, open above about 200 Hz
+* 1 GOhm: the top plates' junctions leak about 1 pA at 85 C, which drops 1 mV here
+* (1 TOhm dropped 0.4 V and moved the hold point at the hot corners)
 .param vcmi_hold={vcmi_level + 0.9 - vdd/2}
 vshiftp outp fbp {0.9 + vdiff/2 - vcmi_hold}
 vshiftn outn fbn {0.9 - vdiff/2 - vcmi_hold}
-rdcp fbp xp 1e12 noisy=0
-rdcn fbn xn 1e12 noisy=0
+rdcp fbp xp 1e9 noisy=0
+rdcn fbn xn 1e9 noisy=0
 
 vvcm vcm_src 0 dc 0.9 ac 0
 rvcm vcm_src vcm 100

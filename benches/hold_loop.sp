@@ -14,7 +14,8 @@ foreach level 0 1 -1
   op
   let state = v(xsh.phi_hold) - v(xsh.phi_track)
   let vout = v(outp) - v(outn)
-  wrdata hold_loop_op_{$level}.dat state vout
+  let top_error = (v(xp) + v(xn) - v(fbp) - v(fbn)) / 2
+  wrdata hold_loop_op_{$level}.dat state vout top_error
 
   alter @vbreakp[acmag] = 1
   alter @vbreakn[acmag] = 1

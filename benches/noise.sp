@@ -23,7 +23,8 @@ alter @vclk[dc] = 0
 op
 let state = v(xsh.phi_hold) - v(xsh.phi_track)
 let vout = v(outp) - v(outn)
-wrdata noise_op_hold.dat state vout
+let top_error = (v(xp) + v(xn) - v(fbp) - v(fbn)) / 2
+wrdata noise_op_hold.dat state vout top_error
 noise v(outp, outn) vvcm dec 20 1k 100g
 setplot noise4
 let hold_total = onoise_total

@@ -184,6 +184,16 @@ def mid_band(frequencies, response, top=100e3):
     return min(candidates, key=lambda index: abs(cmath.phase(response[index])))
 
 
+TOP_PLATE_BAND = 0.01
+
+
+def top_plates(point, where):
+    """The frozen hold must keep the top plates at the level that the hold phase gives them."""
+    error = point["top_error"][0]
+    if abs(error) > TOP_PLATE_BAND:
+        raise MeasureError(f"{where} the top plates sit {1e3 * error:.0f} mV from the hold level")
+
+
 def hold_loop(folder, vdd):
     margins = {"diff": [], "cm": [], "cm_closed": []}
     references = []
@@ -194,6 +204,7 @@ def hold_loop(folder, vdd):
             raise MeasureError(f"at {level} V the phase generator is not in hold")
         if abs(point["vout"][0] - float(level)) > 0.05:
             raise MeasureError(f"at {level} V the operating point holds {point['vout'][0]:.3f} V")
+        top_plates(point, f"at {level} V")
         voltage = measure.read_table(os.path.join(folder, f"hold_loop_tv_{level}.dat"))
         current = measure.read_table(os.path.join(folder, f"hold_loop_ti_{level}.dat"))
         common = measure.read_table(os.path.join(folder, f"hold_loop_cm_{level}.dat"))
@@ -223,6 +234,8 @@ def noise(folder, vdd):
         point = measure.read_table(os.path.join(folder, f"noise_op_{phase}.dat"), rows=1)
         if point["state"][0] < vdd / 2:
             raise MeasureError(f"the phase generator is not in {phase}")
+        if phase == "hold":
+            top_plates(point, "in hold")
     totals = measure.read_table(os.path.join(folder, "noise.dat"), rows=1)
     track_side, hold = totals["track_side"][0], totals["hold_total"][0]
     if track_side <= 0 or hold <= 0:

@@ -111,7 +111,7 @@ def test_hold_loop_takes_the_smallest_margin(tmp_path, order):
     frequencies = [10 * 10 ** (index / 20) for index in range(181)]
     ratio = 0.15
     for level, second_pole in zip(("0", "1", "-1"), order):
-        (tmp_path / f"hold_loop_op_{level}.dat").write_text(f" vdd state vout\n 1.8 1.8 {level}\n")
+        (tmp_path / f"hold_loop_op_{level}.dat").write_text(f" vdd state vout top_error\n 1.8 1.8 {level} 0.002\n")
         loop = two_pole(3e4, 1e3, second_pole)
         forward = [loop(f) * (1 + ratio) for f in frequencies]
         write_complex(tmp_path / f"hold_loop_tv_{level}.dat", frequencies, tv=[t + ratio for t in forward])
@@ -130,6 +130,19 @@ def test_hold_loop_takes_the_smallest_margin(tmp_path, order):
 
 
 def test_hold_loop_rejects_track_state(tmp_path):
-    (tmp_path / "hold_loop_op_0.dat").write_text(" vdd state vout\n 1.8 -1.8 0\n")
+    (tmp_path / "hold_loop_op_0.dat").write_text(" vdd state vout top_error\n 1.8 -1.8 0 0\n")
     with pytest.raises(MeasureError):
+        post.hold_loop(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("error", [-0.4, 0.02])
+def test_hold_loop_rejects_top_plates_off_the_hold_level(tmp_path, error):
+    (tmp_path / "hold_loop_op_0.dat").write_text(f" vdd state vout top_error\n 1.8 1.8 0 {error}\n")
+    with pytest.raises(MeasureError, match="top plates"):
+        post.hold_loop(str(tmp_path), VDD)
+
+
+def test_hold_loop_needs_the_top_plate_level(tmp_path):
+    (tmp_path / "hold_loop_op_0.dat").write_text(" vdd state vout\n 1.8 1.8 0\n")
+    with pytest.raises(KeyError):
         post.hold_loop(str(tmp_path), VDD)

@@ -58,11 +58,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Hold state lost in the operating point.** With clk low, the arm latch is bistable, and at ss_cold the operating point settled with the latch reset, in track. Nodesets are released during gmin stepping, so a 100 kOhm pull-up from a bench source now sets the latch. It carries no current once the latch agrees.
 
-**Common-mode loop gain read negative at low frequency.** The error-signal reading T = v(mid)/(v(vcm) - v(mid)) gave -342 at tt and -3.4 at ff_hot below 1 MHz. The gain from vcm to mid is not 1 at low frequency but K = 1.003 at tt, 1.43 at ff_hot and 2.65 at ss_hot, because the second common-mode loop through the sampling capacitors (below) shares the first stage with the CMFB. The reading is then K T/(1 + (1 - K) T). The loop gain is taken as T = v(mid)/(K v(vcm) - v(mid)), with K read where the response is flat below 100 kHz. This equals the plain error reading where K = 1.
+**Common-mode loop gain read negative at low frequency.** The error-signal reading T = v(mid)/(v(vcm) - v(mid)) gave -342 at tt and -3.4 at ff_hot below 1 MHz. The gain from vcm to mid is not 1 at low frequency but K = 1.003 at tt, 1.43 at ff_hot and 2.65 at ss_hot, which was later traced to the hold point of the bench (below); K is 0.95 to 0.98 once the top plates sit at their hold level. The reading is then K T/(1 + (1 - K) T). The loop gain is taken as T = v(mid)/(K v(vcm) - v(mid)), with K read where the response is flat below 100 kHz. This equals the plain error reading where K = 1.
 
 **Hold state lost at ss_cold.** After the second-stage and vcmi changes, the hold_loop operating point came out in track at +/-1 V at ss_cold, with arm at 0.66 V against its 100 kOhm pull-up. A 10 kOhm pull-up was enough on the schematic but not with the extracted ota. The latch is now pulled on both sides through 10 kOhm (arm up, arm_b down), which carries no current once the latch agrees.
 
-**Common-mode loop through the sampling capacitors.** In hold the top plates follow the output common mode through Cs, and the input pair's common-mode gain closes a second, positive, common-mode loop around the OTA. At ss_hot the output common mode follows vcm with a gain of 2.35 instead of 1, so this loop has about 0.57 of the CMFB loop's gain there. The CMFB still dominates, and pm_cm is taken from the response to vcm normalised to its mid-band value. A larger CMFB gain, or less common-mode gain in the first stage (a longer tail), would widen the gap.
+**Common-mode loop through the sampling capacitors: a bench artefact.** The hold_loop runs once read K = 2.35 to 2.65 at the hot 1.62 V corners and 1.35 to 1.43 at ff_hot, and this was put down to a second, positive, common-mode loop through the sampling capacitors. The cause was the bench (next note): with the top plates 0.4 V below their hold level the tail was squeezed, and the first stage's common-mode gain was that of a starved pair. With the hold level mended, K is 0.95 to 0.98 at every corner.
+
+**Top plates pulled off their hold level in the frozen-hold benches.** hold_loop and noise hold the floating top plates at their hold level through 1 TOhm from the shifted outputs. The plates' switch junctions leak about 1 pA at 85 C, and 1 TOhm turned that into a 0.4 V drop: at ss_hot the top plates sat at 0.64 V instead of 1.04 V, and the output common mode at 0.82 V. The differential loop gain read 12 dB low (crossover 13 to 16 MHz instead of 38 to 58 MHz) and the common-mode reference gain 2.4. The path is now 1 GOhm (1 mV drop, open above about 200 Hz), and both benches write the top plates' distance from the DC path's level, which the post rejects beyond 10 mV. Found while the model's transistor step at ss_hot settled like a 45 MHz loop, not a 13 MHz one.
 
 **p-side injection read a negative loop gain at full swing.** At -1 V and ss_hot, outn sits at 1.4 V with its PMOS near triode, and the voltage ratio of the p side alone came out negative. hold_loop now takes the differential voltage and current ratios of both sides.
 
