@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout test unit signoff pending sample figures crossings clean
+.PHONY: all build layout test unit signoff pending sample figures model crossings clean
 
 all: build
 
@@ -44,6 +44,12 @@ sample: layout
 figures: sample
 	cp build/track_hold_tt.png doc/track_hold_tt.png
 	$(BIN)/python layout/ota.py build/gds/ota.gds --png doc/ota_layout.png
+
+CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_hot
+
+model: layout
+	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml model noise --corner $(CORNERS) --samples 0 --out build/model
+	$(BIN)/python -m rousehold.model_records build/model doc
 
 CROSSINGS := ss_cold_lowrc,ss_cold_highvdd,ff_hot_lowvdd,ff_hot_highrc,ff_cold_lowvdd,tt_hot_lowvdd_lowrc
 

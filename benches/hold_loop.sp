@@ -15,7 +15,9 @@ foreach level 0 1 -1
   let state = v(xsh.phi_hold) - v(xsh.phi_track)
   let vout = v(outp) - v(outn)
   let top_error = (v(xp) + v(xn) - v(fbp) - v(fbn)) / 2
-  wrdata hold_loop_op_{$level}.dat state vout top_error
+  let r_hold_p = 1 / (@m.xsh.xhold_p.xn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xhold_p.xp.msky130_fd_pr__pfet_01v8_lvt[gds])
+  let r_hold_n = 1 / (@m.xsh.xhold_n.xn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xhold_n.xp.msky130_fd_pr__pfet_01v8_lvt[gds])
+  wrdata hold_loop_op_{$level}.dat state vout top_error r_hold_p r_hold_n
 
   alter @vbreakp[acmag] = 1
   alter @vbreakn[acmag] = 1

@@ -60,11 +60,19 @@ let err = abs(vd-vd_final)
 meas tran t_exit when err=1e-3 cross=last
 let t_settle_ns = (t_exit-111e-9)*1e9
 let step_v = vd_final-vd_start
+
+* slew rate, 20% to 70% of the step, while the pair is steered
+let v20 = vd_start + 0.2*step_v
+let v70 = vd_start + 0.7*step_v
+meas tran t20 when vd=$&v20 cross=1 td=111n
+meas tran t70 when vd=$&v70 cross=1 td=111n
+let slew_v_per_us = 1e-6*0.5*abs(step_v)/(t70 - t20)
 let cm_excursion_mv = 1e3*max(abs(cm_max-cm_start), abs(cm_min-cm_start))
 let overshoot_pct = 100*max(0, vd_final-vd_min)/abs(step_v)
 let i_ota_ua = -1e6*i_avg
 echo "t_settle_ns = $&t_settle_ns"
 echo "step_v = $&step_v"
+echo "slew_v_per_us = $&slew_v_per_us"
 echo "cm_excursion_mv = $&cm_excursion_mv"
 echo "overshoot_pct = $&overshoot_pct"
 echo "out_cm_v = $&cm_start"

@@ -42,7 +42,7 @@ cloadp outp 0 5p
 cloadn outn 0 5p
 
 .control
-save v(vdd) i(vdd) v(inp) v(inn) v(vcmi) v(xp) v(xn) v(outp) v(outn) v(trk)
+save v(vdd) i(vdd) v(clk) v(inp) v(inn) v(vcmi) v(xp) v(xn) v(outp) v(outn) v(trk)
 + v(xsh.botp) v(xsh.botn) v(xsh.phi_early) v(xsh.phi_earlyb) v(xsh.phi_track) v(xsh.phi_trackb)
 + v(xsh.phi_hold) v(xsh.phi_holdb) v(xsh.late_track) v(xsh.late_hold)
 + v(xsh.xinput_p.pwell) v(xsh.xinput_p.nwell) v(xsh.xinput_n.pwell) v(xsh.xinput_n.nwell)
@@ -64,6 +64,7 @@ set track_on_dir = ( rise fall rise fall )
 let gap = 1
 let early = 1
 let trk_lead = 1
+let hold_delay = 0
 foreach edge 895e-9 1795e-9
   let last_off = 0
   let k = 0
@@ -91,6 +92,8 @@ foreach edge 895e-9 1795e-9
   meas tran t_trk when v(trk)=$&half fall=1 td=$edge
   meas tran t_hold when v(xsh.phi_hold)=$&half rise=1 td=$edge
   let trk_lead = (trk_lead + t_hold - t_trk - abs(trk_lead - t_hold + t_trk))/2
+  meas tran t_clk when v(clk)=$&half fall=1 td=$edge
+  let hold_delay = (hold_delay + t_hold - t_clk + abs(hold_delay - t_hold + t_clk))/2
 end
 foreach edge 1495e-9 2095e-9
   let last_off = 0
@@ -130,6 +133,8 @@ let edge_ns = 1e9*edge
 echo "edge_ns = $&edge_ns"
 echo "early_ns = $&early_ns"
 echo "trk_lead_ns = $&trk_lead_ns"
+let hold_delay_ns = 1e9*hold_delay
+echo "hold_delay_ns = $&hold_delay_ns"
 
 * body tie delays
 meas tran t_track_on when v(xsh.phi_track)=$&half rise=1 td=1495n

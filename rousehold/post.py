@@ -196,7 +196,7 @@ def top_plates(point, where):
 
 def hold_loop(folder, vdd):
     margins = {"diff": [], "cm": [], "cm_closed": []}
-    references = []
+    references, gates = [], []
     figures = {}
     for level in ("0", "1", "-1"):
         point = measure.read_table(os.path.join(folder, f"hold_loop_op_{level}.dat"), rows=1)
@@ -205,6 +205,7 @@ def hold_loop(folder, vdd):
         if abs(point["vout"][0] - float(level)) > 0.05:
             raise MeasureError(f"at {level} V the operating point holds {point['vout'][0]:.3f} V")
         top_plates(point, f"at {level} V")
+        gates += [point["r_hold_p"][0], point["r_hold_n"][0]]
         voltage = measure.read_table(os.path.join(folder, f"hold_loop_tv_{level}.dat"))
         current = measure.read_table(os.path.join(folder, f"hold_loop_ti_{level}.dat"))
         common = measure.read_table(os.path.join(folder, f"hold_loop_cm_{level}.dat"))
@@ -226,6 +227,7 @@ def hold_loop(folder, vdd):
         figures[f"pm_{mode}_deg"] = margin
         figures[f"ugf_{mode}_mhz"] = unity / 1e6
     figures["cm_reference_gain"] = max(references)
+    figures["r_hold_ohm"] = max(gates)
     return figures
 
 

@@ -111,7 +111,8 @@ def test_hold_loop_takes_the_smallest_margin(tmp_path, order):
     frequencies = [10 * 10 ** (index / 20) for index in range(181)]
     ratio = 0.15
     for level, second_pole in zip(("0", "1", "-1"), order):
-        (tmp_path / f"hold_loop_op_{level}.dat").write_text(f" vdd state vout top_error\n 1.8 1.8 {level} 0.002\n")
+        gate = {10e6: 900, 30e6: 400, 60e6: 650}[second_pole]
+        (tmp_path / f"hold_loop_op_{level}.dat").write_text(f" vdd state vout top_error r_hold_p r_hold_n\n 1.8 1.8 {level} 0.002 {gate} {gate + 5}\n")
         loop = two_pole(3e4, 1e3, second_pole)
         forward = [loop(f) * (1 + ratio) for f in frequencies]
         write_complex(tmp_path / f"hold_loop_tv_{level}.dat", frequencies, tv=[t + ratio for t in forward])
@@ -127,6 +128,7 @@ def test_hold_loop_takes_the_smallest_margin(tmp_path, order):
     assert figures["pm_cm_deg"] == pytest.approx(exact_margin(two_pole(300, 20e3, 30e6)), abs=1.0)
     assert figures["pm_cm_closed_deg"] == pytest.approx(exact_margin(two_pole(500, 20e3, 20e6)), abs=1.0)
     assert figures["cm_reference_gain"] == pytest.approx(1.43, rel=0.01)
+    assert figures["r_hold_ohm"] == pytest.approx(905)
 
 
 def test_hold_loop_rejects_track_state(tmp_path):
@@ -137,7 +139,7 @@ def test_hold_loop_rejects_track_state(tmp_path):
 
 @pytest.mark.parametrize("error", [-0.4, 0.02])
 def test_hold_loop_rejects_top_plates_off_the_hold_level(tmp_path, error):
-    (tmp_path / "hold_loop_op_0.dat").write_text(f" vdd state vout top_error\n 1.8 1.8 0 {error}\n")
+    (tmp_path / "hold_loop_op_0.dat").write_text(f" vdd state vout top_error r_hold_p r_hold_n\n 1.8 1.8 0 {error} 500 500\n")
     with pytest.raises(MeasureError, match="top plates"):
         post.hold_loop(str(tmp_path), VDD)
 
