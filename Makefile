@@ -35,14 +35,16 @@ pending:
 
 test: unit layout signoff pending
 
-SAMPLE := build/sample/spec/track_hold/tt/track_hold.dat
+SAMPLE := build/sample/spec
 
 sample: layout
-	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold --corner tt --samples 0 --out build/sample
-	$(BIN)/python -m rousehold.plots track_hold $(SAMPLE) build/track_hold_tt.png
+	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold wake --corner tt --samples 0 --out build/sample
+	$(BIN)/python -m rousehold.plots track_hold $(SAMPLE)/track_hold/tt/track_hold.dat build/track_hold_tt.png
+	$(BIN)/python -m rousehold.plots wake $(SAMPLE)/wake/tt/wake.dat build/wake_tt.png
 
 figures: sample
 	cp build/track_hold_tt.png doc/track_hold_tt.png
+	cp build/wake_tt.png doc/wake_tt.png
 	$(BIN)/python layout/ota.py build/gds/ota.gds --png doc/ota_layout.png
 
 CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_hot

@@ -56,7 +56,7 @@ cloadp_prompt outp_prompt 0 5p
 cloadn_prompt outn_prompt 0 5p
 
 .control
-save v(en) v(clk_high) v(clk_low) v(clk_early) v(outp_high) v(outn_high) v(outp_low) v(outn_low) v(outp_early) v(outn_early) v(clk_prompt) v(outp_prompt) v(outn_prompt) v(ready_high)
+save v(en) v(clk_high) v(clk_low) v(clk_early) v(outp_high) v(outn_high) v(outp_low) v(outn_low) v(outp_early) v(outn_early) v(clk_prompt) v(outp_prompt) v(outn_prompt) v(ready_high) v(ready_prompt)
 tran 0.1n 2300n 0 0.25n
 let en = v(en)
 let clk_high = v(clk_high)
@@ -68,8 +68,9 @@ let vout_early = v(outp_early) - v(outn_early)
 let clk_prompt = v(clk_prompt)
 let vout_prompt = v(outp_prompt) - v(outn_prompt)
 let ready = v(ready_high)
+let ready_prompt = v(ready_prompt)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat en ready clk_high vout_high clk_low vout_low clk_early vout_early clk_prompt vout_prompt
+wrdata wake.dat en ready clk_high vout_high clk_low vout_low clk_early vout_early clk_prompt vout_prompt ready_prompt
 .endc
 .end
