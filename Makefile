@@ -61,3 +61,5 @@ crossings: layout
 
 clean:
 	rm -rf build
+
+include mk/characterise.mk
