@@ -233,7 +233,10 @@ Nothing was simulated. The numbering continues from the tables above.
      - serious
      - The model takes T(s) at the hold point of the final value, and the
        hold delay and gate resistance from the phase generator's bench.
-     - model_agreement, pending with the model
+       The whole measured T(s) is inverted, which also follows the slow
+       tail of the Rz-Cc doublet.
+     - model_agreement (model bench), at most 4.5% at every corner on the
+       extracted ota
    * - 20
      - The CMFB bridge capacitors had their top plate on the outputs, while
        the layout puts it on mid and LVS compares MIM plates.

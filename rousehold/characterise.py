@@ -366,14 +366,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m rousehold.characterise {{{','.join(BENCHES)}}} | summary ROOT ...", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[argv[1]](post.run_folder(), post.supply())
-    except (MeasureError, KeyError) as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.report(argv[1], BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

@@ -252,18 +252,23 @@ def noise(folder, vdd):
 BENCHES = {"noise": noise, "hold_loop": hold_loop, "track_hold": track_hold, "wake": wake, "power": power, "offset": offset, "long_hold": long_hold}
 
 
+def report(name, measurement):
+    """Print the figures of one run as name = value, or the reason there are none."""
+    try:
+        figures = measurement(run_folder(), supply())
+    except (MeasureError, KeyError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0
+
+
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
         print(f"usage: python3 -m rousehold.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    try:
-        figures = BENCHES[argv[1]](run_folder(), supply())
-    except (MeasureError, KeyError) as error:
-        print(f"{argv[1]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(argv[1], BENCHES[argv[1]])
 
 
 if __name__ == "__main__":

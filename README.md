@@ -63,7 +63,14 @@ Run the tests (measurement unit tests, the layout, `signoff run` on every config
 make test
 ```
 
-`make crossings` runs the block benches at crossings beyond the signed-off corners; its results are recorded in [doc/crossings.md](doc/crossings.md).
+Runs outside CI, each recorded in doc/:
+
+| Command | What it runs | Record |
+|---|---|---|
+| `make model` | the model bench and the noise bench at the five corners, then the model's long records: SNDR against amplitude, settling beside the transistors, the hold-loop Bode plot | doc/model_*.png, doc/hold_loop_bode.png, build/model/summary.md, [datasheet](doc/datasheet.md) |
+| `make characterise` | energy of one wake, linear output range and least track time (sweeps/characterise.toml) | [doc/characterisation.md](doc/characterisation.md) |
+| `make crossings` | the block benches at crossings beyond the signed-off corners | [doc/crossings.md](doc/crossings.md) |
+| `make figures` | track and hold and wake at tt, and the layout picture | doc/track_hold_tt.png, doc/wake_tt.png, doc/ota_layout.png |
 
 ## Layout of the repository
 
@@ -71,11 +78,11 @@ make test
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits, and the top cell rousehold |
 | layout/ | the klayout.db script that draws the ota |
-| benches/ | ngspice decks, one for each row's bench |
-| rousehold/ | measurement code that turns bench waveforms into figures, and plots |
-| tests/ | unit tests of the measurement code, on synthetic records that the tests build; tests/cases/ holds the planted layout fault |
+| benches/ | ngspice decks, one for each row's bench; benches/model/ holds the decks that only the model bench runs |
+| rousehold/ | measurement code that turns bench waveforms into figures, the settling model (model.py) and its command bench (model_bench.py), characterisation and plots |
+| tests/ | unit tests of the measurement code and the model, on synthetic records that the tests build; tests/cases/ holds the planted faults |
 | signoff/ | the sign-off configurations (the driver, and the drawn ota on its own), the copy of the locked limits, and the pending list |
 | sweeps/ | configurations for runs outside CI |
-| doc/ | datasheet, design review, design notes, crossings |
+| doc/ | datasheet, design review, design notes, characterisation, crossings |
 
 The phase generator is a transistor-level gate circuit inside sample_hold. The driver has no clocked logic, so there is no RTL, logic bench or digital flow.

@@ -69,3 +69,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **p-side injection read a negative loop gain at full swing.** At -1 V and ss_hot, outn sits at 1.4 V with its PMOS near triode, and the voltage ratio of the p side alone came out negative. hold_loop now takes the differential voltage and current ratios of both sides.
 
 **First hold edge before ready.** With the first clk fall 600 ns after en, ready came at 585 ns at ss_cold, and on one mismatch seed it came after the fall, so the hold was skipped as designed and the bench judged the wrong sample. The ready capacitor was cut from 1.7 to 1.35 pF, which moved ready to 268 to 468 ns over the corners (wake). The wake bench adds a hub that drops clk about 20 ns after it sees ready, and the held output is within 0.1% 323 to 593 ns after en, so the OTA has recovered by ready. track_hold, offset and long_hold start their first hold 800 ns after en.
+
+**Outputs left apart after a short track at ss_cold.** After a +1 V hold, 50 to 100 ns of track leaves 0.45 to 0.48 V between the outputs at ss_cold, 0.24 V at ss_hot and 28 mV at tt (track_time, `make characterise`), and the -1 V step that follows starts from there. track_hold's 112 ns at ss_cold is such a 1.4 V step. The probable cause, not yet confirmed by a run, is the first-stage short: it is a regular-threshold transmission gate, and with o1 near 0.80 V on 1.62 V its pfet is below threshold and its nfet barely above at ss_cold, so Cc keeps much of its hold-phase charge while the output equaliser pulls against the second stage. Every row is met with it. An LVT short in the ota would need a layout change and is left for a later revision.
+
+**Slow settling tail from the Rz-Cc doublet.** A crossover of 38 to 60 MHz alone would give the linear settling a time constant of 3 to 4 ns. The transistor step and a small-signal step of the frozen hold loop both showed a tail of about 10 ns at ss_hot and ss_cold, holding 11 to 13% of the error after 10 ns. The zero of Rz and Cc sits 10 to 20% below p2 at the resistor-high corners, and the closed loop keeps a pole near the zero. The model therefore takes the whole measured T(s) at the hold point of the final value and inverts T/(1 + T), which follows the tail to within 5% of the settling time at every corner (model bench).
+
