@@ -21,13 +21,13 @@ Rousehold is a fully differential flip-around sample-and-hold driver on the SKY1
 
 ## Results
 
-Figures from the CI run of `make test` (a whole `signoff run signoff/rousehold.toml`) on a clean clone, with the ota simulated from its extracted layout and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C).
+Figures from the CI run of `make test` (a whole `signoff run` of every configuration in signoff/) on a clean clone of the commit that carries this table, with the ota simulated from its extracted layout and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | open-loop differential DC gain | at least 70 dB | 96.0 dB | ss_hot_lowrc | met, extracted ota |
-| hold-loop phase margin, differential | at least 55 deg | 68.0 deg | ff_hot | met, extracted ota |
-| hold-loop phase margin, common mode | at least 45 deg | 59.3 deg | ss_hot_lowrc | met, extracted ota |
+| hold-loop phase margin, differential | at least 55 deg | 61.9 deg | ff_hot | met, extracted ota |
+| hold-loop phase margin, common mode | at least 45 deg | 70.1 deg | ff_hot | met, extracted ota |
 | 1 V step to 0.1% after the hold edge | at most 200 ns | 112.0 ns | ss_cold | met, extracted ota |
 | wake, en to held output within 0.1% | at most 1000 ns | 736.3 ns | ss_cold | met, extracted ota |
 | active supply current | at most 1.4 mA | 0.829 mA | tt | met, extracted ota |
@@ -35,11 +35,13 @@ Figures from the CI run of `make test` (a whole `signoff run signoff/rousehold.t
 | input-referred offset, 3-sigma | within 12 mV | -4.7 mV | tt, 40 seeds | met, extracted ota |
 | held output against the sampled input | at most 2 mV | 0.54 mV | tt | met, extracted ota |
 | bias start-up | at most 500 ns | 234.5 ns | ss_hot | met |
-| model against transistors | at most 15% | | | not built (pending) |
+| model against transistors, 0.1% settling | at most 15% | 4.5% | ss_hot | met, model against the extracted ota |
 | settling at the slow corners (stretch) | at most 120 ns | 112.0 ns | ss_cold | met, extracted ota |
-| sampled noise, estimate from .noise (stretch) | at most 300 uV | 204.4 uV | ff_hot | met |
+| sampled noise, estimate from .noise (stretch) | at most 300 uV | 205.8 uV | ff_hot | met, extracted ota |
 
-The project's own rows are met as well: settling over five mismatch seeds at ss_cold (118.7 ns at worst), the held value at the ends of the input common-mode and vcmi ranges (0.57 mV), the open-loop gain at +/-1 V output (76.1 dB against 70), the least first-stage Vds - Vdsat in hold (69.7 mV against 50, schematic sub-blocks), no hold before a valid clk fall, common-mode drift and droop over a 5 us hold, and phase-generator non-overlap and ordering. The drawn ota passes its own configuration, signoff/ota.toml, with SIGNOFF PASS (DRC, LVS, extraction, its gain row and its planted layout fault). What is not built yet stands in [signoff/pending](signoff/pending), which CI prints.
+The project's own rows are met as well: settling over five mismatch seeds at ss_cold (118.7 ns at worst), the held value at the ends of the input common-mode and vcmi ranges (0.57 mV), the open-loop gain at +/-1 V output (76.1 dB against 70), the least first-stage Vds - Vdsat in hold (69.7 mV against 50, schematic sub-blocks), no hold before a valid clk fall, common-mode drift and droop over a 5 us hold, and phase-generator non-overlap and ordering. The three planted circuit faults are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
+
+The release run, `signoff run signoff/rousehold.toml --release`, was run once and ended `SIGNOFF PASS` (exit 0). It ran on the tree of commit 6e0085d, and during the run commit c17d2ce regrouped the post scripts' printing and the documents without changing any printed figure. Its figures are those above.
 
 ## Use
 
