@@ -126,6 +126,14 @@ def step_waveform(parameters, times, steps_v=FULL_SCALE_V):
     return np.copysign(output, np.asarray(steps_v, dtype=float) * np.ones_like(output))
 
 
+def gate_time_constant(parameters):
+    """Hold gate against its sampling capacitor, s.
+
+    The gate is inside the measured T(s) already, so this is a check that it adds no term of its own.
+    """
+    return parameters.hold_gate_ohm * parameters.sampling_capacitance_f
+
+
 def loop_gain_at(parameters, level_v):
     """DC loop gain at a held level, even in the level, between 0 V and full scale."""
     share = (level_v / FULL_SCALE_V) ** 2

@@ -190,6 +190,7 @@ def main():
         "linear_start_mv": predicted.linear_start_v * 1e3,
         "slew_v_per_us": values.slew_rate_v_per_s * 1e-6,
         "r_hold_ohm": values.hold_gate_ohm,
+        "gate_tau_ns": model.gate_time_constant(values) * 1e9,
         "cs_pf": values.sampling_capacitance_f * 1e12,
         "loop_gain_zero_db": 20 * np.log10(values.loop_gain_zero),
         "loop_gain_full_scale_db": 20 * np.log10(values.loop_gain_full_scale),

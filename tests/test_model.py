@@ -97,6 +97,10 @@ def test_garbled_loop_record_fails(damage):
         model.closed_loop_step(frequencies, loop)
 
 
+def test_gate_time_constant():
+    assert model.gate_time_constant(parameters(one_pole(50e6))) == pytest.approx(0.5e-9)
+
+
 def test_kt_c_of_one_picofarad():
     assert model.sampled_noise(1e-12, 300.0) == pytest.approx(64.36e-6, rel=1e-3)
 

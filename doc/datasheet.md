@@ -224,9 +224,10 @@ rousehold/model.py predicts the 0.1% settling time of a hold step as three parts
 | differential slew rate (V/us) | ota_step | 34.6 | 21.1 | 29.3 | 52.3 | 53.6 |
 | step left to linear settling (mV) | | 142 | 98 | 158 | 231 | 196 |
 | hold-gate resistance (Ohm) | hold_loop operating point | 79 | 189 | 150 | 151 | 74 |
+| hold gate with its sampling capacitor (ns) | | 0.08 | 0.22 | 0.17 | 0.14 | 0.07 |
 | sampling capacitor (pF) | MIM at the corner | 1.02 | 1.14 | 1.14 | 0.90 | 0.90 |
 
-The linear part is the step response of T/(1 + T), where T(s) is the measured loop gain at the hold point of the step's final value, obtained as twice the inverse transform of Re{T/(1 + T)}. It is normalised to its final value, so the finite-gain error is a separate term. The loop slews until the part of the step that is left is small enough for the steepest slope of that response to stay within the slew rate. The linear response is not that of a single crossover and margin. The zero of Rz and Cc sits below p2 at the resistor-high corners (see Pole-zero cancellation), and the resulting doublet slows the tail. After 10 ns a small step still has 11 to 13% of its error left at ss_cold and ss_hot and 6% at tt, where one pole at the crossover would leave 3 to 5%, and that remainder decays with a time constant near 10 ns. The model follows it because it uses the whole measured T(s).
+The hold gates are inside the measured T(s), and their time constant with the sampling capacitor is 0.22 ns at most, so they add no term of their own. The linear part is the step response of T/(1 + T), where T(s) is the measured loop gain at the hold point of the step's final value, obtained as twice the inverse transform of Re{T/(1 + T)}. It is normalised to its final value, so the finite-gain error is a separate term. The loop slews until the part of the step that is left is small enough for the steepest slope of that response to stay within the slew rate. The linear response is not that of a single crossover and margin. The zero of Rz and Cc sits below p2 at the resistor-high corners (see Pole-zero cancellation), and the resulting doublet slows the tail. After 10 ns a small step still has 11 to 13% of its error left at ss_cold and ss_hot and 6% at tt, where one pole at the crossover would leave 3 to 5%, and that remainder decays with a time constant near 10 ns. The model follows it because it uses the whole measured T(s).
 
 ![settling, model and transistors](model_settling.png)
 
