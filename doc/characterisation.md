@@ -18,4 +18,4 @@ These figures come from `make characterise` (sweeps/characterise.toml, outside C
 
 The linear range is the largest swept amplitude at which that amplitude and every smaller one keep the held error within the specification's 2 mV. Above it the second stage leaves saturation on the high output and the error grows to tens of millivolts.
 
-The least track time is the shortest swept clk-high time after a +1 V hold at which the following -1 V hold still settles within 200 ns with at most 2 mV of held error, at that time and at every longer one. The held error limits it at every corner, because the sampling capacitors are not yet charged to the input. The output is not equalised to zero either (up to 478 mV left at ss_cold), which lengthens the next step but not beyond the limit.
+The least track time is the shortest swept clk-high time after a +1 V hold at which the following -1 V hold still settles within 200 ns with at most 2 mV of held error, at that time and at every longer one. The held error limits it at every corner, and the settling time never does. The output is not equalised to zero either (up to 478 mV left at ss_cold), which lengthens the next step but not beyond the limit.

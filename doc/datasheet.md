@@ -112,7 +112,7 @@ The plot shows the whole driver waking at tt with the extracted ota, with a hub 
 | least track time (ns) | 30 | 50 | 50 | 50 | 25 | track_time, make characterise |
 | 1 V step to 0.1% after the hold edge (ns, at most 200) | 56.6 | 112.0 | 79.7 | 50.1 | 35.4 | track_hold, release run |
 
-The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.8 mV at 40 ns of track, because the sampling capacitors have not yet followed a full-scale input reversal through the input gates and the 1 kOhm source. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
+The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.8 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
 
 ## Operating point
 
