@@ -158,6 +158,7 @@ Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the se
 | ff_hot | 36.9 | 50.5 | 95 | 1.55 | 2.76 |
 
 The zero follows p2 within 6% at tt and within 21% at the slow corners. With low resistors it moves 27 to 37% above p2, because gm2 is the gm of a pfet_01v8_lvt, which the NMOS constant-gm core does not set exactly.
+
 ## Performance
 
 Extracted figures are from the release run (`signoff run signoff/rousehold.toml --release`), with the ota simulated from its extracted layout (capacitance only) and bias and sample_hold as schematics. Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0`). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model`). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
@@ -208,9 +209,9 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 ![hold loop at +1 V](hold_loop_bode.png)
 
-The plot shows the differential loop gain of the whole driver frozen in hold at +1 V at each corner, extracted ota (hold_loop as run by the model bench, `make model`). The phase margins in the table are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At +/-1 V and 1.62 V the high output leaves its PMOS near triode, and the low-frequency loop gain falls from 99 to 84 dB at ss_hot and from 96 to 76 dB at ss_hot_lowrc. The crossover hardly moves, because it is set by the first stage and Cc.
+The plot shows the differential loop gain of the whole driver frozen in hold at +1 V at each corner, extracted ota (hold_loop as run by the model bench, `make model`). The phase margins in the table are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At +/-1 V and 1.62 V the high output leaves its PMOS near triode, and the low-frequency loop gain falls from 99 to 84 dB at ss_hot and from 96 to 76 dB at ss_hot_lowrc. The crossover falls by less than 20% (45.6 to 37.6 MHz at ss_hot), because the first stage and Cc set it.
 
-The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within 2 mV of their hold level against the junction leakage at 85 C. The common-mode loop gain is taken at the CMFB pair's error, from the averager midpoint with an AC source on vcm: T = v(mid)/(K v(vcm) - v(mid)), where K is the gain from vcm to mid where the response is flat below 100 kHz (0.95 to 0.98 at every corner). The estimate from the output common mode's response, normalised in the same way, is printed beside it as pm_cm_closed_deg (61.2 to 80.2 deg, extracted). It reads lower, because it takes the averager between the outputs and mid as flat, which its bridges and the pair's gate capacitance are not above a few MHz.
+The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within about 1 mV of their hold level against the junction leakage at 85 C (ss_hot). The post rejects a run whose top plates sit more than 10 mV off. The common-mode loop gain is taken at the CMFB pair's error, from the averager midpoint with an AC source on vcm: T = v(mid)/(K v(vcm) - v(mid)), where K is the gain from vcm to mid where the response is flat below 100 kHz (0.95 to 0.98 at every corner). The estimate from the output common mode's response, normalised in the same way, is printed beside it as pm_cm_closed_deg (61.2 to 80.2 deg, extracted). It reads lower, because it takes the averager between the outputs and mid as flat, which its bridges and the pair's gate capacitance are not above a few MHz.
 
 ## Settling model
 
