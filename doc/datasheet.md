@@ -145,6 +145,7 @@ Vds - Vdsat of one finger on each side of every first-stage group, the smaller o
 | least in hold (stack_margin, at least 50) | 124 | 70 | 131 | 89 | 71 |
 
 At 1.62 V the track-phase input level is 90 mV below the hold level, so the tail has the least room in track (16 mV at ss_hot_lowrc). At 1.98 V it is 90 mV above, and the PMOS cascode is the tightest device because the first-stage output sits at vdd less the second stage's Vsg. The second-stage PMOS is in triode at a 1.4 V output on 1.62 V (-88 mV at ss_hot_lowrc), which the gain at full swing below includes.
+
 ## Pole-zero cancellation
 
 Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. ota_op computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in its AC sweep (schematic, release run).
@@ -268,6 +269,7 @@ Extracted wiring capacitance from the release run's extraction, against the plan
 | outn | 278.2 | 140.9 (Cc), 21.2 (bridge) | 100 |
 
 The sides match within 1.2 fF on o1 and 0.3 fF on the outputs, against 2 fF. Both budgets are exceeded. On o1, 31 fF is the second-stage gate's own overlap to its contacts and about 13 fF the PMOS cascode drains, so 50 fF can't be reached at these device sizes. On the outputs Magic counts the metal-4 top plate over the metal-3 bottom plate as wiring, which makes Cc about 4.3% larger than drawn, and the bottom plates add about 50 fF to the substrate. The remaining 115 fF on each output is wiring and device contacts. These loads are included in every extracted figure above.
+
 ## Changes from the reference design
 
 The starting design is the fully differential two-stage OTA of the CMOS OpAmp Course Project (sections 3 and 4), sized with generic 1.8 V models and without power-down. The changes carried to SKY130 are listed below.
@@ -286,6 +288,7 @@ The starting design is the fully differential two-stage OTA of the CMOS OpAmp Co
 | bias | resistor-referenced diode chain, 10 kOhm | constant-gm core, 7.1 kOhm res_high_po, start-up, power-down, ready | gm tracks 1/R of the same resistor as Rz; power-down and wake |
 | sampling | none | flip-around with 1 pF MIM per side and LVT gates | kT/C noise near 100 uV at 85 C |
 | supply current | about 1.3 mA in the OTA (572 uA a side in the second stage) | 0.83 mA for the whole driver at tt | the 1.4 mA budget holds the bias, phases and drivers as well |
+
 ## Verification
 
 Every bench is a plain ngspice deck in benches/, run by `signoff` at the five corners. Inputs come through 1 kOhm per side, clk and en through 100 Ohm with 1 ns edges, vcm and vcmi through 100 Ohm, and each output carries 5 pF. Benches that contain the ota use its extracted layout, except ota_op.
@@ -318,6 +321,7 @@ Four planted faults check that the sign-off catches a designer's slips. Each is 
 | second_stage_half_width | both second-stage rows drawn 10 um wide instead of 20, which lowers the loop gain that the model uses | gain_swing row |
 | startup_pullup_short | the bias start-up pull-up written with L = 2 instead of 20, so the kick stays partly on after start-up | bias_startup row |
 | ready_gate_bypassed | the phase generator's ready gate fed en twice, so a clk fall before ready starts a hold | phase_spurious row |
+
 ## Limitations
 
 - The p-well to deep n-well junctions of the switches are a stand-in diode written from the PDK's pw2dn figures without series resistance, because the PDK's own diode stops the transient in ngspice.
