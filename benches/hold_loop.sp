@@ -40,9 +40,8 @@ foreach level 0 1 -1
   alter @ibreakn[acmag] = 0
   alter @vvcm[acmag] = 1
   ac dec 20 10 10g
-  let h = (v(outp) + v(outn)) / 2 / v(vcm)
   let hm = v(xota.xcmfb.mid) / v(vcm)
-  wrdata hold_loop_cm_{$level}.dat h hm
+  wrdata hold_loop_cm_{$level}.dat hm
   alter @vvcm[acmag] = 0
 end
 .endc

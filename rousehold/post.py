@@ -195,7 +195,7 @@ def top_plates(point, where):
 
 
 def hold_loop(folder, vdd):
-    margins = {"diff": [], "cm": [], "cm_closed": []}
+    margins = {"diff": [], "cm": []}
     references, gates = [], []
     figures = {}
     for level in ("0", "1", "-1"):
@@ -215,13 +215,11 @@ def hold_loop(folder, vdd):
         loop = [measure.double_injection(tv, ti) for tv, ti in
                 zip(measure.complex_column(voltage, "tv"), measure.complex_column(current, "ti"))]
         margins["diff"].append(measure.phase_margin(frequencies, loop)[::-1])
-        for mode, name in (("cm", "hm"), ("cm_closed", "h")):
-            follower = measure.complex_column(common, name)
-            reference = mid_band(frequencies, follower)
-            loop = [measure.follower_loop_gain(h, follower[reference]) for h in follower[reference + 1:]]
-            margins[mode].append(measure.phase_margin(frequencies[reference + 1:], loop)[::-1])
-            if mode == "cm":
-                references.append(abs(follower[reference]))
+        follower = measure.complex_column(common, "hm")
+        reference = mid_band(frequencies, follower)
+        loop = [measure.follower_loop_gain(h, follower[reference]) for h in follower[reference + 1:]]
+        margins["cm"].append(measure.phase_margin(frequencies[reference + 1:], loop)[::-1])
+        references.append(abs(follower[reference]))
     for mode, pairs in margins.items():
         margin, unity = worst(pairs, key=lambda pair: -pair[0])
         figures[f"pm_{mode}_deg"] = margin

@@ -117,16 +117,13 @@ def test_hold_loop_takes_the_smallest_margin(tmp_path, order):
         forward = [loop(f) * (1 + ratio) for f in frequencies]
         write_complex(tmp_path / f"hold_loop_tv_{level}.dat", frequencies, tv=[t + ratio for t in forward])
         write_complex(tmp_path / f"hold_loop_ti_{level}.dat", frequencies, ti=[(t + 1) / ratio for t in forward])
-        output = two_pole(500, 20e3, 2 * second_pole)
         error = two_pole(300, 20e3, 3 * second_pole)
         reference = {10e6: 1.43, 30e6: 1.2, 60e6: 1.1}[second_pole]
         write_complex(tmp_path / f"hold_loop_cm_{level}.dat", frequencies,
-                      h=[2.3 * output(f) / (1 + output(f)) for f in frequencies],
                       hm=[reference * error(f) / (1 + error(f)) for f in frequencies])
     figures = post.hold_loop(str(tmp_path), VDD)
     assert figures["pm_diff_deg"] == pytest.approx(exact_margin(two_pole(3e4, 1e3, 10e6)), abs=0.5)
     assert figures["pm_cm_deg"] == pytest.approx(exact_margin(two_pole(300, 20e3, 30e6)), abs=1.0)
-    assert figures["pm_cm_closed_deg"] == pytest.approx(exact_margin(two_pole(500, 20e3, 20e6)), abs=1.0)
     assert figures["cm_reference_gain"] == pytest.approx(1.43, rel=0.01)
     assert figures["r_hold_ohm"] == pytest.approx(905)
 

@@ -212,7 +212,7 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 The plot shows the differential loop gain of the whole driver frozen in hold at +1 V at each corner, extracted ota (hold_loop as run by the model bench, `make model`). The phase margins in the table are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At +/-1 V and 1.62 V the high output leaves its PMOS near triode, and the low-frequency loop gain falls from 99 to 84 dB at ss_hot and from 96 to 76 dB at ss_hot_lowrc. The crossover falls by less than 20% (45.6 to 37.6 MHz at ss_hot), because the first stage and Cc set it.
 
-The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within about 1 mV of their hold level against the junction leakage at 85 C (ss_hot). The post rejects a run whose top plates sit more than 10 mV off. The common-mode loop gain is taken at the CMFB pair's error, from the averager midpoint with an AC source on vcm: T = v(mid)/(K v(vcm) - v(mid)), where K is the gain from vcm to mid where the response is flat below 100 kHz (0.95 to 0.98 at every corner). The estimate from the output common mode's response, normalised in the same way, is printed beside it as pm_cm_closed_deg (61.2 to 80.2 deg, extracted). It reads lower, because it takes the averager between the outputs and mid as flat, which its bridges and the pair's gate capacitance are not above a few MHz.
+The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within about 1 mV of their hold level against the junction leakage at 85 C (ss_hot). The post rejects a run whose top plates sit more than 10 mV off. The common-mode loop gain is taken at the CMFB pair's error, from the averager midpoint with an AC source on vcm: T = v(mid)/(K v(vcm) - v(mid)), where K is the gain from vcm to mid where the response is flat below 100 kHz (0.95 to 0.98 at every corner).
 
 ## Settling model
 
@@ -300,7 +300,7 @@ Every bench is a plain ngspice deck in benches/, run by `signoff` at the five co
 | ota_op | OTA built from its sub-blocks on the schematic, so that device probes exist | stack_margin_mv and each group's margin in hold and track, p2_mhz, z_mhz |
 | ota_step | OTA in a capacitive feedback configuration, 1 V step | t_settle_ns, slew_v_per_us (no row; the model runs it) |
 | phases | sample_hold alone with a stand-in for the OTA output | gap_ns, spurious_holds, hold_delay_ns, tie delays, junction voltages |
-| hold_loop | whole driver frozen in hold at 0 and +/-1 V, loop broken at the OTA inputs, AC source on vcm | pm_diff_deg, pm_cm_deg, pm_cm_closed_deg, r_hold_ohm |
+| hold_loop | whole driver frozen in hold at 0 and +/-1 V, loop broken at the OTA inputs, AC source on vcm | pm_diff_deg, pm_cm_deg, r_hold_ohm |
 | track_hold | whole driver, samples of +1 V, -1 V and 0.25 V, the input reversed during each hold; also at the ends of the input and vcmi ranges | t_settle_ns, held_error_mv |
 | wake | whole driver from power-down, four cases of en, clk and ready | t_wake_ns, spurious_hold_mv |
 | power | one clock period awake, then 10 us asleep with a full-scale input | i_active_ma, i_pd_ua |

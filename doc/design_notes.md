@@ -74,3 +74,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Slow settling tail from the Rz-Cc doublet.** A crossover of 38 to 60 MHz alone would give the linear settling a time constant of 3 to 4 ns. The transistor step and a small-signal step of the frozen hold loop both showed a tail of about 10 ns at ss_hot and ss_cold, holding 11 to 13% of the error after 10 ns. The zero of Rz and Cc sits 10 to 20% below p2 at the resistor-high corners, and the closed loop keeps a pole near the zero. The model therefore takes the whole measured T(s) at the hold point of the final value and inverts T/(1 + T), which follows the tail to within 5% of the settling time at every corner (model bench).
 
+**A cross-check that voided the loop rows.** hold_loop also printed pm_cm_closed_deg, a common-mode margin estimated from the output common mode's response, which reads low because it takes the averager as flat. When that estimate could not be formed (a trial with Cc drawn at 2 pF a side while the planted faults were chosen), the post failed as a whole and pm_diff went unmeasured. The estimate is gone, and the bench writes only the averager midpoint's response.
+
