@@ -1,5 +1,6 @@
 import cmath
 import math
+import re
 
 
 class MeasureError(ValueError):
@@ -35,6 +36,22 @@ def read_table(path, rows=2):
                 raise MeasureError(f"{path}:{number}: {name} is not finite")
             columns[name].append(value)
     return columns
+
+
+FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+def printed_figures(lines):
+    """Figures that a run printed as name = value, one to a line."""
+    figures = {}
+    for line in lines:
+        match = FIGURE_LINE.match(line.strip())
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"figure {match.group(1)} is not a number: {match.group(2)}") from error
+    return figures
 
 
 def complex_column(columns, name):

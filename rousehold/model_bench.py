@@ -13,7 +13,6 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIBRARY = ("bias", "ota", "sample_hold", "ota_stage1", "ota_stage2", "cmfb", "clock_phases")
 LIBRARY_INCLUDE = re.compile(r"^\.include\s+\S*cells/(%s)\.spice\s*$" % "|".join(LIBRARY), re.IGNORECASE)
 RELATIVE_INCLUDE = re.compile(r"^\.include\s+([^/\s]\S*)\s*$", re.IGNORECASE)
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 SPICE_ERROR = re.compile(r"^(error|fatal)\b|simulation\(s\) aborted|no such vector|is not available", re.IGNORECASE)
 
 BLOCK_RUNS = {
@@ -89,12 +88,7 @@ def simulate(name, source, params=None):
     failures = [line for line in text if SPICE_ERROR.search(line.strip())]
     if done.returncode != 0 or failures:
         raise MeasureError(f"{name}: ngspice failed ({done.returncode}): {failures[:3]}")
-    figures = {}
-    for line in text:
-        match = FIGURE.match(line.strip())
-        if match:
-            figures[match.group(1)] = float(match.group(2))
-    return figures, folder
+    return measure.printed_figures(text), folder
 
 
 def figure(figures, name, run):
@@ -104,13 +98,8 @@ def figure(figures, name, run):
 
 
 def loop_gain(folder, level):
-    voltage = measure.read_table(os.path.join(folder, f"hold_loop_tv_{level}.dat"))
-    current = measure.read_table(os.path.join(folder, f"hold_loop_ti_{level}.dat"))
-    if voltage["frequency"] != current["frequency"]:
-        raise MeasureError(f"hold loop at {level} V: sweeps differ in frequency")
-    values = [measure.double_injection(tv, ti) for tv, ti in
-              zip(measure.complex_column(voltage, "tv"), measure.complex_column(current, "ti"))]
-    return np.array(voltage["frequency"]), np.array(values)
+    frequencies, loop = post.loop_gain(folder, level)
+    return np.array(frequencies), np.array(loop)
 
 
 def sampling_capacitor(netlist):

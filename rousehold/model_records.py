@@ -17,13 +17,8 @@ RECORD_SAMPLES = 8192
 
 
 def figures_of(path):
-    figures = {}
     with open(path) as handle:
-        for line in handle:
-            name, equals, value = line.partition(" = ")
-            if equals:
-                figures[name.strip()] = float(value)
-    return figures
+        return measure.printed_figures(handle)
 
 
 def corner_parameters(folder, corner):

@@ -194,6 +194,17 @@ def top_plates(point, where):
         raise MeasureError(f"{where} the top plates sit {1e3 * error:.0f} mV from the hold level")
 
 
+def loop_gain(folder, level):
+    """Differential loop gain at one hold level, from the voltage and current injection records."""
+    voltage = measure.read_table(os.path.join(folder, f"hold_loop_tv_{level}.dat"))
+    current = measure.read_table(os.path.join(folder, f"hold_loop_ti_{level}.dat"))
+    if current["frequency"] != voltage["frequency"]:
+        raise MeasureError(f"at {level} V the injection sweeps differ in frequency")
+    loop = [measure.double_injection(tv, ti) for tv, ti in
+            zip(measure.complex_column(voltage, "tv"), measure.complex_column(current, "ti"))]
+    return voltage["frequency"], loop
+
+
 def hold_loop(folder, vdd):
     margins = {"diff": [], "cm": []}
     references, gates = [], []
@@ -206,14 +217,10 @@ def hold_loop(folder, vdd):
             raise MeasureError(f"at {level} V the operating point holds {point['vout'][0]:.3f} V")
         top_plates(point, f"at {level} V")
         gates += [point["r_hold_p"][0], point["r_hold_n"][0]]
-        voltage = measure.read_table(os.path.join(folder, f"hold_loop_tv_{level}.dat"))
-        current = measure.read_table(os.path.join(folder, f"hold_loop_ti_{level}.dat"))
+        frequencies, loop = loop_gain(folder, level)
         common = measure.read_table(os.path.join(folder, f"hold_loop_cm_{level}.dat"))
-        frequencies = voltage["frequency"]
-        if current["frequency"] != frequencies or common["frequency"] != frequencies:
+        if common["frequency"] != frequencies:
             raise MeasureError(f"at {level} V the sweeps differ in frequency")
-        loop = [measure.double_injection(tv, ti) for tv, ti in
-                zip(measure.complex_column(voltage, "tv"), measure.complex_column(current, "ti"))]
         margins["diff"].append(measure.phase_margin(frequencies, loop)[::-1])
         follower = measure.complex_column(common, "hm")
         reference = mid_band(frequencies, follower)

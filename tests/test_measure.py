@@ -120,3 +120,13 @@ def test_mean_and_crossing():
     assert measure.crossing(times, values, 1.0, 0.0, rising=False) == pytest.approx(2.5)
     with pytest.raises(MeasureError):
         measure.crossing(times, values, 5.0, 0.0)
+
+
+def test_printed_figures_reads_name_value_lines():
+    lines = ["Note: a deck line", "gain_db = 96.5", "  pm_deg = -61.9  ", "gain_db=1"]
+    assert measure.printed_figures(lines) == {"gain_db": 96.5, "pm_deg": -61.9}
+
+
+def test_printed_figures_rejects_a_garbled_value():
+    with pytest.raises(MeasureError):
+        measure.printed_figures(["slew_v_per_us = 3.4e+x"])
