@@ -5,26 +5,29 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={plength} as={0.29*wp} ad={0.
 .ends phase_inverter
 
 .subckt phase_nand2 a b out vdd vss
-xna out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ two in series
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ two in series
-xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ logic size
-xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.244 ad=0.244 ps=2.26 pd=2.26 $ logic size
+* series devices widened by the stack height
+xna out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.244 ad=0.244 ps=2.26 pd=2.26
+xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.244 ad=0.244 ps=2.26 pd=2.26
 .ends phase_nand2
 
 .subckt phase_nor2 a b out vdd vss
-xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 as=0.731 ad=0.731 ps=5.62 pd=5.62 $ two in series
-xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 as=0.731 ad=0.731 ps=5.62 pd=5.62 $ two in series
-xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ logic size
-xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ logic size
+* series devices widened by the stack height
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 as=0.731 ad=0.731 ps=5.62 pd=5.62
+xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 as=0.731 ad=0.731 ps=5.62 pd=5.62
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends phase_nor2
 
 .subckt phase_nor3 a b c out vdd vss
-xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14 $ three in series
-xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14 $ three in series
-xpc out c mid2 vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14 $ three in series
-xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ logic size
-xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ logic size
-xnc out c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ logic size
+* series devices widened by the stack height
+xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14
+xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14
+xpc out c mid2 vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14
+xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
+xnc out c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
 .ends phase_nor3
 
 .subckt clock_phases vdd vss en ready clk phi_early phi_earlyb phi_track phi_trackb phi_hold phi_holdb
@@ -47,10 +50,11 @@ xrequest_inv request request_b vdd vss phase_inverter
 
 * track side, turn-on delayed
 xtrack_enable request phi_hold track_enable vdd vss phase_nor2
-xtrack_delay1 track_enable track_delay1 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ non-overlap gap
-xtrack_delay2 track_delay1 track_delay2 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ non-overlap gap
-xtrack_delay3 track_delay2 track_delay3 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ non-overlap gap
-xtrack_delay4 track_delay3 track_delay4 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ non-overlap gap
+* non-overlap gap, long-channel inverters
+xtrack_delay1 track_enable track_delay1 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
+xtrack_delay2 track_delay1 track_delay2 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
+xtrack_delay3 track_delay2 track_delay3 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
+xtrack_delay4 track_delay3 track_delay4 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
 xearly_nand track_enable track_delay4 early_b vdd vss phase_nand2
 xearly_inv early_b early vdd vss phase_inverter wn=0.84 wp=2.52 $ drives the lag chain and one driver
 
@@ -59,21 +63,22 @@ xearly_drive early_b phi_early vdd vss phase_inverter wn=0.84 wp=2.52 $ 2 x 2 um
 xearly_driveb early phi_earlyb vdd vss phase_inverter wn=1.26 wp=3.78 $ 2 x 6 um pmos gates
 
 * input gates lag the top-plate gates at both edges
-xlag1 early lag1 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=0.5 plength=0.5 $ early phase lead
-xtrack lag1 track vdd vss phase_inverter wn=0.84 wp=1.68 nlength=0.5 plength=0.5 $ early phase lead
+xlag1 early lag1 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=0.5 plength=0.5
+xtrack lag1 track vdd vss phase_inverter wn=0.84 wp=1.68 nlength=0.5 plength=0.5
 xtrack_inv track track_b vdd vss phase_inverter wn=0.84 wp=1.68
 
 * input gate and equaliser drivers
-xtrack_drive track_b phi_track vdd vss phase_inverter wn=0.84 wp=2.52 $ 2 x 3 um plus 2 um nmos gates
-xtrack_driveb track phi_trackb vdd vss phase_inverter wn=1 wp=3 $ 2 x 8 um plus 4 um pmos gates
-xtrk_drive track_b trk vdd vss phase_inverter wn=0.42 wp=1.26 $ ota short, a few gates
+xtrack_drive track_b phi_track vdd vss phase_inverter wn=1 wp=3 $ 2 x 3 um plus 4 um nmos gates
+xtrack_driveb track phi_trackb vdd vss phase_inverter wn=1.26 wp=3.78 $ 2 x 8 um plus 8 um pmos gates
+xtrk_drive track_b trk vdd vss phase_inverter wn=0.84 wp=2.52 $ ota short, 10 um lvt nmos and its pmos driver
 
 * hold side, waits for the track gates and trk
 xhold_enable request_b phi_track trk hold_enable vdd vss phase_nor3
-xhold_delay1 hold_enable hold_delay1 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ non-overlap gap
-xhold_delay2 hold_delay1 hold_delay2 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ non-overlap gap
-xhold_delay3 hold_delay2 hold_delay3 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ non-overlap gap
-xhold_delay4 hold_delay3 hold_delay4 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ non-overlap gap
+* non-overlap gap, long-channel inverters
+xhold_delay1 hold_enable hold_delay1 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
+xhold_delay2 hold_delay1 hold_delay2 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
+xhold_delay3 hold_delay2 hold_delay3 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
+xhold_delay4 hold_delay3 hold_delay4 vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
 xhold_nand hold_enable hold_delay4 hold_b vdd vss phase_nand2
 xhold_inv hold_b hold vdd vss phase_inverter wn=0.84 wp=2.52 $ drives the large pmos driver
 
@@ -91,10 +96,10 @@ xtrack_slow2 track_slow_b track_slow vdd vss phase_inverter
 xlate_track_nand track_enable track_slow late_trackb vdd vss phase_nand2
 xlate_track_inv late_trackb late_track vdd vss phase_inverter
 
-* hold body delay
-xhold_res phi_hold hold_rc vss sky130_fd_pr__res_high_po_0p35 l=60 $ about 62 kohm
-xhold_cap hold_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, tie 16 to 28 ns after the gate over corners
-xhold_slow1 hold_rc hold_slow_b vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1 $ slow input, low crowbar
+* hold body delay, sized as the track one
+xhold_res phi_hold hold_rc vss sky130_fd_pr__res_high_po_0p35 l=60
+xhold_cap hold_rc vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xhold_slow1 hold_rc hold_slow_b vdd vss phase_inverter wn=0.42 wp=0.84 nlength=1 plength=1
 xhold_slow2 hold_slow_b hold_slow vdd vss phase_inverter
 xlate_hold_nand hold_enable hold_slow late_holdb vdd vss phase_nand2
 xlate_hold_inv late_holdb late_hold vdd vss phase_inverter

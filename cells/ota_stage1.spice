@@ -39,12 +39,13 @@ xsrn3 sn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 as=7.25 ad=7.25 ps=50.
 * vbnc replica
 * The follower pins rt at the tail node whatever the input level. vbnc sits a level shift and
 * a diode at cascode density above rt, so the pair keeps a vds of about iu times the shift.
-xrfp1 vdd inp rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half a pair side
-xrfp2 vdd inp rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half a pair side
-xrfn1 vdd inn rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half a pair side
-xrfn2 vdd inn rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ half a pair side
-xrtail1 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ half the tail for the follower
-xrtail2 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58 $ half the tail for the follower
+* followers, half a pair side each, and their tail
+xrfp1 vdd inp rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrfp2 vdd inp rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrfn1 vdd inn rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrfn2 vdd inn rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xrtail1 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
+xrtail2 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
 xrtail3 rt vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ one iu, the stack current
 xrshift rt shift vss sky130_fd_pr__res_high_po_0p35 l=35 $ about 40 kohm, one overdrive and margin at iu
 xrdiode vbnc vbnc shift vss sky130_fd_pr__nfet_01v8 w=2.67 l=0.5 as=0.774 ad=0.774 ps=6.92 pd=6.92 $ cascode current density at iu

@@ -1,6 +1,6 @@
 .subckt rousehold vdd vss en clk ready inp inn vcm vcmi outp outn
 xbias vdd vss en vbn vbpc ready bias
-xota vdd vss en trk xn xp outp outn vcm vbn vbpc ota
+xota vdd vss en trk xn xp outp outn vcm vbn vbpc cmfb cmfb ota
 xsh vdd vss en ready clk inp inn vcmi xp xn outp outn trk sample_hold
 
 * estimated wire load between bias and sample_hold

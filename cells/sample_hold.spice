@@ -38,28 +38,30 @@ xphases vdd vss en ready clk phi_early phi_earlyb phi_track phi_trackb phi_hold 
 + late_track late_trackb late_hold late_holdb trk clock_phases
 
 * sampling capacitors, top plate (c0) on the ota input
-xcsp xp botp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, kT/C about 100 uV differential at 85 C
-xcsn xn botn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, kT/C about 100 uV differential at 85 C
+* 1 pF a side keeps the differential kT/C near 100 uV at 85 C.
+xcsp xp botp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+xcsn xn botn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * input gates, bodies on the input side
+* about 1.3 kohm at ss_cold, so the bottom plate settles to 0.1% in 40 ns
 xinput_p inp botp phi_track phi_trackb late_track late_trackb vdd vss switched_body_gate
-+ wn=3 wp=8 wrail=2 $ about 1.3 kohm at ss_cold, bottom plate 0.1% in 40 ns
++ wn=3 wp=8 wrail=2
 xinput_n inn botn phi_track phi_trackb late_track late_trackb vdd vss switched_body_gate
-+ wn=3 wp=8 wrail=2 $ about 1.3 kohm at ss_cold, bottom plate 0.1% in 40 ns
++ wn=3 wp=8 wrail=2
 
-* top-plate gates, bodies on vcmi
+* top-plate gates, bodies on vcmi, small because their charge reaches the caps
 xtop_p vcmi xp phi_early phi_earlyb late_track late_trackb vdd vss switched_body_gate
-+ wn=2 wp=6 wrail=1 $ small, their charge reaches the caps
++ wn=2 wp=6 wrail=1
 xtop_n vcmi xn phi_early phi_earlyb late_track late_trackb vdd vss switched_body_gate
-+ wn=2 wp=6 wrail=1 $ small, their charge reaches the caps
++ wn=2 wp=6 wrail=1
 
-* hold gates, bodies on the bottom plates
+* hold gates, bodies on the bottom plates, under 200 ohm at ss_cold over the output swing
 xhold_p botp outp phi_hold phi_holdb late_hold late_holdb vdd vss switched_body_gate
-+ wn=20 wp=60 wrail=4 $ under 200 ohm at ss_cold over the output swing
++ wn=20 wp=60 wrail=4
 xhold_n botn outn phi_hold phi_holdb late_hold late_holdb vdd vss switched_body_gate
-+ wn=20 wp=60 wrail=4 $ under 200 ohm at ss_cold over the output swing
++ wn=20 wp=60 wrail=4
 
 * output equaliser, bodies on the rails
-xequal_n outp phi_track outn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 $ in the substrate, about 2.5 kohm with the pmos at ss_cold
-xequal_p outp phi_trackb outn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ in a vdd n-well
+xequal_n outp phi_track outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ in the substrate, about 1.2 kohm with the pmos at ss_cold
+xequal_p outp phi_trackb outn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58 $ in a vdd n-well
 .ends sample_hold

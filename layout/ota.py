@@ -28,9 +28,11 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def box(name, x1, y1, x2, y2):
+def box(name, x1, y1, x2, y2, mark=None):
     shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layer[name]).insert(shape)
+    drawn = top.shapes(layer[name]).insert(shape)
+    if mark:
+        drawn.set_property(1, mark)
     return shape
 
 
@@ -66,11 +68,11 @@ def implant(kind, x1, y1, x2, y2):
     box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
 
 
-def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1):
-    """one diffusion, gates on the bottom strip unless named in up, None a dummy tied to its outer neighbour
+def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1, marks=None):
+    """one diffusion, gates on the bottom strip unless named in up, None a dummy tied to the source or drain outside it
 
     Each net of order gets its own rail height over the diffusion. Islands side by side must share the order,
-    else two nets would meet on one rail.
+    else two nets would meet on one rail. marks go on the gate shapes over the diffusion, one per gate.
     """
     pitch = l + SD
     x2 = x + len(gates) * pitch + SD
@@ -98,22 +100,15 @@ def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1):
     sides = {}
     for i, net in enumerate(gates):
         gx = x + SD + i * pitch
+        box("poly", gx, y - 0.13, gx + l, y + w + 0.13, marks and marks[i])
         if net is None:
-            outer, mid, pad_y = (centres[0] if i == 0 else centres[-1]), gx + l / 2, y + w + STRIP
-            pad = max(l, 0.27) / 2
-            box("poly", gx, y - 0.13, gx + l, pad_y)
-            box("poly", mid - pad, pad_y, mid + pad, pad_y + 0.37)
-            cuts("licon", mid - 0.085, pad_y + 0.1, mid + 0.085, pad_y + 0.27, 0.17, 0.17)
-            box("npc", mid - 0.185, pad_y, mid + 0.185, pad_y + 0.37)
-            box("li", min(outer, mid) - 0.165, pad_y + 0.1, max(outer, mid) + 0.165, pad_y + 0.27)
-            box("li", outer - 0.085, y + w, outer + 0.085, pad_y + 0.27)
             continue
         side = "up" if net in up else "down"
         sides.setdefault(side, []).append(gx)
         if side == "up":
-            box("poly", gx, y - 0.13, gx + l, y + w + STRIP)
+            box("poly", gx, y + w, gx + l, y + w + STRIP)
         else:
-            box("poly", gx, y - STRIP, gx + l, y + w + 0.13)
+            box("poly", gx, y - STRIP, gx + l, y)
     for side, xs in sides.items():
         net = next(n for n in gates if n is not None and (n in up) == (side == "up"))
         sy = y + w + STRIP if side == "up" else y - STRIP - 0.37
@@ -130,14 +125,32 @@ def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1):
         box("met1", a - 0.06, sy + 0.025, b + 0.06, sy + 0.345)
         rail(net, sy + 0.185, a, b)
 
+    # dummies, gate and both sides on the net outside them, so that LVS drops them as shorted
+    active = [i for i, net in enumerate(gates) if net is not None]
+    pad_y, pad = y + w + STRIP, max(l, 0.27) / 2
+    for run in ([i for i in range(active[0])], [i for i in range(active[-1] + 1, len(gates))]):
+        if not run:
+            continue
+        ties = [centres[i + (i > active[-1])] for i in run]
+        mids = [x + SD + i * pitch + l / 2 for i in run]
+        for mid, tie in zip(mids, ties):
+            box("poly", mid - l / 2, y + w, mid + l / 2, pad_y)
+            box("poly", mid - pad, pad_y, mid + pad, pad_y + 0.37)
+            cuts("licon", mid - 0.085, pad_y + 0.1, mid + 0.085, pad_y + 0.27, 0.17, 0.17)
+            box("npc", mid - 0.185, pad_y, mid + 0.185, pad_y + 0.37)
+            box("li", tie - 0.085, y + w, tie + 0.085, pad_y + 0.27)
+        box("li", min(ties + mids) - 0.165, pad_y + 0.1, max(ties + mids) + 0.165, pad_y + 0.27)
 
-def small(x, y, w, l, sds, gates, kind, top_rails, bottom_rails):
-    """a few minimum devices: sources and drains go up to the rails above, gates down to the rails below"""
+
+def small(x, y, w, l, sds, gates, kind, top_rails, bottom_rails, lvt=False):
+    """a few small devices: sources and drains go up to the rails above, gates down to the rails below"""
     sd = 0.35
     pitch = l + sd
     x2 = x + len(gates) * pitch + sd
     box("diff", x, y, x2, y + w)
     implant(kind, x, y, x2, y + w)
+    if lvt:
+        box("lvtn", x - 0.18, y - 0.48, x2 + 0.18, y + w + 0.48)
     for i, net in enumerate(sds):
         cx = x + i * pitch + sd / 2
         columns_up(cx, y, y + w)
@@ -184,25 +197,22 @@ def next_row(y, w, kind):
 
 
 def island_row(ty, kind, islands, up_nets, down_nets):
-    """minimum devices side by side between the tap at ty and the next one; returns the next tap's y"""
+    """small devices side by side between the tap at ty and the next one, lvt where an island ends in True;
+    returns the next tap's y"""
     down = {net: ty + 0.765 + k * 0.6 for k, net in enumerate(down_nets)}
     yd = max(down.values()) + 1.0
-    tallest = max(w for _, w, _, _, _ in islands)
+    tallest = max(island[1] for island in islands)
     up = {net: yd + tallest + 0.5 + k * 0.6 for k, net in enumerate(up_nets)}
-    for x, w, l, sds, gates in islands:
-        small(x, yd, w, l, sds, gates, kind, up, down)
+    for x, w, l, sds, gates, *lvt in islands:
+        small(x, yd, w, l, sds, gates, kind, up, down, lvt=bool(lvt))
     ty = max(up.values()) + 0.6
     tap(-WIDE, WIDE, ty, kind)
     return ty
 
 
-def paired(y, w, l, sds, gates, kind, order, up, rest, reps=1):
-    """a row between dummy islands tied to the rail"""
-    width = span(gates, l)
-    x = -width / 2
-    row(x, y, w, l, sds, gates, kind, order, up=up, reps=reps)
-    row(x - 0.7 - span([None], l), y, w, l, [rest, rest], [None], kind, order, reps=reps)
-    row(x + width + 0.7, y, w, l, [rest, rest], [None], kind, order, reps=reps)
+def sides(group, gates, first):
+    """group marks for a row's gates: A for the nets in first, B for the others, dummy for None"""
+    return [f"{group} " + ("dummy" if net is None else "A" if net in first else "B") for net in gates]
 
 
 # res_high_po: the body is the poly under the marker, heads are slotted contacts to met1
@@ -220,25 +230,32 @@ def res_head(x, y, width, direction):
     return box("met1", array.left - 0.06, array.bottom - 0.06, array.right + 0.06, array.top + 0.06)
 
 
-def resistors(x, y, width, chains, tie):
-    """chains of series segments side by side between dummies tied down to the tap at tie; returns the end pads"""
+def resistors(x, y, width, segments, tie, marks=None):
+    """series segments (chain, length) side by side between dummies tied down to the tap at tie; returns each chain's
+    end pads. Segments of a chain that are not neighbours are joined on met2 over the heads between them."""
     pitch = width + 0.48
-    order = [None] + [(k, length) for k, chain in enumerate(chains) for length in chain] + [None]
-    tallest = max(max(chain) for chain in chains)
+    order = [None] + segments + [None]
+    tallest = max(length for _, length in segments)
     pads = []
     for i, item in enumerate(order):
         left, length = x + i * pitch, item[1] if item else tallest
         box("poly", left, y - HEAD, left + width, y + length + HEAD)
-        box("polyres", left, y, left + width, y + length)
-        pads.append((item and item[0], res_head(left, y, width, -1), res_head(left, y + length, width, 1)))
+        box("polyres", left, y, left + width, y + length, item and marks and marks.get(item[0]))
+        pads.append((item and item[0], i, res_head(left, y, width, -1), res_head(left, y + length, width, 1)))
     ends = []
-    for k in range(len(chains)):
-        members = [pad for pad in pads if pad[0] == k]
+    for chain in sorted({chain for chain, _ in segments}):
+        members = [pad for pad in pads if pad[0] == chain]
         for step in range(len(members) - 1):
-            first, second = members[step][2 - step % 2], members[step + 1][2 - step % 2]
-            box("met1", first.left, first.bottom, second.right, first.top)
-        ends.append((members[0][1], members[-1][2] if len(members) % 2 else members[-1][1]))
-    for owner, lower, upper in pads:
+            first, second = members[step][3 - step % 2], members[step + 1][3 - step % 2]
+            if members[step + 1][1] - members[step][1] == 1:
+                box("met1", first.left, first.bottom, second.right, first.top)
+            else:
+                cy = first.center().y
+                via(first.center().x, cy)
+                via(second.center().x, cy)
+                box("met2", first.center().x - 0.2, cy - RAIL / 2, second.center().x + 0.2, cy + RAIL / 2)
+        ends.append((members[0][2], members[-1][3] if len(members) % 2 else members[-1][2]))
+    for owner, _, lower, upper in pads:
         if owner is None:
             box("met1", lower.center().x - 0.15, tie, lower.center().x + 0.15, upper.top)
     right = x + len(order) * pitch - 0.48
@@ -254,9 +271,9 @@ def pad_rail(pad, net, dy, across=False):
     rail(net, cy, pad.center().x, pad.center().x, across)
 
 
-def mim(x, y, size):
+def mim(x, y, size, mark=None):
     """capm with its met3 bottom plate and met4 top plate"""
-    box("capm", x, y, x + size, y + size)
+    box("capm", x, y, x + size, y + size, mark)
     box("met3", x - 0.2, y - 0.2, x + size + 0.2, y + size + 0.2)
     box("met4", x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
     cuts("via3", x + 0.4, y + 0.4, x + size - 0.4, y + size - 0.4, 0.2, 0.6)
@@ -265,7 +282,7 @@ def mim(x, y, size):
 def miller(x, y, top_net, bottom_net, top_x, bottom_x):
     """one Cc unit, the bottom plate tabbed out low to its trunk, the top plate high"""
     size = CC_SIZE
-    mim(x, y, size)
+    mim(x, y, size, "miller " + "AB"[top_net == "czn"])
     edge = x if top_x < x else x + size
     box("met3", edge, y + 1.0, bottom_x, y + 2.0)
     box("met3", bottom_x - 0.2, y + 1.0, bottom_x + 0.2, y + 2.0)
@@ -289,16 +306,19 @@ tails_sd = ["vss", "vss"] + ["ct", "vss"] * 2 + ["tail", "vss"] * 6 + ["ct", "vs
 row(-span(tails, 1) / 2, y, 4, 1, tails_sd, tails, "n", ["vss", "tail", "ct", "rt"])
 y = next_row(y, 4, "n")
 
-# cmfb pair, AABBBBAA
-paired(y, 10, 0.5, ["ct", "vcmfb", "ct", "dref", "ct", "dref", "ct", "vcmfb", "ct"],
-       ["mid"] * 2 + ["vcm"] * 4 + ["mid"] * 2, "n", ["vss", "ct", "vcmfb", "dref"], ["mid"], "vss")
+# cmfb pair, ABBAABBA between two dummies at each end
+sense = [None] * 2 + ["mid", "vcm", "vcm", "mid"] * 2 + [None] * 2
+sense_sd = ["cmfb_out"] * 3 + ["ct", "dref", "ct", "cmfb_out"] * 2 + ["cmfb_out"] * 2
+row(-span(sense, 0.5) / 2, y, 10, 0.5, sense_sd, sense, "n", ["ct", "cmfb_out", "dref"], up=["mid"],
+    marks=sides("cmfb_pair", sense, ["mid"]))
 y = next_row(y, 10, "n")
 
-# input pair, AABBBBAA, with the replica followers outside its dummies on the same gate strips
-order = ["vss", "tail", "dp", "dn", "vdd", "rt"]
-pair = ["inp"] * 2 + ["inn"] * 4 + ["inp"] * 2
-paired(y, 8, 0.5, ["tail", "dp", "tail", "dn", "tail", "dn", "tail", "dp", "tail"], pair, "n", order, ["inp"], "vss")
-offset = span(pair, 0.5) / 2 + 1.4 + span([None], 0.5)
+# input pair, ABBAABBA between two dummies at each end, the replica followers beside it
+order = ["tail", "dp", "dn", "vdd", "rt"]
+pair = [None] * 2 + ["inp", "inn", "inn", "inp"] * 2 + [None] * 2
+pair_sd = ["dp"] * 3 + ["tail", "dn", "tail", "dp"] * 2 + ["dp"] * 2
+row(-span(pair, 0.5) / 2, y, 8, 0.5, pair_sd, pair, "n", order, up=["inp"], marks=sides("input_pair", pair, ["inp"]))
+offset = span(pair, 0.5) / 2 + 1.0
 row(-offset - span(["inp"] * 2, 0.5), y, 8, 0.5, ["vdd", "rt", "vdd"], ["inp", "inn"], "n", order, up=["inp"])
 row(offset, y, 8, 0.5, ["vdd", "rt", "vdd"], ["inn", "inp"], "n", order, up=["inp"])
 y = next_row(y, 8, "n")
@@ -307,27 +327,30 @@ y = next_row(y, 8, "n")
 unit = span(["vbnc"] * 2, 0.5)
 order = ["dp", "o1p", "o1n", "dn"]
 for x, side in ((-2 * unit - 1.05, "p"), (-unit - 0.35, "n"), (0.35, "n"), (unit + 1.05, "p")):
-    row(x, y, 4, 0.5, ["d" + side, "o1" + side, "d" + side], ["vbnc"] * 2, "n", order)
+    row(x, y, 4, 0.5, ["d" + side, "o1" + side, "d" + side], ["vbnc"] * 2, "n", order,
+        marks=["ncascode " + "AB"[side == "n"]] * 2)
 ty = y + 4 + 0.72 + 0.3 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 
-# small nmos
+# small nmos, the lvt short in four fingers
 ty = island_row(ty, "n", [
     (-12.0, 2.67, 0.5, ["vbnc", "shift"], ["vbnc"]),
-    (-7.0, 0.42, 0.15, ["enb", "vss", "trkb"], ["en", "trk"]),
-    (-span(["trk"], 0.15, 0.35) / 2, 1, 0.15, ["o1p", "o1n"], ["trk"]),
+    (-8.5, 0.42, 0.15, ["enb", "vss"], ["en"]),
+    (-6.5, 1, 0.15, ["vss", "trkb"], ["trk"]),
     (-3.0 - span(["enb"], 0.15, 0.35), 1, 0.15, ["outp", "vcm"], ["enb"]),
+    (-span(["trk"] * 4, 0.15, 0.35) / 2, 2.5, 0.15, ["o1p", "o1n"] * 2 + ["o1p"], ["trk"] * 4, True),
     (3.0, 1, 0.15, ["vcm", "outn"], ["enb"]),
 ], ["outp", "vcm", "outn", "o1p", "o1n", "enb", "vss", "trkb", "vbnc", "shift"], ["enb", "trk", "en", "vbnc"])
 
-# nulling resistors, next to the o1 rows
+# nulling resistors, each in two halves ABBA
 y = ty + 0.205 + 1.0 + HEAD
-(o1p, czp), (o1n, czn) = resistors(-6.66, y, 2.85, [[RZ_LENGTH], [RZ_LENGTH]], ty)
-pad_rail(o1p, "o1p", -0.4)
-pad_rail(o1n, "o1n", -0.4)
-pad_rail(czp, "czp", -0.4, True)
-pad_rail(czn, "czn", 0.4, True)
-ty = y + RZ_LENGTH + HEAD + 1.0 + 0.205
+halves = [(0, RZ_LENGTH / 2), (1, RZ_LENGTH / 2), (1, RZ_LENGTH / 2), (0, RZ_LENGTH / 2)]
+(o1p, czp), (o1n, czn) = resistors(-9.75, y, 2.85, halves, ty, {0: "rz A", 1: "rz B"})
+pad_rail(o1p, "o1p", -0.69)
+pad_rail(o1n, "o1n", -0.23)
+pad_rail(czn, "czn", 0.23, True)
+pad_rail(czp, "czp", 0.69, True)
+ty = y + RZ_LENGTH / 2 + HEAD + 1.0 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 nwell_bottom = ty + 0.6
 
@@ -336,19 +359,22 @@ ty += 1.6
 tap(-WIDE, WIDE, ty, "p")
 ty = island_row(ty, "p", [
     (-16.0, 2, 2, ["vbnc", "vdd", "vbnc"], ["vbpc", "vbpc"]),
-    (-9.0, 0.84, 0.15, ["enb", "vdd", "trkb"], ["en", "trk"]),
-    (-6.0, 1, 0.15, ["vcmfb", "vdd"], ["en"]),
-    (-span(["en"] * 4, 0.15, 0.35) / 2, 1, 0.15, ["o1n", "o1p", "vdd", "o1n", "o1p"], ["trkb", "en", "en", "trkb"]),
-    (-3.0 - span(["en"], 0.15, 0.35), 2, 0.15, ["outp", "vcm"], ["en"]),
-    (3.0, 2, 0.15, ["vcm", "outn"], ["en"]),
-], ["outp", "vcm", "outn", "o1p", "o1n", "vdd", "vcmfb", "enb", "trkb", "vbnc"], ["en", "trkb", "trk", "vbpc"])
+    (-10.0, 0.84, 0.25, ["enb", "vdd"], ["en"]),
+    (-8.4, 1.5, 0.25, ["trkb", "vdd", "trkb"], ["trk"] * 2),
+    (-6.2, 1, 0.25, ["cmfb_out", "vdd"], ["en"]),
+    (-3.65 - span(["en"], 0.25, 0.35), 2, 0.25, ["outp", "vcm"], ["en"]),
+    (-span(["trkb"] * 8, 0.35, 0.35) / 2, 2.5, 0.35, ["o1p", "o1n"] * 4 + ["o1p"], ["trkb"] * 8, True),
+    (3.65, 2, 0.25, ["vcm", "outn"], ["en"]),
+    (5.4, 1, 0.25, ["o1p", "vdd", "o1n"], ["en"] * 2),
+], ["outp", "vcm", "outn", "o1p", "o1n", "vdd", "cmfb_out", "enb", "trkb", "vbnc"], ["en", "trkb", "trk", "vbpc"])
 y = ty + 0.205 + 0.3 + 0.72
 
 # pmos cascodes, ABBAABBA islands
 unit = span(["vbpc"] * 2, 0.5)
 order = ["sp", "o1p", "o1n", "sn"]
 for k, side in enumerate("pnnppnnp"):
-    row(-4 * unit - 2.45 + k * (unit + 0.7), y, 10, 0.5, ["s" + side, "o1" + side, "s" + side], ["vbpc"] * 2, "p", order)
+    row(-4 * unit - 2.45 + k * (unit + 0.7), y, 10, 0.5, ["s" + side, "o1" + side, "s" + side], ["vbpc"] * 2, "p", order,
+        marks=["pcascode " + "AB"[side == "n"]] * 2)
 y = next_row(y, 10, "p")
 
 # second-stage sources, lvt, one side each
@@ -360,18 +386,19 @@ row(HALF, y, 20, 1, [n.replace("outp", "outn") for n in stage_sd], [n and "o1n" 
 y = next_row(y, 20, "p")
 
 # cmfb-driven sources, pairs ABBAABBA
-source = [None] + ["vcmfb"] * 16 + [None]
+source = [None] + ["cmfb_in"] * 16 + [None]
 source_sd = ["vdd"]
 for side in "pnnppnnp":
     source_sd += ["vdd", "s" + side]
 source_sd += ["vdd", "vdd"]
-row(-span(source, 0.5) / 2, y, 9.375, 0.5, source_sd, source, "p", ["vdd", "sp", "sn"], reps=2)
+marks = ["source dummy"] + ["source " + "AB"[side == "n"] for side in "pnnppnnp" for _ in range(2)] + ["source dummy"]
+row(-span(source, 0.5) / 2, y, 9.375, 0.5, source_sd, source, "p", ["vdd", "sp", "sn"], reps=2, marks=marks)
 y = next_row(y, 9.375, "p")
 
 # cmfb diode loads, AABBBBAA
-load = [None] + ["vcmfb"] * 2 + ["dref"] * 4 + ["vcmfb"] * 2 + [None]
-row(-span(load, 0.5) / 2, y, 12.5, 0.5, ["vdd", "vdd", "vcmfb", "vdd", "dref", "vdd", "dref", "vdd", "vcmfb", "vdd", "vdd"],
-    load, "p", ["vdd", "vcmfb", "dref"], up=["vcmfb"], reps=2)
+load = [None] + ["cmfb_out"] * 2 + ["dref"] * 4 + ["cmfb_out"] * 2 + [None]
+load_sd = ["vdd", "vdd", "cmfb_out", "vdd", "dref", "vdd", "dref", "vdd", "cmfb_out", "vdd", "vdd"]
+row(-span(load, 0.5) / 2, y, 12.5, 0.5, load_sd, load, "p", ["vdd", "cmfb_out", "dref"], up=["cmfb_out"], reps=2)
 ty = y + 12.5 + 0.72 + 0.3 + 0.205
 tap(-WIDE, WIDE, ty, "p")
 box("nwell", -WIDE - 0.5, nwell_bottom, WIDE + 0.5, ty + 0.6)
@@ -389,12 +416,12 @@ tap(-WIDE, WIDE, ty, "n")
 
 # averager with the level shift and the cmfb bridges beside it
 y = ty + 0.205 + 1.0 + HEAD
-(outp, mid_p), (mid_n, outn) = resistors(-7.255, y, 0.69, [[33.335] * 6] * 2, ty)
+(outp, mid_p), (mid_n, outn) = resistors(-7.255, y, 0.69, [(0, 33.335)] * 6 + [(1, 33.335)] * 6, ty)
 box("met1", mid_p.left, mid_p.bottom, mid_n.right, mid_p.top)
 pad_rail(outp, "outp", 0.69, True)
 pad_rail(mid_p, "mid", 0.23)
 pad_rail(outn, "outn", -0.23, True)
-((rt, shift),) = resistors(15.5, y + 2.5, 0.35, [[17.5, 17.5]], ty)
+((rt, shift),) = resistors(15.5, y + 2.5, 0.35, [(0, 17.5)] * 2, ty)
 pad_rail(rt, "rt", -0.69)
 pad_rail(shift, "shift", 0.23)
 
@@ -414,9 +441,9 @@ ty = max(y + 33.335 + HEAD, yb + BRIDGE_SIZE + 2.2) + 1.0 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 
 # trunks, inside out; the Cc square's own trunks are outermost
-left = ["", "dp", "sp", "inp", "ct", "mid", "vcm", "en", "enb", "", "tail", "vcmfb", "vbpc", "vbn",
+left = ["", "dp", "sp", "inp", "ct", "mid", "vcm", "en", "enb", "cmfb_in", "tail", "cmfb_out", "vbpc", "vbn",
         "vdd", "vss", "outn", "czn", "outp", "czp"]
-right = ["", "dn", "sn", "inn", "rt", "dref", "vbnc", "trk", "trkb", "shift", "tail", "vcmfb", "vbpc", "vbn",
+right = ["", "dn", "sn", "inn", "rt", "dref", "vbnc", "trk", "trkb", "shift", "tail", "cmfb_out", "vbpc", "vbn",
          "vdd", "vss", "outp", "czp", "outn", "czn"]
 for k, (a, b) in enumerate(zip(left, right)):
     trunks.setdefault(a, []).append(-WIDE - 1.0 - 0.8 * k)
@@ -461,7 +488,7 @@ for net, xs in trunks.items():
             box("met3", x - 0.2, min(ys) - 0.35, x + 0.2, ends[net][1] + 0.35)
 
 # ports
-for net in "vdd vss en trk inp inn outp outn vcm vbn vbpc".split():
+for net in "vdd vss en trk inp inn outp outn vcm vbn vbpc cmfb_out cmfb_in".split():
     top.shapes(layer["met3.label"]).insert(db.DText(net, db.DTrans(db.DVector(*ends[net]))))
 
 layout.write(sys.argv[1])
