@@ -2,15 +2,19 @@
 * blocks as in the top cell, with its wire load
 vdd vdd 0 {vdd}
 xbias vdd 0 en vbn vbpc ready bias
-xota vdd 0 en trk gate_n gate_p outp outn vcm vbn vbpc ota
+xota vdd 0 en trk gate_n gate_p outp outn vcm vbn vbpc cmfb_out cmfb_in ota
 xsh vdd 0 en ready clk inp inn vcmi xp xn outp outn trk sample_hold
 cw_ready ready 0 20f
 
-* loop break, series source toward the gate and shunt current into it
+* differential loop break, series source toward the gate and shunt current into it
 vbreakp gate_p xp dc 0 ac 0
 vbreakn gate_n xn dc 0 ac 0
 ibreakp 0 gate_p dc 0 ac 0
 ibreakn 0 gate_n dc 0 ac 0
+
+* common-mode loop break between the cmfb output and the source gates, joined in the top cell
+vbreakc cmfb_in cmfb_out dc 0 ac 0
+ibreakc 0 cmfb_in dc 0 ac 0
 
 * dc path for the floating top plates, open above about 200 Hz
 * 1 GOhm: the top plates' junctions leak about 1 pA at 85 C, which drops 1 mV here
@@ -43,5 +47,5 @@ rarm arm_level xsh.xphases.arm 10k
 rarm_b xsh.xphases.arm_b 0 10k
 .nodeset v(xsh.xphases.arm_b)=0 v(xsh.xphases.request)={vdd} v(xsh.xphases.request_b)=0
 .nodeset v(xsh.phi_hold)={vdd} v(xsh.phi_track)=0 v(trk)=0 v(xsh.xphases.hold_enable)={vdd} v(xsh.xphases.track_enable)=0
-.nodeset v(vbn)=0.72 v(xota.o1p)={vdd-0.75} v(xota.o1n)={vdd-0.75} v(xota.vcmfb)={vdd-1.05}
+.nodeset v(vbn)=0.72 v(xota.o1p)={vdd-0.75} v(xota.o1n)={vdd-0.75} v(cmfb_out)={vdd-1.05} v(cmfb_in)={vdd-1.05}
 .nodeset v(outp)={0.9+vdiff/2} v(outn)={0.9-vdiff/2} v(xp)={vcmi_hold} v(xn)={vcmi_hold} v(gate_p)={vcmi_hold} v(gate_n)={vcmi_hold}

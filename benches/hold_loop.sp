@@ -19,6 +19,7 @@ foreach level 0 1 -1
   let r_hold_n = 1 / (@m.xsh.xhold_n.xn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xhold_n.xp.msky130_fd_pr__pfet_01v8_lvt[gds])
   wrdata hold_loop_op_{$level}.dat state vout top_error r_hold_p r_hold_n
 
+  * differential, voltage injection
   alter @vbreakp[acmag] = 1
   alter @vbreakn[acmag] = 1
   alter @vbreakn[acphase] = 180
@@ -26,6 +27,7 @@ foreach level 0 1 -1
   let tv = -(v(xp) - v(xn)) / (v(gate_p) - v(gate_n))
   wrdata hold_loop_tv_{$level}.dat tv
 
+  * differential, current injection
   alter @vbreakp[acmag] = 0
   alter @vbreakn[acmag] = 0
   alter @ibreakp[acmag] = 1
@@ -36,13 +38,22 @@ foreach level 0 1 -1
   let ti = driver / (2 - driver)
   wrdata hold_loop_ti_{$level}.dat ti
 
+  * common mode, voltage injection
   alter @ibreakp[acmag] = 0
   alter @ibreakn[acmag] = 0
-  alter @vvcm[acmag] = 1
+  alter @vbreakc[acmag] = 1
   ac dec 20 10 10g
-  let hm = v(xota.xcmfb.mid) / v(vcm)
-  wrdata hold_loop_cm_{$level}.dat hm
-  alter @vvcm[acmag] = 0
+  let tv = -v(cmfb_out) / v(cmfb_in)
+  wrdata hold_loop_cm_tv_{$level}.dat tv
+
+  * common mode, current injection
+  alter @vbreakc[acmag] = 0
+  alter @ibreakc[acmag] = 1
+  ac dec 20 10 10g
+  let driver = i(vbreakc)
+  let ti = driver / (1 - driver)
+  wrdata hold_loop_cm_ti_{$level}.dat ti
+  alter @ibreakc[acmag] = 0
 end
 .endc
 .end

@@ -35,9 +35,9 @@ rfbn fbn inn 1g
 cloadp outp 0 6.2p
 cloadn outn 0 6.2p
 
-xdut vdd 0 en trk inp inn outp outn vcm vbn vbpc ota
+xdut vdd 0 en trk inp inn outp outn vcm vbn vbpc cmfb cmfb ota
 
-.nodeset v(xdut.o1p)={vdd-0.75} v(xdut.o1n)={vdd-0.75} v(xdut.vcmfb)={vdd-1.05}
+.nodeset v(xdut.o1p)={vdd-0.75} v(xdut.o1n)={vdd-0.75} v(cmfb)={vdd-1.05}
 
 .control
 save vdd#branch v(inp) v(inn) v(outp) v(outn)

@@ -27,19 +27,21 @@ cparn inn 0 0.1p
 
 * flip-around capacitors, each output to the opposite input.
 * the series step stands for the sampled charge: it jumps at the hold edge, 10 ns after trk falls,
-* and the 1 kohm stands for the hold gate
+* and r_gate stands for the hold gate. The model bench sets cf_w, cf_l and r_gate from the
+* sample_hold cell and the hold_loop run.
+.param cf_w=22.4 cf_l=22.4 r_gate=150
 vstepp stp outp pwl(0 0 110n 0 111n 0.5)
 vstepn stn outn pwl(0 0 110n 0 111n -0.5)
-rgatep stp stp1 1k
-rgaten stn stn1 1k
-xcfp stp1 inn sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfn stn1 inp sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+rgatep stp stp1 {r_gate}
+rgaten stn stn1 {r_gate}
+xcfp stp1 inn sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcfn stn1 inp sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
 
 * 5 pF load and 0.2 pF wiring
 cloadp outp 0 5.2p
 cloadn outn 0 5.2p
 
-xdut vdd 0 en trk inp inn outp outn vcm vbn vbpc ota
+xdut vdd 0 en trk inp inn outp outn vcm vbn vbpc cmfb cmfb ota
 
 .control
 save v(outp) v(outn) vdd#branch

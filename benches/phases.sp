@@ -30,8 +30,8 @@ rinn inn_src inn 1k
 xloadp xp 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 xloadn xn 0 sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
-* ota first-stage short and its wire on trk
-ctrk trk 0 25f
+* ota first-stage short, its pmos driver and the wire on trk
+ctrk trk 0 50f
 
 * ota output stand-in, 0.9 V plus or minus half the held difference, slewing in 50 ns
 voutp outp_src 0 pwl(0 0.9 902n 0.9 952n 1.4 1502n 1.4 1522n 0.9 1802n 0.9 1852n 0.4 2102n 0.4 2122n 0.9)
@@ -53,6 +53,8 @@ let half = vecmax(v(vdd))/2
 
 * non-overlap and early phase
 * Each edge takes the last gate drive to cross 50% towards off and the first to cross towards on.
+* max(a, b) is written (a + b + abs(a - b))/2 and min(a, b) (a + b - abs(a - b))/2, because the
+* control language has no max or min of two scalars.
 set sample_off = ( phi_early phi_earlyb phi_track phi_trackb )
 set sample_off_dir = ( fall rise fall rise )
 set sample_on = ( phi_hold phi_holdb )

@@ -12,6 +12,13 @@ binp inp_src 0 v={vin_cm + 0.5}
 binn inn_src 0 v={vin_cm - 0.5}
 
 .control
+* asleep at time zero, as 10 us into power-down
+op
+let i_pd_op_ua = -1e6*i(vdd)
+echo "i_pd_op_ua = $&i_pd_op_ua"
+
+* gear, because the trapezoidal rule rings from step to step on the idle circuit
+option method=gear
 save i(vdd) v(en) v(clk)
 tran 0.1n 12400n 0 2n
 let isupply = -i(vdd)

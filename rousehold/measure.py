@@ -54,6 +54,13 @@ def printed_figures(lines):
     return figures
 
 
+def column(columns, name):
+    """One vector of a table, or the module's error when the run did not write it."""
+    if name not in columns:
+        raise MeasureError(f"no vector {name}")
+    return columns[name]
+
+
 def complex_column(columns, name):
     """ngspice writes a complex vector as two columns under the same name."""
     if name not in columns or name + ".imag" not in columns:
@@ -103,9 +110,9 @@ def crossing(times, values, level, start, rising=None):
         down = v0 > 0 >= v1
         if (rising is None and (up or down)) or (rising is True and up) or (rising is False and down):
             t0, t1 = times[index - 1], times[index]
-            if v1 == v0:
-                return t1
-            return max(start, t0 + (t1 - t0) * (-v0) / (v1 - v0))
+            when = t1 if v1 == v0 else t0 + (t1 - t0) * (-v0) / (v1 - v0)
+            if when >= start:
+                return when
     raise MeasureError(f"no crossing of {level:g} after {start:g}")
 
 
@@ -149,19 +156,6 @@ def double_injection(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / denominator
 
 
-def follower_loop_gain(closed_loop, low_frequency=1.0):
-    """Loop gain T of a follower whose closed-loop gain is K T/(1 + T).
-
-    The gain K of the reference path relative to the sensed path is taken
-    from the closed-loop gain at a frequency where T is large, which leaves an
-    error of about 1/T there.
-    """
-    normalized = closed_loop / low_frequency
-    if normalized == 1:
-        raise MeasureError("closed-loop gain equals its low-frequency value")
-    return normalized / (1 - normalized)
-
-
 def phase_margin(frequencies, loop_gain):
     """Unity-gain frequency and phase margin of a loop gain, negative feedback positive at DC.
 
@@ -176,17 +170,7 @@ def phase_margin(frequencies, loop_gain):
     magnitudes = [abs(value) for value in loop_gain]
     if magnitudes[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
-    phases = []
-    previous = None
-    for value in loop_gain:
-        angle = math.degrees(cmath.phase(value))
-        if previous is not None:
-            while angle - previous > 180:
-                angle -= 360
-            while angle - previous < -180:
-                angle += 360
-        phases.append(angle)
-        previous = angle
+    phases = unwrapped_phases(loop_gain)
     if not -135 < phases[0] < 45:
         raise MeasureError(f"loop phase {phases[0]:.0f} deg at the lowest frequency: wrong sign or DC path")
     for index in range(1, len(frequencies)):
@@ -197,4 +181,58 @@ def phase_margin(frequencies, loop_gain):
             unity = math.exp(f0 + share * (f1 - f0))
             phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
             return unity, 180 + phase
+    raise MeasureError("loop gain never falls below one")
+
+
+def unwrapped_phases(loop_gain):
+    """Phase in degrees, unwrapped from the lowest frequency."""
+    phases, previous = [], None
+    for value in loop_gain:
+        angle = math.degrees(cmath.phase(value))
+        if previous is not None:
+            while angle - previous > 180:
+                angle -= 360
+            while angle - previous < -180:
+                angle += 360
+        phases.append(angle)
+        previous = angle
+    return phases
+
+
+def return_ratio_margins(frequencies, loop_gain):
+    """Unity-gain frequency, phase margin and low-frequency gain margin of a loop whose return ratio
+    is real and negative at low frequency.
+
+    Such a loop holds a positive inner loop that the outer one must overcome, so it is stable only
+    while |T| stays above one where T is real and negative (the low-frequency gain margin, in dB),
+    and while its phase, unwrapped from there, has risen above -180 deg by the unity crossing (the
+    phase margin). The gain margin is the least |T| at the lowest frequency and at every later
+    crossing of the negative real axis before the unity crossing.
+    """
+    if len(frequencies) != len(loop_gain) or len(frequencies) < 3:
+        raise MeasureError("frequency and loop-gain records differ or are too short")
+    if any(f1 <= f0 for f0, f1 in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must rise")
+    magnitudes = [abs(value) for value in loop_gain]
+    if magnitudes[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    phases = unwrapped_phases(loop_gain)
+    start = phases[0]
+    if abs(abs(start) - 180) > 10:
+        raise MeasureError(f"loop phase {start:.0f} deg at the lowest frequency: the return ratio is not real and negative")
+    turns = round((start + 180) / 360)
+    phases = [phase - 360 * turns for phase in phases]
+    crossings = [magnitudes[0]]
+    for index in range(1, len(frequencies)):
+        if magnitudes[index] <= 1 < magnitudes[index - 1]:
+            g0, g1 = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+            f0, f1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
+            share = g0 / (g0 - g1)
+            unity = math.exp(f0 + share * (f1 - f0))
+            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
+            return unity, 180 + phase, 20 * math.log10(min(crossings))
+        p0, p1 = phases[index - 1] + 180, phases[index] + 180
+        if p0 != p1 and (p0 < 0 <= p1 or p1 < 0 <= p0):
+            share = p0 / (p0 - p1)
+            crossings.append(math.exp(math.log(magnitudes[index - 1]) * (1 - share) + math.log(magnitudes[index]) * share))
     raise MeasureError("loop gain never falls below one")

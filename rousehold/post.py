@@ -1,4 +1,3 @@
-import cmath
 import math
 import os
 import sys
@@ -79,9 +78,24 @@ def worst(values, key=abs):
     return max(values, key=key)
 
 
+TRACK_RESET = 100 * NS
+
+
+def track_reset(times, vout, vin, windows):
+    """Differential output left a set time into each track phase that follows a full-scale hold."""
+    left = []
+    for edge, end in windows:
+        sample = measure.value_at(times, vin, edge)
+        if abs(abs(sample) - 1.0) < 0.01 and end + TRACK_RESET <= times[-1]:
+            left.append(measure.value_at(times, vout, end + TRACK_RESET))
+    if not left:
+        raise MeasureError("no track phase after a full-scale hold")
+    return abs(worst(left))
+
+
 def track_hold(folder, vdd):
     data = measure.read_table(os.path.join(folder, "track_hold.dat"))
-    times, vout, clock, vin = data["time"], data["vout"], data["clk"], data["vin"]
+    times, vout, clock, vin = measure.column(data, "time"), measure.column(data, "vout"), measure.column(data, "clk"), measure.column(data, "vin")
     windows = hold_windows(times, clock, vdd)
     if len(windows) != 3:
         raise MeasureError(f"expected three hold phases, found {len(windows)}")
@@ -95,20 +109,48 @@ def track_hold(folder, vdd):
         raise MeasureError("expected a +1 V and a -1 V sample")
     return {
         "t_settle_ns": worst(settles) / NS,
+        "track_reset_mv": track_reset(times, vout, vin, windows) * 1e3,
         "held_error_mv": abs(worst(errors)) * 1e3,
         "held_error_signed_mv": worst(errors) * 1e3,
     }
 
 
+KICK_SETTLE = 200 * NS
+KICK_DEPTH = 0.25
+
+
+def cm_kick(folder, vdd):
+    data = measure.read_table(os.path.join(folder, "cm_kick.dat"))
+    times, vout, vocm = measure.column(data, "time"), measure.column(data, "vout"), measure.column(data, "vocm")
+    windows = hold_windows(times, measure.column(data, "clk"), vdd)
+    if len(windows) != 1:
+        raise MeasureError(f"expected one hold phase, found {len(windows)}")
+    edge, end = windows[0]
+    kick = measure.crossing(times, measure.column(data, "kick"), 0.5, edge, rising=True)
+    if kick + KICK_SETTLE > end:
+        raise MeasureError("the hold ends before the output is judged after the kick")
+    before = measure.value_at(times, vout, kick - 1 * NS)
+    common = measure.value_at(times, vocm, kick - 1 * NS)
+    lowest = min(v for t, v in zip(times, vocm) if kick <= t <= kick + 50 * NS)
+    if common - lowest < KICK_DEPTH:
+        raise MeasureError(f"the kick lowers the common mode by only {1e3 * (common - lowest):.0f} mV")
+    after = kick + KICK_SETTLE
+    return {
+        "kick_depth_mv": (common - lowest) * 1e3,
+        "kick_diff_mv": abs(measure.value_at(times, vout, after) - before) * 1e3,
+        "kick_cm_mv": abs(measure.value_at(times, vocm, after) - measure.value_at(times, measure.column(data, "vcm"), after)) * 1e3,
+    }
+
+
 def wake(folder, vdd):
     data = measure.read_table(os.path.join(folder, "wake.dat"))
-    times = data["time"]
-    enable = measure.crossing(times, data["en"], vdd / 2, 0.0, rising=True)
-    figures = {"ready_ns": (measure.crossing(times, data["ready"], vdd / 2, enable, rising=True) - enable) / NS}
+    times = measure.column(data, "time")
+    enable = measure.crossing(times, measure.column(data, "en"), vdd / 2, 0.0, rising=True)
+    figures = {"ready_ns": (measure.crossing(times, measure.column(data, "ready"), vdd / 2, enable, rising=True) - enable) / NS}
     wakes, spurious = [], []
     for case in ("high", "low", "early", "prompt"):
-        vout = data[f"vout_{case}"]
-        windows = hold_windows(times, data[f"clk_{case}"], vdd, enable)
+        vout = measure.column(data, f"vout_{case}")
+        windows = hold_windows(times, measure.column(data, f"clk_{case}"), vdd, enable)
         if len(windows) < 2:
             raise MeasureError(f"{case}: expected a first hold and a reference hold")
         (first, first_end), (last, last_end) = windows[-2], windows[-1]
@@ -120,6 +162,13 @@ def wake(folder, vdd):
         before = [abs(v) for t, v in zip(times, vout) if enable + 30 * NS <= t <= first - 5 * NS]
         spurious.append(max(before))
         figures[f"t_wake_{case}_ns"] = wake_time / NS
+        if case == "prompt":
+            figures["first_hold_settle_ns"] = measure.settle_time(
+                times, vout, first, reference, BAND, stop=first_end - HOLD_TAIL[1]) / NS
+            figures["first_hold_after_ready_ns"] = (first - measure.crossing(
+                times, measure.column(data, "ready_prompt"), vdd / 2, enable, rising=True)) / NS
+            figures["later_hold_settle_ns"] = measure.settle_time(
+                times, vout, last, reference, BAND, stop=last_end - HOLD_TAIL[1]) / NS
     figures["t_wake_ns"] = worst(wakes) / NS
     figures["spurious_hold_mv"] = worst(spurious) * 1e3
     return figures
@@ -127,40 +176,43 @@ def wake(folder, vdd):
 
 def power(folder, vdd):
     data = measure.read_table(os.path.join(folder, "power.dat"))
-    times, current = data["time"], data["isupply"]
-    falls, rises = clock_edges(times, data["clk"], vdd)
+    times, current = measure.column(data, "time"), measure.column(data, "isupply")
+    falls, rises = clock_edges(times, measure.column(data, "clk"), vdd)
     if len(falls) != 2 or len(rises) != 2:
         raise MeasureError("expected two clock falls and two rises")
     period = (rises[0], rises[1])
-    sleep = measure.crossing(times, data["en"], vdd / 2, period[1], rising=False)
+    sleep = measure.crossing(times, measure.column(data, "en"), vdd / 2, period[1], rising=False)
     if times[-1] < sleep + 10e-6 - 1 * NS:
         raise MeasureError("record ends before 10 us of power-down")
+    window = (sleep + 9.5e-6, sleep + 10e-6)
+    inside = [value for time, value in zip(times, current) if window[0] <= time <= window[1]]
     return {
         "i_active_ma": measure.mean_over(times, current, *period) * 1e3,
-        "i_pd_ua": measure.mean_over(times, current, sleep + 9.5e-6, sleep + 10e-6) * 1e6,
+        "i_pd_ua": measure.mean_over(times, current, *window) * 1e6,
+        "i_pd_spread_ua": (max(inside) - min(inside)) * 1e6,
     }
 
 
 def offset(folder, vdd):
     data = measure.read_table(os.path.join(folder, "offset.dat"))
-    times = data["time"]
-    windows = hold_windows(times, data["clk"], vdd)
+    times = measure.column(data, "time")
+    windows = hold_windows(times, measure.column(data, "clk"), vdd)
     if len(windows) != 1:
         raise MeasureError(f"expected one hold phase, found {len(windows)}")
-    _, held, sample = sampled_hold(times, data["vout"], data["vin"], *windows[0])
+    _, held, sample = sampled_hold(times, measure.column(data, "vout"), measure.column(data, "vin"), *windows[0])
     return {"offset_mv": (held - sample) * 1e3}
 
 
 def long_hold(folder, vdd):
     data = measure.read_table(os.path.join(folder, "long_hold.dat"))
-    times, vout, vocm = data["time"], data["vout"], data["vocm"]
-    windows = hold_windows(times, data["clk"], vdd)
+    times, vout, vocm = measure.column(data, "time"), measure.column(data, "vout"), measure.column(data, "vocm")
+    windows = hold_windows(times, measure.column(data, "clk"), vdd)
     if len(windows) != 1:
         raise MeasureError(f"expected one hold phase, found {len(windows)}")
     edge, end = windows[0]
     if end - edge < 4.9e-6:
         raise MeasureError("hold shorter than 5 us")
-    settle, held, sample = sampled_hold(times, vout, data["vin"], edge, end)
+    settle, held, sample = sampled_hold(times, vout, measure.column(data, "vin"), edge, end)
     start = edge + SETTLE_FINAL[1]
     settled = measure.value_at(times, vout, start)
     common = measure.value_at(times, vocm, start)
@@ -172,66 +224,55 @@ def long_hold(folder, vdd):
     }
 
 
-def mid_band(frequencies, response, top=100e3):
-    """Index of the sample below top whose phase is nearest zero.
-
-    The follower's gain is flat there: above the 1 TOhm DC path and below the
-    loop's own roll-off.
-    """
-    candidates = [index for index, f in enumerate(frequencies) if f <= top]
-    if not candidates:
-        raise MeasureError("no sample below the mid-band limit")
-    return min(candidates, key=lambda index: abs(cmath.phase(response[index])))
-
-
 TOP_PLATE_BAND = 0.01
 
 
 def top_plates(point, where):
     """The frozen hold must keep the top plates at the level that the hold phase gives them."""
-    error = point["top_error"][0]
+    error = measure.column(point, "top_error")[0]
     if abs(error) > TOP_PLATE_BAND:
         raise MeasureError(f"{where} the top plates sit {1e3 * error:.0f} mV from the hold level")
 
 
-def loop_gain(folder, level):
-    """Differential loop gain at one hold level, from the voltage and current injection records."""
-    voltage = measure.read_table(os.path.join(folder, f"hold_loop_tv_{level}.dat"))
-    current = measure.read_table(os.path.join(folder, f"hold_loop_ti_{level}.dat"))
-    if current["frequency"] != voltage["frequency"]:
-        raise MeasureError(f"at {level} V the injection sweeps differ in frequency")
-    loop = [measure.double_injection(tv, ti) for tv, ti in
-            zip(measure.complex_column(voltage, "tv"), measure.complex_column(current, "ti"))]
-    return voltage["frequency"], loop
+def loop_gain(folder, level, loop="diff"):
+    """Loop gain at one hold level, from the voltage and current injection records of one break."""
+    prefix = "hold_loop" if loop == "diff" else f"hold_loop_{loop}"
+    voltage = measure.read_table(os.path.join(folder, f"{prefix}_tv_{level}.dat"))
+    current = measure.read_table(os.path.join(folder, f"{prefix}_ti_{level}.dat"))
+    if measure.column(current, "frequency") != measure.column(voltage, "frequency"):
+        raise MeasureError(f"at {level} V the {loop} injection sweeps differ in frequency")
+    gains = [measure.double_injection(tv, ti) for tv, ti in
+             zip(measure.complex_column(voltage, "tv"), measure.complex_column(current, "ti"))]
+    return measure.column(voltage, "frequency"), gains
 
 
 def hold_loop(folder, vdd):
     margins = {"diff": [], "cm": []}
-    references, gates = [], []
+    gain_margins, low_gains, gates = [], [], []
     figures = {}
     for level in ("0", "1", "-1"):
         point = measure.read_table(os.path.join(folder, f"hold_loop_op_{level}.dat"), rows=1)
-        if point["state"][0] < vdd / 2:
+        if measure.column(point, "state")[0] < vdd / 2:
             raise MeasureError(f"at {level} V the phase generator is not in hold")
-        if abs(point["vout"][0] - float(level)) > 0.05:
-            raise MeasureError(f"at {level} V the operating point holds {point['vout'][0]:.3f} V")
+        if abs(measure.column(point, "vout")[0] - float(level)) > 0.05:
+            raise MeasureError(f"at {level} V the operating point holds {measure.column(point, 'vout')[0]:.3f} V")
         top_plates(point, f"at {level} V")
-        gates += [point["r_hold_p"][0], point["r_hold_n"][0]]
-        frequencies, loop = loop_gain(folder, level)
-        common = measure.read_table(os.path.join(folder, f"hold_loop_cm_{level}.dat"))
-        if common["frequency"] != frequencies:
-            raise MeasureError(f"at {level} V the sweeps differ in frequency")
-        margins["diff"].append(measure.phase_margin(frequencies, loop)[::-1])
-        follower = measure.complex_column(common, "hm")
-        reference = mid_band(frequencies, follower)
-        loop = [measure.follower_loop_gain(h, follower[reference]) for h in follower[reference + 1:]]
-        margins["cm"].append(measure.phase_margin(frequencies[reference + 1:], loop)[::-1])
-        references.append(abs(follower[reference]))
+        gates += [measure.column(point, "r_hold_p")[0], measure.column(point, "r_hold_n")[0]]
+
+        frequencies, differential = loop_gain(folder, level)
+        margins["diff"].append(measure.phase_margin(frequencies, differential)[::-1])
+
+        frequencies, common = loop_gain(folder, level, "cm")
+        unity, margin, gain_margin = measure.return_ratio_margins(frequencies, common)
+        margins["cm"].append((margin, unity))
+        gain_margins.append(gain_margin)
+        low_gains.append(common[0].real)
     for mode, pairs in margins.items():
         margin, unity = worst(pairs, key=lambda pair: -pair[0])
         figures[f"pm_{mode}_deg"] = margin
         figures[f"ugf_{mode}_mhz"] = unity / 1e6
-    figures["cm_reference_gain"] = max(references)
+    figures["gm_cm_low_db"] = min(gain_margins)
+    figures["t_cm_low"] = worst(low_gains, key=lambda gain: -abs(gain))
     figures["r_hold_ohm"] = max(gates)
     return figures
 
@@ -239,12 +280,12 @@ def hold_loop(folder, vdd):
 def noise(folder, vdd):
     for phase in ("track", "hold"):
         point = measure.read_table(os.path.join(folder, f"noise_op_{phase}.dat"), rows=1)
-        if point["state"][0] < vdd / 2:
+        if measure.column(point, "state")[0] < vdd / 2:
             raise MeasureError(f"the phase generator is not in {phase}")
         if phase == "hold":
             top_plates(point, "in hold")
     totals = measure.read_table(os.path.join(folder, "noise.dat"), rows=1)
-    track_side, hold = totals["track_side"][0], totals["hold_total"][0]
+    track_side, hold = measure.column(totals, "track_side")[0], measure.column(totals, "hold_total")[0]
     if track_side <= 0 or hold <= 0:
         raise MeasureError("integrated noise is not positive")
     return {
@@ -254,7 +295,7 @@ def noise(folder, vdd):
     }
 
 
-BENCHES = {"noise": noise, "hold_loop": hold_loop, "track_hold": track_hold, "wake": wake, "power": power, "offset": offset, "long_hold": long_hold}
+BENCHES = {"cm_kick": cm_kick, "noise": noise, "hold_loop": hold_loop, "track_hold": track_hold, "wake": wake, "power": power, "offset": offset, "long_hold": long_hold}
 
 
 def report(name, measurement):

@@ -72,16 +72,61 @@ def test_double_injection_recovers_loop_gain():
         assert measure.double_injection(voltage_ratio, current_ratio) == pytest.approx(expected)
 
 
-def test_follower_loop_gain():
-    for loop in [1000.0, 2.0 - 3.0j, 0.5j]:
-        assert measure.follower_loop_gain(loop / (1 + loop)) == pytest.approx(loop)
+def return_ratio(gain, right_pole, poles, zero=None):
+    def loop(f):
+        value = -gain / (1 - 1j * f / right_pole)
+        for pole in poles:
+            value /= 1 + 1j * f / pole
+        if zero:
+            value *= 1 + 1j * f / zero
+        return value
+    return loop
 
 
-def test_follower_loop_gain_with_reference_gain():
-    low = 1.007 * 1e5 / (1 + 1e5)
-    for loop in [3.0 - 1.0j, 1.0j, 0.3 - 0.9j]:
-        closed = 1.007 * loop / (1 + loop)
-        assert measure.follower_loop_gain(closed, low) == pytest.approx(loop, rel=1e-4)
+def fine_margins(loop, stop=1e9):
+    """unity crossing, phase margin and least |T| on the negative real axis, by a fine sweep"""
+    frequency, least, previous = 1.0, abs(loop(1.0)), cmath.phase(-loop(1.0))
+    while abs(loop(frequency)) > 1 and frequency < stop:
+        frequency *= 1.00002
+        angle = cmath.phase(-loop(frequency))
+        if previous * angle < 0 and abs(angle) < 1:
+            least = min(least, abs(loop(frequency)))
+        previous = angle
+    return frequency, math.degrees(cmath.phase(-loop(frequency))), 20 * math.log10(least)
+
+
+@pytest.mark.parametrize("loop", [return_ratio(50, 20e3, [30e6]), return_ratio(40, 2e3, [300e3, 300e3], zero=1e6)])
+def test_return_ratio_margins(loop):
+    frequencies = [10 ** (1 + index / 50) for index in range(400)]
+    unity, margin, gain_margin = measure.return_ratio_margins(frequencies, [loop(f) for f in frequencies])
+    exact_unity, exact_margin, exact_gain_margin = fine_margins(loop)
+    assert unity == pytest.approx(exact_unity, rel=5e-3)
+    assert margin == pytest.approx(exact_margin, abs=0.5)
+    assert gain_margin == pytest.approx(exact_gain_margin, abs=0.2)
+
+
+def test_return_ratio_margins_sees_a_later_negative_crossing():
+    loop = return_ratio(1e4, 1e3, [100e3, 100e3], zero=1e6)
+    frequencies = [10 ** (1 + index / 100) for index in range(800)]
+    _, _, gain_margin = measure.return_ratio_margins(frequencies, [loop(f) for f in frequencies])
+    assert gain_margin == pytest.approx(fine_margins(loop)[2], abs=0.2)
+    assert gain_margin < 20 * math.log10(1e4) - 20
+
+
+@pytest.mark.parametrize("case", ["positive", "short", "falling", "small"])
+def test_return_ratio_margins_rejects(case):
+    frequencies = [10 ** (1 + index / 50) for index in range(400)]
+    loop = [return_ratio(50, 20e3, [30e6])(f) for f in frequencies]
+    if case == "positive":
+        loop = [-value for value in loop]
+    elif case == "short":
+        loop = loop[:-1]
+    elif case == "falling":
+        frequencies = frequencies[::-1]
+    else:
+        loop = [value / 100 for value in loop]
+    with pytest.raises(MeasureError):
+        measure.return_ratio_margins(frequencies, loop)
 
 
 def test_read_table(tmp_path):

@@ -1,0 +1,240 @@
+import numpy as np
+import pytest
+
+from rousehold import post
+from rousehold.measure import MeasureError
+
+NS = 1e-9
+VDD = 1.8
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def grid(stop_ns, step_ns=0.25):
+    # samples stay off the whole nanoseconds, where the edges cross vdd/2, because post tells a
+    # fall from a rise by the first sample after the crossing
+    return np.arange(0.1, stop_ns, step_ns) * NS
+
+
+def logic(times, high, edges_ns):
+    """Rail-to-rail signal that toggles at each edge with a 1 ns ramp centred on it."""
+    level = VDD if high else 0.0
+    points = [(0.0, level)]
+    for edge in edges_ns:
+        points += [((edge - 0.5) * NS, level), ((edge + 0.5) * NS, VDD - level)]
+        level = VDD - level
+    return np.interp(times, *zip(*points))
+
+
+def rise(times, edge_ns, tau_ns, final=1.0):
+    since = times - edge_ns * NS
+    return np.where(since >= 0, final * (1 - np.exp(-np.clip(since, 0, None) / (tau_ns * NS))), 0.0)
+
+
+# wake
+
+CLOCKS = {
+    "high": (True, (700, 1200, 1800)),
+    "low": (False, (680, 700, 1200, 1800)),
+    "early": (True, (70, 350, 700, 1200, 1800)),
+    "prompt": (True, (630, 1200, 1800)),
+}
+
+
+def wake_record(taus, spurious, clocks=CLOCKS):
+    times = grid(2300)
+    record = {"time": times, "en": logic(times, False, (50,)), "ready": logic(times, False, (600,))}
+    for case, (high, edges) in clocks.items():
+        first = edges[-3] if len(edges) >= 3 else edges[0]
+        before = np.where(times >= 50 * NS, spurious[case], 0.0)
+        vout = np.where(times < first * NS, before, rise(times, first, taus[case]))
+        record[f"clk_{case}"] = logic(times, high, edges)
+        record[f"vout_{case}"] = np.where(times >= 1200 * NS, rise(times, 1800, 5), vout)
+    record["ready_prompt"] = logic(times, False, (610,))
+    return record
+
+
+# wake times are (first hold edge - 50 ns) + tau ln(1000)
+@pytest.mark.parametrize("taus, spurious, expected", [
+    ({"high": 30, "low": 10, "early": 12, "prompt": 8},
+     {"high": 0.030, "low": 0.002, "early": 0.004, "prompt": 0.001},
+     {"high": 857.233, "low": 719.078, "early": 732.893, "prompt": 635.262, "worst": 857.233, "first": 55.262}),
+    ({"high": 8, "low": 12, "early": 10, "prompt": 30},
+     {"high": 0.001, "low": 0.004, "early": 0.002, "prompt": 0.030},
+     {"high": 705.262, "low": 732.893, "early": 719.078, "prompt": 787.233, "worst": 787.233, "first": 207.233}),
+])
+def test_wake_takes_the_slowest_case(tmp_path, taus, spurious, expected):
+    write(tmp_path / "wake.dat", wake_record(taus, spurious))
+    figures = post.wake(str(tmp_path), VDD)
+    for case in CLOCKS:
+        assert figures[f"t_wake_{case}_ns"] == pytest.approx(expected[case], abs=0.01)
+    assert figures["t_wake_ns"] == pytest.approx(expected["worst"], abs=0.01)
+    assert figures["spurious_hold_mv"] == pytest.approx(30.0, abs=1e-6)
+    assert figures["ready_ns"] == pytest.approx(550.0, abs=1e-6)
+    assert figures["first_hold_settle_ns"] == pytest.approx(expected["first"], abs=0.01)
+    assert figures["first_hold_after_ready_ns"] == pytest.approx(20.0, abs=1e-6)
+    assert figures["later_hold_settle_ns"] == pytest.approx(34.539, abs=0.01)
+
+
+TAUS = {"high": 10, "low": 10, "early": 10, "prompt": 10}
+QUIET = {"high": 0.0, "low": 0.0, "early": 0.0, "prompt": 0.0}
+
+
+def test_wake_needs_a_first_and_a_reference_hold(tmp_path):
+    write(tmp_path / "wake.dat", wake_record(TAUS, QUIET, {**CLOCKS, "prompt": (True, (630,))}))
+    with pytest.raises(MeasureError, match="prompt"):
+        post.wake(str(tmp_path), VDD)
+
+
+def test_wake_rejects_an_output_settled_before_the_hold(tmp_path):
+    record = wake_record(TAUS, QUIET)
+    record["vout_low"] = np.where(record["time"] >= 50 * NS, 1.0, 0.0)
+    write(tmp_path / "wake.dat", record)
+    with pytest.raises(MeasureError, match="before the first hold edge"):
+        post.wake(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("damage", ["ready_prompt", "vout_early", "short row", "no file"])
+def test_wake_fails_on_a_broken_record(tmp_path, damage):
+    record = wake_record(TAUS, QUIET)
+    if damage in record:
+        del record[damage]
+    if damage != "no file":
+        write(tmp_path / "wake.dat", record)
+    if damage == "short row":
+        lines = (tmp_path / "wake.dat").read_text().splitlines()
+        lines[500] = " ".join(lines[500].split()[:-1])
+        (tmp_path / "wake.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        post.wake(str(tmp_path), VDD)
+
+
+# power
+
+def power_record(stop_ns=12400, clock_edges=(820, 1220, 1820, 2220)):
+    # a sample 0.2 ns each side of every edge keeps the crossing search from finding an edge twice
+    marks = [edge + side for edge in (20, 2300, *clock_edges) for side in (-0.5, -0.2, 0.2, 0.5)]
+    times_ns = np.union1d(np.arange(5, stop_ns, 10), marks)
+    times = times_ns * NS
+
+    # 2 mA then 1 mA across the awake period, 0.5 uA with a 0.6 uA swing from sample to sample asleep
+    ripple = np.where(np.arange(times.size) % 2 == 0, 0.3e-6, -0.3e-6)
+    awake = np.where(times_ns < 1720, 2e-3, 1e-3)
+    current = np.where(times_ns > 2300, 0.5e-6 + ripple, awake)
+    return {"time": times, "isupply": current, "en": logic(times, False, (20, 2300)),
+            "clk": logic(times, True, clock_edges)}
+
+
+def test_power_of_known_record(tmp_path):
+    write(tmp_path / "power.dat", power_record())
+    figures = post.power(str(tmp_path), VDD)
+    assert figures["i_active_ma"] == pytest.approx(1.5, rel=1e-9)
+    assert figures["i_pd_ua"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["i_pd_spread_ua"] == pytest.approx(0.6, rel=1e-6)
+
+
+@pytest.mark.parametrize("record", [
+    power_record(stop_ns=12000),
+    power_record(clock_edges=(820, 1220, 1820, 2220, 2250, 2260)),
+    {name: values for name, values in power_record().items() if name != "isupply"},
+])
+def test_power_fails_on_a_broken_record(tmp_path, record):
+    write(tmp_path / "power.dat", record)
+    with pytest.raises(MeasureError):
+        post.power(str(tmp_path), VDD)
+
+
+# offset
+
+def offset_record(offset_v, input_v=0.4e-3, clock_edges=(820,)):
+    times = grid(1320, 0.5)
+    return {"time": times, "vout": rise(times, 820, 10, input_v + offset_v),
+            "clk": logic(times, True, clock_edges), "vin": np.full(times.size, input_v)}
+
+
+@pytest.mark.parametrize("offset_v", [3.2e-3, -2.5e-3])
+def test_offset_is_held_minus_sampled(tmp_path, offset_v):
+    write(tmp_path / "offset.dat", offset_record(offset_v))
+    assert post.offset(str(tmp_path), VDD)["offset_mv"] == pytest.approx(offset_v * 1e3, abs=1e-6)
+
+
+@pytest.mark.parametrize("record", [
+    offset_record(1e-3, clock_edges=(820, 1000, 1100)),
+    {name: values for name, values in offset_record(1e-3).items() if name != "vin"},
+])
+def test_offset_fails_on_a_broken_record(tmp_path, record):
+    write(tmp_path / "offset.dat", record)
+    with pytest.raises(MeasureError):
+        post.offset(str(tmp_path), VDD)
+
+
+# long hold
+
+def long_hold_record(clock_edges=(820,)):
+    times = grid(5820, 0.5)
+    since_ns = times / NS
+
+    # the held value falls 0.4 mV by 5810 ns, the common mode dips 4 mV and ends 2.5 mV up
+    settled = rise(times, 820, 10)
+    vout = np.where(since_ns > 1260, settled - 0.4e-3 * (since_ns - 1260) / (5810 - 1260), settled)
+    vocm = np.interp(since_ns, [1300, 3000.1, 5820], [0.012, 0.008, 0.0145])
+    vin = np.interp(since_ns, [1300, 1305], [1.0, -1.0])
+    return {"time": times, "vout": vout, "vocm": vocm, "clk": logic(times, True, clock_edges), "vin": vin}
+
+
+def test_long_hold_of_known_record(tmp_path):
+    write(tmp_path / "long_hold.dat", long_hold_record())
+    figures = post.long_hold(str(tmp_path), VDD)
+    assert figures["droop_mv"] == pytest.approx(0.4, abs=1e-4)
+    assert figures["cm_drift_mv"] == pytest.approx(4.0, abs=1e-4)
+    assert figures["cm_offset_mv"] == pytest.approx(12.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("record", [
+    long_hold_record(clock_edges=(820, 3000)),
+    {name: values for name, values in long_hold_record().items() if name != "vocm"},
+])
+def test_long_hold_fails_on_a_broken_record(tmp_path, record):
+    write(tmp_path / "long_hold.dat", record)
+    with pytest.raises(MeasureError):
+        post.long_hold(str(tmp_path), VDD)
+
+
+# noise
+
+def noise_records(folder, track_state=VDD, top_error=0.002, totals="track_side hold_total\n 50e-6 80e-6"):
+    (folder / "noise_op_track.dat").write_text(f" state vout\n {track_state} 0.0\n")
+    (folder / "noise_op_hold.dat").write_text(f" state vout top_error\n {VDD} 0.001 {top_error}\n")
+    (folder / "noise.dat").write_text(f" {totals}\n")
+
+
+def test_noise_of_known_totals(tmp_path):
+    noise_records(tmp_path)
+    figures = post.noise(str(tmp_path), VDD)
+    assert figures["vn_track_uv"] == pytest.approx(70.7107, abs=1e-3)
+    assert figures["vn_hold_uv"] == pytest.approx(80.0, abs=1e-9)
+    assert figures["vn_diff_uv"] == pytest.approx(106.7708, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", [
+    {"track_state": -VDD},
+    {"top_error": 0.02},
+    {"totals": "track_side hold_total\n 50e-6 0"},
+    {"totals": "track_side\n 50e-6"},
+    {"totals": "track_side hold_total\n 50e-6 8O-6"},
+])
+def test_noise_fails_on_a_broken_record(tmp_path, damage):
+    noise_records(tmp_path, **damage)
+    with pytest.raises(MeasureError):
+        post.noise(str(tmp_path), VDD)
+
+
+def test_noise_fails_without_its_totals(tmp_path):
+    noise_records(tmp_path)
+    (tmp_path / "noise.dat").unlink()
+    with pytest.raises(MeasureError):
+        post.noise(str(tmp_path), VDD)
