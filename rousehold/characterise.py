@@ -19,11 +19,11 @@ FIGURE_LINE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (\S+)$")
 
 def wake_energy(folder, vdd):
     data = measure.read_table(os.path.join(folder, "wake_energy.dat"))
-    times, current, vout = data["time"], data["isupply"], data["vout"]
-    enable = measure.crossing(times, data["en"], vdd / 2, 0.0, rising=True)
-    ready = measure.crossing(times, data["ready"], vdd / 2, enable, rising=True)
+    times, current, vout, vin = (measure.column(data, name) for name in ("time", "isupply", "vout", "vin"))
+    enable = measure.crossing(times, measure.column(data, "en"), vdd / 2, 0.0, rising=True)
+    ready = measure.crossing(times, measure.column(data, "ready"), vdd / 2, enable, rising=True)
 
-    windows = post.hold_windows(times, data["clk"], vdd, enable)
+    windows = post.hold_windows(times, measure.column(data, "clk"), vdd, enable)
     if len(windows) != 1:
         raise MeasureError(f"expected one hold after en, found {len(windows)}")
     edge, end = windows[0]
@@ -34,7 +34,7 @@ def wake_energy(folder, vdd):
         raise MeasureError("record ends before the hold has settled")
 
     final = post.steady(times, vout, edge + post.SETTLE_FINAL[0], edge + post.SETTLE_FINAL[1], "settled output")
-    sample = post.steady(times, data["vin"], enable, edge + post.SETTLE_FINAL[1], "input")
+    sample = post.steady(times, vin, enable, edge + post.SETTLE_FINAL[1], "input")
     if abs(final - sample) > WAKE_INPUT_ERROR:
         raise MeasureError(f"held {final:.4f} V from an input of {sample:.4f} V")
     wake = measure.settle_time(times, vout, enable, final, post.BAND, stop=edge + post.SETTLE_FINAL[1])
@@ -54,8 +54,8 @@ def wake_energy(folder, vdd):
 
 def linear_range(folder, vdd):
     data = measure.read_table(os.path.join(folder, "linear_range.dat"))
-    times, vout, vin = data["time"], data["vout"], data["vin"]
-    windows = post.hold_windows(times, data["clk"], vdd)
+    times, vout, vin, clock = (measure.column(data, name) for name in ("time", "vout", "vin", "clk"))
+    windows = post.hold_windows(times, clock, vdd)
     if len(windows) != 2:
         raise MeasureError(f"expected two hold phases, found {len(windows)}")
 
@@ -80,8 +80,8 @@ def linear_range(folder, vdd):
 
 def track_time(folder, vdd):
     data = measure.read_table(os.path.join(folder, "track_time.dat"))
-    times, vout, vin = data["time"], data["vout"], data["vin"]
-    windows = post.hold_windows(times, data["clk"], vdd)
+    times, vout, vin, clock = (measure.column(data, name) for name in ("time", "vout", "vin", "clk"))
+    windows = post.hold_windows(times, clock, vdd)
     if len(windows) != 2:
         raise MeasureError(f"expected two hold phases, found {len(windows)}")
     (first, first_end), (edge, _) = windows

@@ -94,14 +94,18 @@ def loop_response(parameters):
     return times, response, np.max(slope[1:])
 
 
+def check_timing(parameters):
+    if parameters.slew_rate_v_per_s <= 0 or parameters.hold_delay_s < 0:
+        raise MeasureError("slew rate must be positive and the hold delay not negative")
+
+
 def settling(parameters, step_v=FULL_SCALE_V, band_v=BAND_V):
     """0.1% settling of a hold step: hold delay, slewing, then linear settling of T(s).
 
     The loop slews until the remaining step is small enough for the steepest part of its
     linear response to stay within the slew rate.
     """
-    if parameters.slew_rate_v_per_s <= 0 or parameters.hold_delay_s < 0:
-        raise MeasureError("slew rate must be positive and the hold delay not negative")
+    check_timing(parameters)
     times, response, steepest = loop_response(parameters)
     linear_start = parameters.slew_rate_v_per_s / steepest
     if step_v <= linear_start:
@@ -114,6 +118,7 @@ def settling(parameters, step_v=FULL_SCALE_V, band_v=BAND_V):
 
 def step_waveform(parameters, times, steps_v=FULL_SCALE_V):
     """Output of the model for steps from 0, against time from the clk edge."""
+    check_timing(parameters)
     loop_times, response, steepest = loop_response(parameters)
     rate = parameters.slew_rate_v_per_s
     steps = np.abs(np.asarray(steps_v, dtype=float)) * np.ones_like(np.asarray(times, dtype=float))

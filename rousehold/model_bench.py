@@ -21,6 +21,7 @@ BLOCK_RUNS = {
     "phases": "benches/phases.sp",
     "hold_loop": "benches/hold_loop.sp",
     "capacitor": "benches/model/capacitor.sp",
+    "offset": "benches/offset.sp",
 }
 STEP_RUN = "benches/model/step.sp"
 
@@ -70,8 +71,12 @@ def deck_for(source, header, netlist, params=None):
         relative = RELATIVE_INCLUDE.match(line)
         body.append(f".include {os.path.join(ROOT, relative.group(1))}" if relative else line)
     body = flattened_probes(body, project_lines(source), extracted_cells(netlist))
-    extra = [f".param {name}={value}" for name, value in (params or {}).items()]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *extra, *body]) + "\n"
+
+    # settings go after the deck's own defaults, because ngspice keeps the last .param of a name
+    ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    at = ends[-1] if ends else len(body)
+    body[at:at] = [f".param {name}={value}" for name, value in (params or {}).items()]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body]) + "\n"
 
 
 def simulate(name, source, params=None):
@@ -103,7 +108,10 @@ def loop_gain(folder, level):
 
 
 def sampling_capacitor(netlist):
-    """Width and length of the sampling capacitor xcsp in the sample_hold cell."""
+    """Width and length of the sampling capacitor xcsp in the sample_hold cell.
+
+    The same MIM is the feedback capacitor in hold.
+    """
     with open(netlist) as handle:
         for line in handle:
             if line.lower().startswith("xcsp "):
@@ -115,14 +123,18 @@ def sampling_capacitor(netlist):
 
 def parameters(vdd):
     """Block runs at this corner, and the model's parameters from them."""
-    ota_ac, _ = simulate("ota_ac", BLOCK_RUNS["ota_ac"])
-    ota_step, _ = simulate("ota_step", BLOCK_RUNS["ota_step"])
-    phases, _ = simulate("phases", BLOCK_RUNS["phases"])
     _, loop_folder = simulate("hold_loop", BLOCK_RUNS["hold_loop"])
-    width, length = sampling_capacitor(environment("SIGNOFF_NETLIST"))
-    capacitor, _ = simulate("capacitor", BLOCK_RUNS["capacitor"], {"cs_w": width, "cs_l": length})
-
     loop_figures = post.hold_loop(loop_folder, vdd)
+    width, length = sampling_capacitor(environment("SIGNOFF_NETLIST"))
+
+    # the step run loads the ota with the cell's own capacitor and hold gate
+    step_settings = {"cf_w": width, "cf_l": length, "r_gate": loop_figures["r_hold_ohm"]}
+    ota_step, _ = simulate("ota_step", BLOCK_RUNS["ota_step"], step_settings)
+    ota_ac, _ = simulate("ota_ac", BLOCK_RUNS["ota_ac"])
+    phases, _ = simulate("phases", BLOCK_RUNS["phases"])
+    capacitor, _ = simulate("capacitor", BLOCK_RUNS["capacitor"], {"cs_w": width, "cs_l": length})
+    _, offset_folder = simulate("offset", BLOCK_RUNS["offset"])
+
     frequency, final_loop = loop_gain(loop_folder, "1")
     _, zero_loop = loop_gain(loop_folder, "0")
     values = model.Parameters(
@@ -135,6 +147,7 @@ def parameters(vdd):
         hold_gate_ohm=loop_figures["r_hold_ohm"],
         slew_rate_v_per_s=figure(ota_step, "slew_v_per_us", "ota_step") * 1e6,
         sampling_capacitance_f=figure(capacitor, "cs_pf", "capacitor") * 1e-12,
+        offset_v=figure(post.offset(offset_folder, vdd), "offset_mv", "offset") * 1e-3,
     )
     blocks = {
         "dc_gain_db": figure(ota_ac, "gain_db", "ota_ac"),
@@ -185,6 +198,7 @@ def main():
         "loop_gain_full_scale_db": 20 * np.log10(values.loop_gain_full_scale),
         "gain_error_model_uv": model.gain_error(values, model.FULL_SCALE_V) * 1e6,
         "held_error_mv": held_error * 1e3,
+        "offset_mv": values.offset_v * 1e3,
         "kt_c_uv": model.differential_noise(values) * 1e6,
         **blocks,
     }

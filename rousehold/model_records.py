@@ -17,16 +17,30 @@ RECORD_SAMPLES = 8192
 
 
 def figures_of(path):
-    with open(path) as handle:
-        return measure.printed_figures(handle)
+    try:
+        with open(path) as handle:
+            return measure.printed_figures(handle)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+
+
+def model_record(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
 
 
 def corner_parameters(folder, corner):
-    with open(os.path.join(folder, "spec", "model", corner, "model.json")) as handle:
-        record = json.load(handle)
-    values = model.Parameters(loop_frequency_hz=np.array(record["loop_frequency_hz"]),
-                              loop_gain=np.array([complex(*pair) for pair in record["loop_gain"]]),
-                              **record["parameters"])
+    path = os.path.join(folder, "spec", "model", corner, "model.json")
+    record = model_record(path)
+    try:
+        values = model.Parameters(loop_frequency_hz=np.array(record["loop_frequency_hz"]),
+                                  loop_gain=np.array([complex(*pair) for pair in record["loop_gain"]]),
+                                  **record["parameters"])
+    except (KeyError, TypeError) as error:
+        raise MeasureError(f"{path}: no model parameters ({error})") from error
     noise = figures_of(os.path.join(folder, "spec", "noise", corner, "post.log"))
     if "vn_hold_uv" not in noise:
         raise MeasureError(f"{corner}: the noise run printed no vn_hold_uv")

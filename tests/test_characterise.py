@@ -70,11 +70,12 @@ def test_wake_energy_rejects_an_output_off_the_input(tmp_path):
         characterise.wake_energy(str(tmp_path), VDD)
 
 
-def test_wake_energy_needs_the_supply_current(tmp_path):
+@pytest.mark.parametrize("missing", ["isupply", "ready", "vin"])
+def test_wake_energy_needs_every_vector(tmp_path, missing):
     record, _, _ = wake_record()
-    del record["isupply"]
+    del record[missing]
     write(tmp_path / "wake_energy.dat", record)
-    with pytest.raises(KeyError):
+    with pytest.raises(MeasureError, match=missing):
         characterise.wake_energy(str(tmp_path), VDD)
 
 

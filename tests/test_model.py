@@ -1,9 +1,10 @@
+import json
 import math
 
 import numpy as np
 import pytest
 
-from rousehold import model, model_bench
+from rousehold import model, model_bench, model_records
 from rousehold.measure import MeasureError
 
 FREQUENCIES = 10 * 10 ** (np.arange(181) / 20)
@@ -148,7 +149,116 @@ def test_deck_takes_the_corner_netlist(tmp_path):
     netlist.write_text("* ota, extracted by Magic\n.subckt ota a b\n.ends ota\n")
     text = model_bench.deck_for("benches/hold_loop.sp", "/h.spice", str(netlist))
     assert text.splitlines()[1:3] == [".include /h.spice", f".include {netlist}"]
-    assert "v(xota.xcmfb_mid)" in text and "v(xota.xcmfb.mid)" not in text
     assert ".include " + model_bench.ROOT + "/benches/frozen_hold.inc" in text
     text = model_bench.deck_for("benches/ota_ac.sp", "/h.spice", str(netlist))
     assert "cells/bias.spice" not in text
+
+
+def test_probes_into_an_extracted_cell_are_flattened():
+    everything = ["xota vdd 0 a b ota", "xsh vdd 0 c sample_hold"]
+    lines = ["save v(xota.xcmfb.mid) v(xsh.xphases.arm)"]
+    assert model_bench.flattened_probes(lines, everything, {"ota"}) == ["save v(xota.xcmfb_mid) v(xsh.xphases.arm)"]
+
+
+def test_settings_follow_the_deck_defaults(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    settings = {"cf_w": 22.4, "r_gate": 150.5}
+    lines = model_bench.deck_for("benches/ota_step.sp", "/h.spice", str(netlist), settings).splitlines()
+    default = lines.index(".param cf_w=22.4 cf_l=22.4 r_gate=150")
+    assert lines.index(".param cf_w=22.4") > default and lines.index(".param r_gate=150.5") > default
+    assert lines[-1] == ".end"
+
+
+def test_differential_noise_adds_the_amplifier():
+    values = parameters(one_pole(50e6))
+    values.amplifier_noise_v = 100e-6
+    assert model.differential_noise(values) == pytest.approx(135.218e-6, rel=1e-5)
+
+
+def test_unsettled_response_fails():
+    times = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError, match="not settled"):
+        model.linear_settling(times, 1 - np.exp(-times / 1e-6), EPSILON)
+
+
+@pytest.mark.parametrize("slew", [0.0, -20e6])
+def test_slew_rate_must_be_positive(slew):
+    values = parameters(one_pole(50e6), slew=slew)
+    with pytest.raises(MeasureError, match="slew rate"):
+        model.settling(values)
+    with pytest.raises(MeasureError, match="slew rate"):
+        model.step_waveform(values, np.array([10e-9]))
+
+
+def write_step(folder, sample=1.0, error=0.5e-3, tau=12e-9):
+    times = np.arange(0.1e-9, 1270e-9, 0.25e-9)
+    clock = np.interp(times, [819.5e-9, 820.5e-9], [1.8, 0.0])
+    vout = (sample + error) * (1 - np.exp(-np.clip(times - 820e-9, 0, None) / tau))
+    rows = [" time vout clk vin"] + [f" {t:.12e} {v:.12e} {c:.12e} {sample:.12e}" for t, v, c in zip(times, vout, clock)]
+    (folder / "step.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_transistor_step_of_known_record(tmp_path, monkeypatch):
+    write_step(tmp_path)
+    monkeypatch.setattr(model_bench, "simulate", lambda name, source, params=None: ({}, str(tmp_path)))
+    settle, held_error, folder = model_bench.transistor_step(1.8)
+    assert settle == pytest.approx(82.899e-9, abs=0.01e-9)
+    assert held_error == pytest.approx(0.5e-3, abs=1e-7)
+    assert folder == str(tmp_path)
+
+
+def test_transistor_step_needs_a_full_scale_sample(tmp_path, monkeypatch):
+    write_step(tmp_path, sample=0.5)
+    monkeypatch.setattr(model_bench, "simulate", lambda name, source, params=None: ({}, str(tmp_path)))
+    with pytest.raises(MeasureError, match="not a 1 V step"):
+        model_bench.transistor_step(1.8)
+
+
+def test_sampling_capacitor_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sample_hold xp xn botp botn\n"
+                       "xcsn xn botn sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
+                       "xcsp xp botp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=21.6 $ 1 pF\n.ends sample_hold\n")
+    assert model_bench.sampling_capacitor(str(netlist)) == (22.4, 21.6)
+
+
+@pytest.mark.parametrize("text", ["xcsn xn botn sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n",
+                                  "xcsp xp botp sky130_fd_pr__cap_mim_m3_1 w=22.4\n"])
+def test_netlist_without_a_sized_sampling_capacitor_fails(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(MeasureError):
+        model_bench.sampling_capacitor(str(netlist))
+
+
+def corner_runs(root, noise_log="vn_track_uv = 70\nvn_hold_uv = 80\n", drop=None):
+    values = {"temperature_k": 300.0, "loop_gain_zero": 1e4, "loop_gain_full_scale": 5e3,
+              "hold_delay_s": 2e-9, "hold_gate_ohm": 150.0, "slew_rate_v_per_s": 40e6,
+              "sampling_capacitance_f": 1e-12, "offset_v": 0.3e-3, "amplifier_noise_v": 0.0}
+    values.pop(drop, None)
+    record = {"corner": "tt", "vdd": 1.8, "figures": {}, "parameters": values,
+              "loop_frequency_hz": [1e3, 1e6, 1e9], "loop_gain": [[1e4, 0.0], [0.0, -10.0], [0.0, -0.01]]}
+    (root / "spec" / "model" / "tt").mkdir(parents=True)
+    (root / "spec" / "model" / "tt" / "model.json").write_text(json.dumps(record))
+    if noise_log is not None:
+        (root / "spec" / "noise" / "tt").mkdir(parents=True)
+        (root / "spec" / "noise" / "tt" / "post.log").write_text(noise_log)
+
+
+def test_corner_parameters_take_the_noise_run(tmp_path):
+    corner_runs(tmp_path)
+    values, record = model_records.corner_parameters(str(tmp_path), "tt")
+    assert values.amplifier_noise_v == pytest.approx(80e-6)
+    assert values.offset_v == 0.3e-3 and values.hold_gate_ohm == 150.0
+    assert values.loop_gain[1] == -10j
+    assert model.differential_noise(values) == pytest.approx(121.177e-6, rel=1e-5)
+
+
+@pytest.mark.parametrize("damage", [{"noise_log": None}, {"noise_log": "vn_track_uv = 70\n"},
+                                    {"drop": "slew_rate_v_per_s"}, "no model run"])
+def test_corner_parameters_fail_on_a_missing_record(tmp_path, damage):
+    if damage != "no model run":
+        corner_runs(tmp_path, **damage)
+    with pytest.raises(MeasureError):
+        model_records.corner_parameters(str(tmp_path), "tt")
