@@ -16,6 +16,8 @@ binn inn_src 0 v={vin_cm - 0.5}
 op
 let i_pd_op_ua = -1e6*i(vdd)
 echo "i_pd_op_ua = $&i_pd_op_ua"
+let i_vcm_sink_ua = 1e6*i(vvcm)
+echo "i_vcm_sink_ua = $&i_vcm_sink_ua"
 
 * gear, because the trapezoidal rule rings from step to step on the idle circuit
 option method=gear

@@ -200,12 +200,10 @@ Nothing was simulated. The numbering continues from the tables above.
        the sampling capacitors and the tail's output conductance (T near
        0.005, no crossover), and vcmfb is no port of the extracted cell.
      - serious
-     - The common-mode loop gain is taken at the CMFB pair's error, from the
-       averager midpoint with an AC source on vcm, in hold at 0 and +/-1 V,
-       as T = v(mid)/(K v(vcm) - v(mid)). K is the low-frequency gain from
-       vcm to mid, which the second common-mode loop through the sampling
-       capacitors raises to 1.4 to 2.7 at the hot corners. The midpoint is
-       probed by its schematic name.
+     - The common-mode loop gain was first taken at the CMFB pair's error,
+       from the averager midpoint with an AC source on vcm. That reading
+       hid a second loop through the sampling capacitors and was replaced
+       by a break between two ota ports (entries 23 and 24).
      - pm_cm at every corner on the extracted ota (hold_loop)
    * - 17
      - A replica in the bias cell can't see the OTA input level. At ff_hot
@@ -231,8 +229,9 @@ Nothing was simulated. The numbering continues from the tables above.
        settling within 15%, because the loop changes with the held value and
        the hold delay alone is 13% of the settling time at ff_hot.
      - serious
-     - The model takes T(s) at the hold point of the final value, and the
-       hold delay and gate resistance from the phase generator's bench.
+     - The model takes T(s) at the hold point of the final value, the hold
+       delay from the phase generator's bench and the gate resistance from
+       the hold_loop operating point.
        The whole measured T(s) is inverted, which also follows the slow
        tail of the Rz-Cc doublet.
      - model_agreement (model bench), at most 4.5% at every corner on the
@@ -251,3 +250,120 @@ Nothing was simulated. The numbering continues from the tables above.
        sub-blocks on the schematic. ota_ac reads node voltages only.
      - stack_margin (ota_op), dc_gain and gain_swing on the extracted ota
        (ota_ac)
+
+Review of the signed-off driver
+-------------------------------
+
+The signed-off driver was read by three reviewers who had no part in it, one
+for the circuit, one for the layout and one for the model, tests and
+documents. They read the netlists, the drawn cell and the CI records, and ran
+single benches at single corners in scratch copies. The findings below are
+those on the built driver. The findings on the plan for the programmable gain
+and the chopper are taken up when those modes are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 22
+     - The first-stage short (1/0.15 and 2/0.15, regular threshold) barely
+       conducts at ss_cold, where o1 sits near 0.80 V on 1.62 V. After a
+       +1 V hold, 100 ns of track left 476 mV between the outputs, and the
+       -1 V hold that followed settled in 121 ns.
+     - serious
+     - The short is LVT, 10/0.15 and 20/0.35, with a wider trk inverter,
+       and the output equaliser is doubled to 4/0.15 and 8/0.35.
+     - track_reset row (track_hold, every corner), settle and settle_slow
+   * - 23
+     - In hold the output common mode reaches the OTA inputs through the
+       sampling capacitors, and a falling common mode squeezes the tail.
+       This positive loop makes the common-mode return ratio real and
+       negative at low frequency (-34 to -55), so the loop is stable only
+       conditionally, with 30 to 35 dB of gain margin that nothing
+       reported. Dividing the error reading by K forced T to infinity
+       below 100 kHz and hid it.
+     - serious
+     - The CMFB output and the source gates are two ota ports (cmfb_out,
+       cmfb_in), joined in the top cell. hold_loop breaks the loop there
+       with voltage and current injection and reads the phase margin with
+       the low-frequency sign taken into account, and the low-frequency
+       gain margin.
+     - pm_cm and the cm_gain_margin row (hold_loop, extracted ota, every
+       corner); tests of measure.return_ratio_margins
+   * - 24
+     - No reading at the CMFB pair's inputs can show the sign of the loop,
+       because the pair's output follows the common mode of its inputs by
+       about 3.4%, as much as the differential error when the net loop gain
+       is near 40.
+     - serious
+     - As entry 23. A hold-phase case pulls equal charge out of both
+       outputs 150 ns into a +1 V hold, which lowers the output common mode
+       by about 0.3 V and steers the CMFB pair fully.
+     - cm_kick_diff and cm_kick_cm rows (cm_kick, every corner)
+   * - 25
+     - The input pair's dummies were islands of their own, so the outer
+       fingers ended 0.29 um from the edge of their diffusion. With each
+       finger's sa and sb on the kit's nfet_01v8 the sides differ by 7.6 mV
+       at tt, which the extracted netlist (no sa or sb) can't show. The
+       CMFB pair had the same fault.
+     - serious
+     - Both pairs are drawn A B B A A B B A on one diffusion with two
+       dummies at each end. A bench gives each drawn finger its sa and sb
+       on the kit's device and prints the systematic offset.
+     - stress_offset row (stress, tt), the pair_dummies_dropped fault,
+       tests/test_layout.py (centroids of every matched group, with a case
+       drawn A A A A B B B B that must fail)
+   * - 26
+     - Five measurement functions behind signed-off rows had no test
+       (post.wake, post.power, post.offset, post.long_hold, post.noise), nor
+       had the model bench's transistor step and capacitor reader or the
+       error paths of the settling model. One test expected a raw KeyError.
+     - serious
+     - Known-answer tests in both orders where a worst is picked, and
+       missing or garbled records that must fail with the module's own
+       error.
+     - tests/test_post_records.py, tests/test_model.py,
+       tests/test_post.py, tests/test_measure.py
+   * - 27
+     - Of 0.465 uA in power-down at ff_hot, 371 nA is the second stage's
+       LVT leakage into vcm through the output clamps, and 89 nA two
+       0.15 um pfets. The sleep current alternated between +12 and -11 uA
+       from step to step, and only its mean was 0.465 uA.
+     - minor
+     - Every pfet outside the second stage and the phase logic is at least
+       0.25 um long. The sleep window is simulated with gear, and an
+       operating point with en low is printed beside it.
+     - i_powerdown (power, ff_hot), i_pd_op_ua and i_pd_spread_ua
+   * - 28
+     - ready is a timer. At the ff crossings at 1.62 V a hold 20 ns after
+       ready settled in 81 to 91 ns against 49 ns for a later one, so the
+       datasheet's claim that it settles as fast as any later one was
+       false there.
+     - minor
+     - The claim is replaced by the figures. wake prints the settling of
+       the hold 20 ns after ready and of a later hold at every corner.
+     - wake (first_hold_settle_ns, later_hold_settle_ns), make crossings
+   * - 29
+     - The model typed the feedback capacitor (22.2 um) and the hold-gate
+       resistance (1 kOhm) into its step bench, and its offset_v was never
+       set.
+     - minor
+     - ota_step takes the capacitor from the sample_hold netlist and the
+       gate resistance from hold_loop, and offset_v comes from the offset
+       run at the corner.
+     - model_agreement (model bench), tests/test_model.py
+   * - 30
+     - Stale and wrong lines in the documents: the design note that called
+       the second common-mode loop a bench artefact, the datasheet's
+       hold-loop section, K of 1.4 to 2.7 in entry 16, the gate resistance
+       in entry 19, the range ends, and a plan outside the project cited in
+       the datasheet.
+     - minor
+     - Corrected in the datasheet, the design notes and this table.
+     - doc/datasheet.md, doc/design_notes.md, this table
+

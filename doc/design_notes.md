@@ -58,19 +58,25 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Hold state lost in the operating point.** With clk low, the arm latch is bistable, and at ss_cold the operating point settled with the latch reset, in track. Nodesets are released during gmin stepping, so a 100 kOhm pull-up from a bench source now sets the latch. It carries no current once the latch agrees.
 
-**Common-mode loop gain read negative at low frequency.** The error-signal reading T = v(mid)/(v(vcm) - v(mid)) gave -342 at tt and -3.4 at ff_hot below 1 MHz. The gain from vcm to mid is not 1 at low frequency but K = 1.003 at tt, 1.43 at ff_hot and 2.65 at ss_hot, which was later traced to the hold point of the bench (below); K is 0.95 to 0.98 once the top plates sit at their hold level. The reading is then K T/(1 + (1 - K) T). The loop gain is taken as T = v(mid)/(K v(vcm) - v(mid)), with K read where the response is flat below 100 kHz. This equals the plain error reading where K = 1.
+**Common-mode loop gain read negative at low frequency.** The error-signal reading T = v(mid)/(v(vcm) - v(mid)) gave -342 at tt and -3.4 at ff_hot below 1 MHz. The reading was then divided by K, the low-frequency gain from vcm to mid, as T = v(mid)/(K v(vcm) - v(mid)). That forces T to infinity wherever the response is flat, so it hid the sign and size of the low-frequency loop gain, and a second loop (below) went unreported. The reading is gone (see the common-mode loop through the sampling capacitors).
 
 **Hold state lost at ss_cold.** After the second-stage and vcmi changes, the hold_loop operating point came out in track at +/-1 V at ss_cold, with arm at 0.66 V against its 100 kOhm pull-up. A 10 kOhm pull-up was enough on the schematic but not with the extracted ota. The latch is now pulled on both sides through 10 kOhm (arm up, arm_b down), which carries no current once the latch agrees.
 
-**Common-mode loop through the sampling capacitors: a bench artefact.** The hold_loop runs once read K = 2.35 to 2.65 at the hot 1.62 V corners and 1.35 to 1.43 at ff_hot, and this was put down to a second, positive, common-mode loop through the sampling capacitors. The cause was the bench (next note): with the top plates 0.4 V below their hold level the tail was squeezed, and the first stage's common-mode gain was that of a starved pair. With the hold level mended, K is 0.95 to 0.98 at every corner.
+**Common-mode loop through the sampling capacitors.** In hold the output common mode reaches the OTA inputs through the sampling capacitors. A falling output common mode lowers the tail node and squeezes the tail, which cuts the first-stage current, raises o1 and lowers the outputs further. This positive loop, of gain near 1,800, is the latched state (outputs low, pair off) met in the open-loop benches. An earlier note put the loop down to a bench artefact. The artefact was the 1 TOhm hold level (next note), which starved the pair and inflated K, but the loop itself is real. No reading at the CMFB pair's inputs can show its sign, because the pair's output follows the common mode of its two inputs by about 3.4%, as much as the differential error when the net loop gain is near 40. The ota now brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, joined in the top cell, and hold_loop breaks the loop there with voltage and current injection. The return ratio at low frequency is real and negative, -33 at ss_hot_lowrc to -57 at ss_cold (hold_loop, schematic), so the loop is stable only while |T| stays above one there. That low-frequency gain margin is 30 to 35 dB, and the cm_gain_margin row holds it at 20 dB or more. The net loop gain of 33 to 57 also leaves the output common mode 14 to 17 mV above vcm in hold (cm_kick, schematic).
 
 **Top plates pulled off their hold level in the frozen-hold benches.** hold_loop and noise hold the floating top plates at their hold level through 1 TOhm from the shifted outputs. The plates' switch junctions leak about 1 pA at 85 C, and 1 TOhm turned that into a 0.4 V drop: at ss_hot the top plates sat at 0.64 V instead of 1.04 V, and the output common mode at 0.82 V. The differential loop gain read 12 dB low (crossover 13 to 16 MHz instead of 38 to 58 MHz) and the common-mode reference gain 2.4. The path is now 1 GOhm (1 mV drop, open above about 200 Hz), and both benches write the top plates' distance from the DC path's level, which the post rejects beyond 10 mV. Found while the model's transistor step at ss_hot settled like a 45 MHz loop, not a 13 MHz one.
 
 **p-side injection read a negative loop gain at full swing.** At -1 V and ss_hot, outn sits at 1.4 V with its PMOS near triode, and the voltage ratio of the p side alone came out negative. hold_loop now takes the differential voltage and current ratios of both sides.
 
-**First hold edge before ready.** With the first clk fall 600 ns after en, ready came at 585 ns at ss_cold, and on one mismatch seed it came after the fall, so the hold was skipped as designed and the bench judged the wrong sample. The ready capacitor was cut from 1.7 to 1.35 pF, which moved ready to 268 to 468 ns over the corners (wake). The wake bench adds a hub that drops clk about 20 ns after it sees ready, and the held output is within 0.1% 323 to 593 ns after en, so the OTA has recovered by ready. track_hold, offset and long_hold start their first hold 800 ns after en.
+**First hold edge before ready.** With the first clk fall 600 ns after en, ready came at 585 ns at ss_cold, and on one mismatch seed it came after the fall, so the hold was skipped as designed and the bench judged the wrong sample. The ready capacitor was cut from 1.7 to 1.35 pF, which moved ready to 268 to 468 ns over the corners (wake). The wake bench adds a hub that drops clk about 20 ns after it sees ready, and the held output is within 0.1% 323 to 593 ns after en. track_hold, offset and long_hold start their first hold 800 ns after en.
 
-**Outputs left apart after a short track at ss_cold.** After a +1 V hold, 50 to 100 ns of track leaves 0.45 to 0.48 V between the outputs at ss_cold, 0.24 V at ss_hot and 28 mV at tt (track_time, `make characterise`), and the -1 V step that follows starts from there. track_hold's 112 ns at ss_cold is such a 1.4 V step. The probable cause, not yet confirmed by a run, is the first-stage short: it is a regular-threshold transmission gate, and with o1 near 0.80 V on 1.62 V its pfet is below threshold and its nfet barely above at ss_cold, so Cc keeps much of its hold-phase charge while the output equaliser pulls against the second stage. Every row is met with it. An LVT short in the ota would need a layout change and is left for a later revision.
+**First hold after ready slower than later ones.** ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA, and it comes 58 ns after the bias reaches 1% at ss_hot_lowrc. A hold 20 ns after ready settled in 81 to 91 ns at the ff crossings at 1.62 V, against 49 ns for a later hold, so the datasheet's claim that the first hold settles as fast as any later one was false there. The claim is replaced by the figures, which wake prints at every corner (first_hold_settle_ns against later_hold_settle_ns). After the track-reset mend the first hold settles in 50.9 ns against 42.4 ns at ff_hot_lowvdd and in 57.0 ns against 50.8 ns at tt (wake, schematic).
+
+**Outputs left apart after a short track at ss_cold.** After a +1 V hold, 50 to 100 ns of track left 0.45 to 0.48 V between the outputs at ss_cold, 0.24 V at ss_hot and 28 mV at tt (track_time, `make characterise`), and the -1 V step that followed started from there. track_hold's 112 ns at ss_cold was such a 1.4 V step. The cause was the first-stage short, a regular-threshold transmission gate of 1/0.15 and 2/0.15. With o1 near 0.80 V on 1.62 V its pfet is below threshold and its nfet barely above at ss_cold, so Cc kept much of its hold-phase charge while the output equaliser pulled against the second stage. The short is now LVT, 10/0.15 and 20/0.35, driven by a trk inverter widened to 1/0.15 and 3/0.25, and the equaliser is doubled to 4/0.15 and 8/0.35. 100 ns into track 5.7 mV is left at ss_cold, and the next hold settles in 76 ns there (track_hold, schematic). The track_reset row holds the remainder to 20 mV at every corner.
+
+**Power-down current from short pfets.** Of 0.465 uA at ff_hot, 371 nA was the second stage's pfet_01v8_lvt leaking with Vgs = 0 into vcm through the output clamps, 52 nA the ready output pfet of 1/0.15 in bias and 37 nA the trk inverter pfet of 0.84/0.15 in the ota. Every pfet outside the second stage is now at least 0.25 um long, and i_pd is 0.376 uA at ff_hot (power, schematic). vcm must sink the second stage's leakage in sleep.
+
+**Sleep current read through numerical ringing.** In power's sleep window the supply current alternated between +12 and -11 uA from one time step to the next, and only its mean agreed with the operating point. The trapezoidal rule rings on the idle circuit. The transient now uses gear, and an operating point with en low is printed beside it (i_pd_op_ua). At ff_hot the two agree within 1 nA and the spread in the window is below 0.1 nA (power, schematic).
 
 **Slow settling tail from the Rz-Cc doublet.** A crossover of 38 to 60 MHz alone would give the linear settling a time constant of 3 to 4 ns. The transistor step and a small-signal step of the frozen hold loop both showed a tail of about 10 ns at ss_hot and ss_cold, holding 11 to 13% of the error after 10 ns. The zero of Rz and Cc sits 10 to 20% below p2 at the resistor-high corners, and the closed loop keeps a pole near the zero. The model therefore takes the whole measured T(s) at the hold point of the final value and inverts T/(1 + T), which follows the tail to within 5% of the settling time at every corner (model bench).
 
