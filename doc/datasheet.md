@@ -37,7 +37,7 @@ The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota i
 | vss | ground | |
 | en | input | high wakes the driver, low is power-down |
 | clk | input | high tracks; a falling edge that follows clk high with ready high samples and starts the hold |
-| ready | output | high once the bias and the OTA have recovered |
+| ready | output | high once the bias has started and its timer has run (see Operation) |
 | inp, inn | input | differential input, 1 V differential full scale, common mode vdd/2 +/- 50 mV; may move over its whole range at any time, also during hold |
 | vcm | input | 0.9 V output common-mode reference |
 | vcmi | input | OTA input common-mode level in track, vdd/2 + 0.13 V +/- 30 mV |
@@ -51,19 +51,19 @@ The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota i
 | temperature | -40 to 85 C |
 | input common mode (inp + inn)/2 | vdd/2 +/- 50 mV |
 | vcmi | vdd/2 + 0.13 V +/- 30 mV, through at most 100 Ohm |
-| vcm | 0.9 V, through at most 100 Ohm |
+| vcm | 0.9 V, through at most 100 Ohm; sinks the second stage's leakage in power-down, 0.37 uA at ff_hot |
 | load | 5 pF on each output |
 | differential input | +/-1 V full scale, linear to the figures below |
 
-In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is at most 0.57 mV (release run, extracted ota).
+In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is 0.35 to 0.64 mV (CI run of commit 110dcbb, extracted ota).
 
 The linear differential output range is the largest sample whose held value stays within 2 mV of the input, for that amplitude and every smaller one (`make characterise`, extracted ota, swept 0.8 to 1.6 V).
 
 | Corner | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|
 | linear output range (V, differential peak) | at least 1.6 | 1.3 | 1.3 | 1.2 | at least 1.6 |
-| held error at that amplitude (mV) | 0.15 | 0.18 | 0.25 | 0.13 | 0.12 |
-| held error one step above (mV) | | 21.1 at 1.4 V | 39.6 at 1.4 V | 3.7 at 1.3 V | |
+| held error at that amplitude (mV) | 0.16 | 0.27 | 0.29 | 0.19 | 0.17 |
+| held error one step above (mV) | | 21.1 at 1.4 V | 39.7 at 1.4 V | 3.8 at 1.3 V | |
 
 Above the range the high output leaves the second-stage PMOS in deep triode at 1.62 V, and the loop gain collapses. The full scale of 1 V has 0.2 to 0.6 V of margin at every corner.
 
@@ -78,9 +78,9 @@ In track the input gates connect inp and inn to the bottom plates of the samplin
 | hold (after the non-overlap gap) | hold gates | outp - outn equals the sampled inp - inn |
 | power-down (en low) | as in track; first-stage outputs and CMFB node pulled to vdd, outputs clamped to vcm, bias off | leakage only |
 
-The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 248 to 466 ns after en over the corners (wake), and a hold started 20 ns after ready settles as fast as any later one, so the OTA has recovered by then.
+The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 250 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA, so a hold 18 to 19 ns after ready settles 4.5 to 8.8 ns slower than a later one (see Timing). At the fast crossings at 1.62 V it settles in 50.9 ns against 42.4 ns (ff_hot_lowvdd) and 44.2 ns against 41.8 ns (ff_cold_lowvdd), from wake runs on the schematic with sweeps/crossings.toml.
 
-The output equaliser does not bring the outputs fully together at the slow corners. At ss_cold 0.45 to 0.48 V of the previous held value is left after 50 to 100 ns of track (0.22 V at tt after 30 ns), so the next hold starts from there. The track_hold figures include this, and the model's step starts from equalised outputs after a long track.
+In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). 100 ns into track the difference left is at most 11.6 mV at every corner (track_reset row, at most 20 mV). The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
 
 ### Switch bodies
 
@@ -93,7 +93,7 @@ Each nfet_01v8_lvt sits in a p-well pocket of its own in deep n-well tied to vdd
 | input gates | 3/0.15, 8/0.35 | input side, after the delay | rails |
 | top-plate gates | 2/0.15, 6/0.35 | vcmi, after the delay | rails |
 | hold gates | 20/0.15, 60/0.35 | bottom plate, after the delay | rails |
-| output equaliser | 2/0.15, 4/0.35 | rails | rails |
+| output equaliser | 4/0.15, 8/0.35 | rails | rails |
 
 ## Timing
 
@@ -103,29 +103,35 @@ The plot shows the whole driver waking at tt with the extracted ota, with a hub 
 
 | Quantity | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| ready after en (ns) | 336 | 466 | 428 | 248 | 267 | wake, release run |
-| en to held output within 0.1%, hold edge 20 ns after ready (ns) | 418 | 581 | 535 | 323 | 320 | wake, release run |
-| en to held output within 0.1%, first hold at 650 ns (ns, limit 1000) | 707 | 736 | 730 | 700 | 685 | wake, release run |
-| clk edge to hold gates (ns) | 3.98 | 5.72 | 5.75 | 5.76 | 3.12 | phases, make model |
-| non-overlap gap (ns, at least 0.5) | 1.93 | 2.64 | 2.86 | 2.86 | 1.58 | phases, release run |
-| bottom plates within 1 mV of the input after the track edge (ns) | 20.3 | 33.2 | 30.2 | 22.6 | 16.2 | phases, release run |
-| least track time (ns) | 30 | 50 | 50 | 50 | 25 | track_time, make characterise |
-| 1 V step to 0.1% after the hold edge (ns, at most 200) | 56.6 | 112.0 | 79.7 | 50.1 | 35.4 | track_hold, release run |
+| ready after en (ns) | 339 | 471 | 431 | 250 | 268 | wake |
+| en to held output within 0.1%, hold edge 20 ns after ready (ns) | 427 | 594 | 546 | 332 | 332 | wake |
+| settling of that first hold (ns) | 66.6 | 92.8 | 88.1 | 56.3 | 44.7 | wake |
+| settling of a later hold (ns) | 59.0 | 88.3 | 82.1 | 51.3 | 35.9 | wake |
+| en to held output within 0.1%, first hold at 650 ns (ns, limit 1000) | 709 | 739 | 733 | 702 | 686 | wake |
+| clk edge to hold gates (ns) | 4.00 | 5.71 | 5.74 | 5.74 | 3.15 | phases |
+| non-overlap gap (ns, at least 0.5) | 1.93 | 2.64 | 2.86 | 2.86 | 1.58 | phases |
+| bottom plates within 1 mV of the input after the track edge (ns) | 20.2 | 32.7 | 30.1 | 22.6 | 16.1 | phases |
+| difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.004 | 11.6 | 1.68 | 0.41 | 0.00002 | track_hold |
+| least track time (ns) | 30 | 50 | 40 | 40 | 25 | track_time, `make characterise` |
+| 1 V step to 0.1% after the least track time (ns) | 58.9 | 92.5 | 84.6 | 53.3 | 35.0 | track_time, `make characterise` |
+| 1 V step to 0.1% after the hold edge (ns, at most 200) | 59.1 | 88.7 | 82.4 | 51.6 | 36.0 | track_hold |
 
-The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.8 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
+All figures are from the extracted ota. Those of wake, phases and track_hold come from the CI run of commit 110dcbb, and those of track_time from the characterisation (doc/characterisation.md).
+
+The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.7 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. After the least track time of 50 ns, the next hold at ss_cold settles in 92.5 ns, against the 120 ns aim. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
 
 ## Operating point
 
-Figures from the release run, bias_start and ota_op. ota_op builds the OTA from its sub-blocks on the schematic at the 0 V hold point.
+Figures from the CI run of commit 110dcbb: bias_start, ota_op, and ota_ac for the OTA supply current. ota_op builds the OTA from its sub-blocks on the schematic at the 0 V hold point, and ota_ac runs the extracted ota.
 
 | Quantity | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|
-| unit current Iu (uA) | 10.3 | 7.0 | 9.5 | 14.1 | 14.6 |
+| unit current Iu (uA) | 10.3 | 7.0 | 9.5 | 14.1 | 14.7 |
 | vbn (V) | 0.72 | 0.74 | 0.71 | 0.74 | 0.71 |
 | vdd - vbpc (V) | 1.36 | 1.37 | 1.30 | 1.38 | 1.38 |
 | vbnc (V) | 1.42 | 1.28 | 1.38 | 1.38 | 1.56 |
-| first-stage output (V) | 1.13 | 0.80 | 0.95 | 0.90 | 1.42 |
-| OTA supply current (uA) | 827 | 574 | 768 | 1140 | 1168 |
+| first-stage output (V) | 1.12 | 0.80 | 0.95 | 0.90 | 1.42 |
+| OTA supply current (uA) | 827 | 574 | 768 | 1140 | 1169 |
 
 The OTA draws 120 uA in its tail, 240 uA in each second-stage branch, 80 uA in the CMFB and 70 uA in the vbnc replica at tt, all mirrored from vbn with nfet_01v8 of L = 1 um and W = 4 um per unit current.
 
@@ -138,17 +144,17 @@ Vds - Vdsat of one finger on each side of every first-stage group, the smaller o
 | Device | tt, 1.8 V | ss_cold, 1.62 V | ss_hot, 1.62 V | ss_hot_lowrc, 1.62 V | ff_hot, 1.98 V |
 |---|---|---|---|---|---|
 | tail, hold / track (mV) | 148 / 148 | 156 / 81 | 140 / 66 | 89 / 16 | 123 / 198 |
-| input pair, hold / track (mV) | 206 / 207 | 121 / 126 | 149 / 179 | 125 / 165 | 286 / 266 |
-| NMOS cascode, hold / track (mV) | 407 / 422 | 256 / 347 | 224 / 303 | 165 / 250 | 537 / 494 |
-| PMOS cascode, hold / track (mV) | 302 / 316 | 562 / 575 | 269 / 282 | 261 / 274 | 71 / 85 |
-| CMFB-driven source, hold / track (mV) | 125 / 125 | 70 / 71 | 131 / 133 | 150 / 155 | 179 / 177 |
-| least in hold (stack_margin, at least 50) | 124 | 70 | 131 | 89 | 71 |
+| input pair, hold / track (mV) | 206 / 207 | 121 / 126 | 149 / 179 | 125 / 165 | 287 / 266 |
+| NMOS cascode, hold / track (mV) | 407 / 421 | 256 / 346 | 224 / 303 | 165 / 250 | 536 / 493 |
+| PMOS cascode, hold / track (mV) | 302 / 316 | 562 / 574 | 269 / 282 | 261 / 274 | 70 / 85 |
+| CMFB-driven source, hold / track (mV) | 124 / 125 | 70 / 71 | 131 / 133 | 150 / 155 | 179 / 178 |
+| least in hold (stack_margin, at least 50) | 124 | 70 | 131 | 89 | 70 |
 
 At 1.62 V the track-phase input level is 90 mV below the hold level, so the tail has the least room in track (16 mV at ss_hot_lowrc). At 1.98 V it is 90 mV above, and the PMOS cascode is the tightest device because the first-stage output sits at vdd less the second stage's Vsg. The second-stage PMOS is in triode at a 1.4 V output on 1.62 V (-88 mV at ss_hot_lowrc), which the gain at full swing below includes.
 
 ## Pole-zero cancellation
 
-Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. ota_op computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in its AC sweep (schematic, release run).
+Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. ota_op computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in its AC sweep (schematic, CI run of commit 110dcbb).
 
 | Corner | p2 (MHz) | zero (MHz) | third pole, 1/(Rz C1) (MHz) | Rz (kOhm) | Cc (pF) |
 |---|---|---|---|---|---|
@@ -156,53 +162,60 @@ Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the se
 | ss_cold | 37.9 | 30.0 | 91 | 2.05 | 3.31 |
 | ss_hot | 33.3 | 29.2 | 80 | 2.05 | 3.51 |
 | ss_hot_lowrc | 39.5 | 50.0 | 99 | 1.54 | 2.76 |
-| ff_hot | 36.9 | 50.5 | 95 | 1.55 | 2.76 |
+| ff_hot | 37.0 | 50.4 | 95 | 1.55 | 2.76 |
 
 The zero follows p2 within 6% at tt and within 21% at the slow corners. With low resistors it moves 27 to 37% above p2, because gm2 is the gm of a pfet_01v8_lvt, which the NMOS constant-gm core does not set exactly.
 
 ## Performance
 
-Extracted figures are from the release run (`signoff run signoff/rousehold.toml --release`), with the ota simulated from its extracted layout (capacitance only) and bias and sample_hold as schematics. Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0`). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model`). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
+Extracted figures are from the CI run of commit 110dcbb (`make test`, a whole `signoff run` of both configurations on a clean clone), with the ota simulated from its extracted layout (capacitance only) and bias and sample_hold as schematics. Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0`, same commit). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model`, same circuit). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain (dB) | at least 70 | extracted | 103.6 | 102.2 | 99.5 | 96.0 | 98.3 |
+| open-loop DC gain (dB) | at least 70 | extracted | 103.6 | 102.2 | 99.5 | 96.0 | 98.4 |
 | | | schematic | 102.2 | 99.8 | 98.0 | 94.4 | 98.0 |
-| open-loop DC gain at +/-1 V out (dB) | at least 70 | extracted | 100.5 | 93.6 | 83.8 | 76.1 | 95.9 |
+| open-loop DC gain at +/-1 V out (dB) | at least 70 | extracted | 100.5 | 93.6 | 83.8 | 76.1 | 96.0 |
 | | | schematic | 99.1 | 90.8 | 81.8 | 73.9 | 95.6 |
-| hold-loop phase margin, differential (deg) | at least 55 | extracted | 69.9 | 80.5 | 74.9 | 66.0 | 61.9 |
-| | | schematic | 67.6 | 76.6 | 71.8 | 63.4 | 60.1 |
-| hold-loop crossover at that margin (MHz) | | extracted | 53.8 | 48.1 | 45.6 | 58.0 | 60.3 |
-| | | schematic | 59.4 | 56.3 | 51.5 | 64.3 | 64.9 |
-| hold-loop phase margin, common mode (deg) | at least 45 | extracted | 78.9 | 87.2 | 84.4 | 72.2 | 70.1 |
-| | | schematic | 79.0 | 88.3 | 84.9 | 71.3 | 69.4 |
-| 1 V step to 0.1% in the function bench (ns) | at most 200 | extracted | 56.6 | 112.0 | 79.7 | 50.1 | 35.4 |
-| | | schematic | 50.7 | 98.9 | 72.2 | 45.1 | 32.6 |
-| 1 V step from equalised outputs to 0.1% (ns) | | extracted | 56.5 | 85.7 | 79.4 | 49.8 | 35.4 |
-| | | schematic | 50.7 | 76.0 | 71.8 | 44.6 | 32.6 |
-| | | model | 55.1 | 82.4 | 75.9 | 49.0 | 35.5 |
-| model against transistors (%) | at most 15 | extracted | 2.6 | 3.9 | 4.5 | 1.6 | 0.2 |
-| | | schematic | 0.9 | 3.8 | 3.8 | 0.4 | 0.9 |
-| held-value error at 1 V (mV) | at most 2 | extracted | 0.54 | 0.32 | 0.32 | 0.37 | 0.53 |
-| | | schematic | 0.55 | 0.28 | 0.27 | 0.31 | 0.51 |
-| of which finite loop gain (uV) | | model | -10 | -22 | -67 | -167 | -16 |
-| sampled noise, differential (uVrms) | at most 300 (stretch) | extracted, estimate | 178 | 149 | 188 | 204 | 206 |
-| | | model | 180 | 152 | 191 | 207 | 208 |
-| SNDR of a 1 V peak sine (dB) | | model | 71.9 | 73.4 | 71.4 | 70.6 | 70.7 |
-| least first-stage Vds - Vdsat in hold (mV) | at least 50 | schematic sub-blocks | 124 | 70 | 131 | 89 | 71 |
-| bias start-up (ns) | at most 500 | schematic | 178 | 226 | 234 | 204 | 147 |
-| active supply current (mA) | at most 1.4 at tt | extracted | 0.829 | | | | 1.173 |
-| power-down supply current (uA) | at most 1 at ff_hot | extracted | 0.003 | | | | 0.465 |
-| output common-mode drift over 5 us (mV) | at most 20 | extracted | 0.0002 | 0.0038 | 0.0005 | 0.0003 | 0.0003 |
-| held-value droop over 5 us, input reversed (mV) | at most 1 | extracted | 0.0006 | 0.0006 | 0.0013 | 0.0012 | 0.00001 |
+| hold-loop phase margin, differential (deg) | at least 55 | extracted | 65.7 | 75.0 | 69.7 | 62.7 | 58.8 |
+| | | schematic | 67.3 | 76.3 | 71.5 | 63.1 | 59.8 |
+| hold-loop crossover at that margin (MHz) | | extracted | 58.0 | 53.3 | 49.8 | 61.9 | 64.0 |
+| | | schematic | 59.2 | 56.1 | 51.3 | 64.1 | 64.8 |
+| hold-loop phase margin, common mode (deg) | at least 45 | extracted | 74.0 | 84.8 | 80.2 | 65.1 | 63.5 |
+| | | schematic | 73.7 | 84.8 | 80.3 | 64.5 | 63.1 |
+| common-mode low-frequency gain margin (dB) | at least 20 | extracted | 33.9 | 34.5 | 33.2 | 30.0 | 32.0 |
+| | | schematic | 34.8 | 35.2 | 34.0 | 30.3 | 32.8 |
+| 1 V step to 0.1% in the function bench (ns) | at most 200 | extracted | 59.1 | 88.7 | 82.4 | 51.6 | 36.0 |
+| | | schematic | 50.9 | 76.3 | 72.0 | 44.8 | 32.8 |
+| 1 V step from equalised outputs to 0.1% (ns) | | extracted | 59.1 | 88.4 | 82.2 | 51.4 | 36.0 |
+| | | schematic | 50.9 | 76.2 | 72.0 | 44.7 | 32.8 |
+| | | model | 56.7 | 84.1 | 77.8 | 50.2 | 35.2 |
+| model against transistors (%) | at most 15 | extracted | 4.0 | 4.8 | 5.3 | 2.2 | 2.2 |
+| | | schematic | 1.2 | 4.1 | 4.0 | 0.02 | 0.4 |
+| difference left 100 ns into track (mV) | at most 20 | extracted | 0.004 | 11.6 | 1.68 | 0.41 | 0.00002 |
+| held-value error at 1 V (mV) | at most 2 | extracted | 0.56 | 0.37 | 0.36 | 0.43 | 0.57 |
+| | | schematic | 0.55 | 0.30 | 0.28 | 0.31 | 0.51 |
+| of which finite loop gain (uV) | | model | -10 | -22 | -67 | -166 | -16 |
+| held difference moved by a common-mode kick (mV) | at most 1 | extracted | 0.003 | 0.001 | 0.002 | 0.007 | 0.001 |
+| output common mode from vcm after the kick (mV) | at most 20 | extracted | 11.8 | 13.7 | 11.2 | 12.8 | 10.9 |
+| sampled noise, differential (uVrms) | at most 300 (stretch) | extracted, estimate | 182 | 153 | 193 | 208 | 210 |
+| | | model | 184 | 156 | 196 | 212 | 212 |
+| SNDR of a 1 V peak sine (dB) | | model | 71.7 | 73.1 | 71.2 | 70.5 | 70.5 |
+| least first-stage Vds - Vdsat in hold (mV) | at least 50 | schematic sub-blocks | 124 | 70 | 131 | 89 | 70 |
+| bias start-up (ns) | at most 500 | schematic | 178 | 226 | 233 | 204 | 147 |
+| active supply current (mA) | at most 1.4 at tt | extracted | 0.829 | | | | 1.174 |
+| power-down supply current (uA) | at most 1 at ff_hot | extracted | 0.002 | | | | 0.376 |
+| output common-mode drift over 5 us (mV) | at most 20 | extracted | 0.0002 | 0.0036 | 0.0004 | 0.0002 | 0.0004 |
+| held-value droop over 5 us, input reversed (mV) | at most 1 | extracted | 0.0006 | 0.0008 | 0.0013 | 0.0013 | 0.00002 |
 
-The energy of one wake at tt is 0.647 nJ: 359 pC from vdd at 1.8 V, from the en edge until the held output is within 1 mV of a full-scale sample, with the hold edge 20 ns after ready (413 ns, wake_energy, `make characterise`, extracted ota). Only the vdd supply is counted, not the references or the input source. Asleep, the driver draws 0.465 uA at ff_hot and 3 nA at tt.
+The input pair's systematic offset from the drawn diffusion lengths is 0.42 mV at tt (stress, at most 1 mV). The held-value error at tt is a gain about 0.05% high (0.56 mV at 1 V), which the model's finite-gain term (-10 uV) does not explain. The runs do not separate its source.
+
+The energy of one wake at tt is 0.654 nJ: 363 pC from vdd at 1.8 V, from the en edge until the held output is within 1 mV of a full-scale sample, with the hold edge 20 ns after ready (418 ns, wake_energy, `make characterise`, extracted ota). Only the vdd supply is counted, not the references or the input source. Asleep, the driver draws 0.376 uA at ff_hot and 2 nA at tt. Of that, 0.370 uA at ff_hot is the second stage's pfet_01v8_lvt leaking with Vgs = 0 into vcm through the output clamps, so vcm must sink it in power-down (power, i_vcm_sink_ua). The judged window is simulated with gear, and the operating point with en low gives 0.3756 uA beside it (i_pd_op_ua).
 
 ![track and hold at tt](track_hold_tt.png)
 
 The plot shows the whole driver at tt with the extracted ota, sampling +1 V, -1 V and 0.25 V with the input reversed in each hold (track_hold, `make figures`).
 
-The function bench (track_hold) reverses the input in every hold, and its -1 V step at ss_cold starts from the +0.4 V that track left on the outputs, so it is a 1.4 V step (see Operation). The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -4.7 to +4.2 mV as 3-sigma about the mean at tt, against 12 mV. Settling at ss_cold over five mismatch seeds is 101 to 119 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.19 to 0.57 mV at ss_cold, ss_hot_lowrc and ff_hot.
+The function bench (track_hold) reverses the input in every hold, and its -1 V step follows 500 ns of track after the +1 V hold. The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -5.1 to +5.9 mV as 3-sigma about the mean at tt, against 12 mV. Settling at ss_cold over five mismatch seeds is 86.0 to 92.8 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.35 to 0.64 mV at ss_cold, ss_hot_lowrc and ff_hot.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the kT/C noise left on the sampling capacitors is integrated from .noise in the track state, the OTA and averager noise from .noise at the outputs in the hold state, and the two are added as powers. The model adds 2kT/Cs at the corner's temperature, with Cs from an AC run of the MIM capacitor at that corner, to the same hold-state estimate.
 
@@ -210,9 +223,20 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 ![hold loop at +1 V](hold_loop_bode.png)
 
-The plot shows the differential loop gain of the whole driver frozen in hold at +1 V at each corner, extracted ota (hold_loop as run by the model bench, `make model`). The phase margins in the table are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At +/-1 V and 1.62 V the high output leaves its PMOS near triode, and the low-frequency loop gain falls from 99 to 84 dB at ss_hot and from 96 to 76 dB at ss_hot_lowrc. The crossover falls by less than 20% (45.6 to 37.6 MHz at ss_hot), because the first stage and Cc set it.
+The plot shows the differential loop gain of the whole driver frozen in hold at +1 V at each corner, extracted ota (hold_loop as run by the model bench, `make model`). The phase margins in the table are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At +/-1 V and 1.62 V the high output leaves its PMOS near triode, and the low-frequency loop gain falls from 99 to 84 dB at ss_hot and from 96 to 76 dB at ss_hot_lowrc (model bench). The crossover moves much less, because the first stage and Cc set it.
 
-The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within about 1 mV of their hold level against the junction leakage at 85 C (ss_hot). The post rejects a run whose top plates sit more than 10 mV off. The common-mode loop gain is taken at the CMFB pair's error, from the averager midpoint with an AC source on vcm: T = v(mid)/(K v(vcm) - v(mid)), where K is the gain from vcm to mid where the response is flat below 100 kHz (0.95 to 0.98 at every corner).
+The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within about 1 mV of their hold level against the junction leakage at 85 C (ss_hot). The post rejects a run whose top plates sit more than 10 mV off.
+
+The common-mode loop has two loops inside it. The CMFB loop returns the output common mode to vcm through the averager, the CMFB pair and the first-stage PMOS sources. In hold the output common mode also reaches the OTA inputs through the sampling capacitors, and a falling output common mode lowers the tail node and squeezes the tail. That cuts the first-stage current, raises o1 and lowers the outputs further, a positive loop of gain near 1,800 whose latched state has the outputs low and the pair off. The ota brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, which the top cell joins, and hold_loop breaks the loop between them with voltage and current injection, as it breaks the differential loop. The return ratio T at low frequency is real and negative, because the positive inner loop is stronger than the CMFB loop on its own. Such a loop is stable only while |T| stays above one where T is real and negative, so the post prints that low-frequency gain margin, 20 log |T|, and the cm_gain_margin row holds it at 20 dB or more. The phase margin is read at the unity crossing as the distance of the phase, unwrapped from -180 deg at low frequency, from -180 deg.
+
+| Figure | Limit | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
+|---|---|---|---|---|---|---|
+| common-mode T at low frequency | | -49.7 | -53.0 | -45.5 | -31.7 | -39.9 |
+| low-frequency gain margin (dB) | at least 20 | 33.9 | 34.5 | 33.2 | 30.0 | 32.0 |
+| phase margin at the unity crossing (deg) | at least 45 | 74.0 | 84.8 | 80.2 | 65.1 | 63.5 |
+| unity crossing (MHz) | | 25.6 | 18.3 | 20.3 | 31.3 | 32.9 |
+
+The figures are the worst of the three hold points, from the extracted ota (hold_loop, CI run of commit 110dcbb). The net loop gain of 32 to 53 also sets the output common mode in hold, which sits 10.9 to 13.7 mV above vcm (cm_kick). The cm_kick bench pulls 2 pC out of each output 150 ns into a +1 V hold, which drops the output common mode by 299 to 333 mV and steers the CMFB pair fully. 200 ns later the held difference has moved by at most 0.007 mV and the common mode is within 13.7 mV of vcm (rows cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV).
 
 ## Settling model
 
@@ -220,55 +244,61 @@ rousehold/model.py predicts the 0.1% settling time of a hold step as three parts
 
 | Part | Source | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|
-| clk edge to hold gates (ns) | phases | 4.0 | 5.7 | 5.8 | 5.8 | 3.1 |
-| slewing (ns) | ota_step slew rate | 24.8 | 42.7 | 28.7 | 14.7 | 15.0 |
-| linear settling (ns) | hold_loop T(s) at +1 V | 26.3 | 33.9 | 41.4 | 28.5 | 17.4 |
-| differential slew rate (V/us) | ota_step | 34.6 | 21.1 | 29.3 | 52.3 | 53.6 |
-| step left to linear settling (mV) | | 142 | 98 | 158 | 231 | 196 |
+| clk edge to hold gates (ns) | phases | 4.0 | 5.7 | 5.7 | 5.7 | 3.1 |
+| slewing (ns) | ota_step slew rate | 24.7 | 42.9 | 28.5 | 14.7 | 14.9 |
+| linear settling (ns) | hold_loop T(s) at +1 V | 28.0 | 35.6 | 43.5 | 29.8 | 17.1 |
+| differential slew rate (V/us) | ota_step | 34.9 | 21.1 | 29.7 | 52.7 | 54.2 |
+| step left to linear settling (mV) | | 137 | 94 | 154 | 225 | 191 |
 | hold-gate resistance (Ohm) | hold_loop operating point | 79 | 189 | 150 | 151 | 74 |
 | hold gate with its sampling capacitor (ns) | | 0.08 | 0.22 | 0.17 | 0.14 | 0.07 |
 | sampling capacitor (pF) | MIM at the corner | 1.02 | 1.14 | 1.14 | 0.90 | 0.90 |
+| systematic offset (mV) | offset, no mismatch | -0.02 | -0.08 | -0.09 | -0.12 | 0.07 |
 
-The hold gates are inside the measured T(s), and their time constant with the sampling capacitor is 0.22 ns at most, so they add no term of their own. The linear part is the step response of T/(1 + T), where T(s) is the measured loop gain at the hold point of the step's final value, obtained as twice the inverse transform of Re{T/(1 + T)}. It is normalised to its final value, so the finite-gain error is a separate term. The loop slews until the part of the step that is left is small enough for the steepest slope of that response to stay within the slew rate. The linear response is not that of a single crossover and margin. The zero of Rz and Cc sits below p2 at the resistor-high corners (see Pole-zero cancellation), and the resulting doublet slows the tail. After 10 ns a small step still has 11 to 13% of its error left at ss_cold and ss_hot and 6% at tt, where one pole at the crossover would leave 3 to 5%, and that remainder decays with a time constant near 10 ns. The model follows it because it uses the whole measured T(s).
+The figures are from the model bench on the extracted ota (`make model`). ota_step runs with the sampling capacitor's drawn size (22.4 um) as its feedback capacitor and with the hold-gate resistance that hold_loop reads at the corner.
+
+The hold gates are inside the measured T(s), and their time constant with the sampling capacitor is 0.22 ns at most, so they add no term of their own. The linear part is the step response of T/(1 + T), where T(s) is the measured loop gain at the hold point of the step's final value, obtained as twice the inverse transform of Re{T/(1 + T)}. It is normalised to its final value, so the finite-gain error is a separate term. The loop slews until the part of the step that is left is small enough for the steepest slope of that response to stay within the slew rate. The linear response is not that of a single crossover and margin. The zero of Rz and Cc sits below p2 at the resistor-high corners (see Pole-zero cancellation), and the resulting doublet slows the tail. In the runs before the LVT short, a small step still had 11 to 13% of its error left after 10 ns at ss_cold and ss_hot, where one pole at the crossover would leave 3 to 5%, and that remainder decayed with a time constant near 10 ns. The model follows such a tail because it uses the whole measured T(s).
 
 ![settling, model and transistors](model_settling.png)
 
 The plot sets the model's step (dashed) beside the transistor step of the whole driver at each corner (model bench, `make model`, extracted ota). The model bench (`model` in signoff/rousehold.toml) repeats the block runs and the transistor step at each corner in CI and prints settle_error_pct, which the model_agreement row holds to 15%.
 
-The model also gives the finite-gain error of the held value, -v/(1 + T0(v)), with T0 interpolated in v squared between the loop gains at 0 V and full scale, and the SNDR of a sampled sine. Each SNDR record is 8192 samples of a coherent sine (2047 cycles) with the finite-gain error, the incomplete settling of each hold after 200 ns, and seeded Gaussian noise of the sampled-noise figure above. The offset, -4.7 to +4.2 mV 3-sigma from the offset row, adds only a DC term and is left out of the SNDR.
+The model also gives the finite-gain error of the held value, -v/(1 + T0(v)), with T0 interpolated in v squared between the loop gains at 0 V and full scale, and the SNDR of a sampled sine. Each SNDR record is 8192 samples of a coherent sine (2047 cycles) with the finite-gain error, the incomplete settling of each hold after 200 ns, and seeded Gaussian noise of the sampled-noise figure above. The model's offset is the systematic offset of the offset bench at the corner without mismatch. It adds only a DC term, which the SNDR leaves out, and the mismatch offset of the offset row (-5.1 to +5.9 mV at 3 sigma) is not in the model.
 
 ![SNDR against amplitude](model_sndr.png)
 
-The SNDR rises 20 dB a decade up to full scale at every corner, so noise sets it. With the noise left out, the gain lost at full swing alone gives 90.7 dB at full scale at ss_hot_lowrc and 97.6 dB at ss_hot.
+The SNDR rises 20 dB a decade up to full scale at every corner, so noise sets it. With the noise left out (no amplifier noise and a 1 F sampling capacitor in the model, parameters of `make model`), the gain lost at full swing alone gives 90.6 dB at full scale at ss_hot_lowrc and 97.3 dB at ss_hot.
 
 ## Layout
 
 ![ota layout](ota_layout.png)
 
-The picture is drawn by layout/ota.py itself (`make figures`), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 260.0 um (19,295 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 11 ports (signoff/ota.toml, CI run). From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
+The picture is drawn by layout/ota.py itself (`make figures`), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 253.2 um (18,790 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 13 ports (signoff/ota.toml, CI run of commit 110dcbb). Antenna and density rules are not run. From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches with the LVT first-stage short), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
 
 | Group | Arrangement |
 |---|---|
-| input pair, 4 fingers a side | A A B B B B A A between dummies, common gate and source strips, common centroid in x |
-| CMFB pair | A A B B B B A A, the same way |
+| input pair, 4 fingers a side | A B B A A B B A on one diffusion with two dummies at each end, common gate and source strips, common centroid in x |
+| CMFB pair, 4 fingers a side | the same way |
 | tails | one row with dummies at the ends, the same 4 um finger as the bias unit |
 | cascodes | interleaved islands, mirrored about the cell's axis |
 | Cc | four 27.4 um MIM units in a 2 by 2 cross-coupled square, top plate (metal 4) on czp and czn |
 | bridges | two 14.1 um MIM units, top plate on mid |
-| Rz, averager, level shift | res_high_po segments side by side with a dummy at each end, heads on metal 1; the averager is six 33.3 um segments a side |
+| Rz | each resistor as two 7.3 um halves in the order A B B A, with a dummy at each end |
+| averager, level shift | res_high_po segments side by side with a dummy at each end, heads on metal 1; the averager is six 33.3 um segments a side |
 
-The floorplan departs from the plan in three places. The pairs are A A B B B B A A rather than A B B A A B B A, which is still common-centroid and gives both drains equal diffusion. Cc sits above the cell, not over the second stage. Dummies are tied to vss as islands of their own.
+Both pairs keep their dummies on the fingers' own diffusion because the kit's nfet_01v8 models carry the length-of-diffusion stress effect, which the extracted netlist can't show (it has no sa or sb). The stress bench reads each marked finger's sa and sb from the drawing, simulates the kit's device with them at the pair's bias and prints the systematic offset. It is 0.42 mV for the input pair and 0.42 mV for the CMFB pair at tt (stress_offset row, at most 1 mV). Drawn with its dummies as islands of their own, the input pair gave 7.6 mV, and with one dummy at each end 1.0 mV. A pytest (tests/test_layout.py) reads the drawn GDS and checks that both sides of every matched group (input pair, CMFB pair, cascodes, CMFB-driven sources, Cc square, Rz) have the same area and one centroid.
 
-Extracted wiring capacitance from the release run's extraction, against the plan's budget:
+Both ends of an A B B A A B B A row are A drains, and LVS drops a dummy only when all its terminals are on one net. The dummies therefore have their gate and both diffusions on the outer drain net (dp, cmfb_out), so dp carries more drain junction than dn (20.9 against 9.3 um2 in the extraction). That moves a pole near 1 GHz by a fraction and leaves the DC offset alone. Cc sits above the cell rather than over the second stage.
 
-| Net | Total (fF) | Of which the capacitors' own plates (fF) | Budget (fF) |
-|---|---|---|---|
-| o1p | 64.4 | | 50 |
-| o1n | 63.2 | | 50 |
-| outp | 278.5 | 140.8 (Cc), 23.0 (bridge) | 100 |
-| outn | 278.2 | 140.9 (Cc), 21.2 (bridge) | 100 |
+Extracted wiring capacitance from the CI run of commit 110dcbb, without the MIM plate overlap that Magic counts in parallel with each capacitor (140.7 fF beside Cc and 21 to 23 fF beside each bridge on each output):
 
-The sides match within 1.2 fF on o1 and 0.3 fF on the outputs, against 2 fF. Both budgets are exceeded. On o1, 31 fF is the second-stage gate's own overlap to its contacts and about 13 fF the PMOS cascode drains, so 50 fF can't be reached at these device sizes. On the outputs Magic counts the metal-4 top plate over the metal-3 bottom plate as wiring, which makes Cc about 4.3% larger than drawn, and the bottom plates add about 50 fF to the substrate. The remaining 115 fF on each output is wiring and device contacts. These loads are included in every extracted figure above.
+| Net | Wiring (fF) | Design target (fF) |
+|---|---|---|
+| o1p | 73.9 | 50 |
+| o1n | 71.5 | 50 |
+| outp | 114.7 | 100 |
+| outn | 116.0 | 100 |
+
+Both targets are exceeded. On o1, about 31 fF is the second-stage gate's own overlap to its contacts and about 13 fF the PMOS cascode drains, so 50 fF can't be reached at these device sizes, and the LVT first-stage short with its wiring added about 9 fF. The sides differ by 2.4 fF on o1 and 1.3 fF on the outputs. On the outputs the bottom plates add about 50 fF to the substrate, and the rest is wiring and device contacts. These loads are included in every extracted figure above. Against the schematic they cost 0.4 to 1.8 deg of differential margin and add about 16% to the settling time at ss_cold.
 
 ## Changes from the reference design
 
@@ -283,7 +313,7 @@ The starting design is the fully differential two-stage OTA of the CMOS OpAmp Co
 | first-stage PMOS sources | 55.38/1, gate from a bias voltage | 3 x 25/0.5, gate from the CMFB diode | CMFB output is the diode-connected load on the sense side, so its pole is far above the common-mode crossover |
 | second stage | pfet 81/0.3, 572 uA | pfet_01v8_lvt 10 x 20/1, 240 uA | pfet_01v8 at ss_cold needs 1.27 V of Vsg, which leaves no room for the telescopic stack at 1.62 V; the width keeps 76 dB of gain at a 1.4 V output on 1.62 V |
 | second-stage sinks | 20.1/0.5 | 4 x 24/1 | mirrored from the bias unit |
-| Cc, Rz | 2.5 pF, 1.9 kOhm | 3 pF MIM, 1.85 kOhm res_high_po 2.85 um wide | Rz = (1 + CL/Cc)/gm2; 2.85 um keeps the head resistance small; 3 pF for 112 ns at ss_cold |
+| Cc, Rz | 2.5 pF, 1.9 kOhm | 3 pF MIM, 1.85 kOhm res_high_po 2.85 um wide | Rz = (1 + CL/Cc)/gm2; 2.85 um keeps the head resistance small; 3 pF for 89 ns at ss_cold |
 | CMFB | one pair on each output, high-impedance output | res_high_po averager (95 kOhm) with 0.4 pF bridges, one pair, 80 uA | a pair on each output is fully steered by a 1 V hold; bridges of 0.4 pF rather than 0.2 pF raised pm_cm at ss_hot_lowrc from 56.7 to 64.4 deg (schematic, hold_loop) |
 | bias | resistor-referenced diode chain, 10 kOhm | constant-gm core, 7.1 kOhm res_high_po, start-up, power-down, ready | gm tracks 1/R of the same resistor as Rz; power-down and wake |
 | sampling | none | flip-around with 1 pF MIM per side and LVT gates | kT/C noise near 100 uV at 85 C |
@@ -298,22 +328,24 @@ Every bench is a plain ngspice deck in benches/, run by `signoff` at the five co
 | bias_start | bias alone, from en and from a supply ramp, with OTA gate loads | t_start_ns, ready_ns |
 | ota_ac | OTA with the bias cell, open loop at the hold input common mode, DC point held by 1 GOhm of differential feedback, at 0 and +/-1 V out | gain_db, gain_swing_db, ugf_mhz |
 | ota_op | OTA built from its sub-blocks on the schematic, so that device probes exist | stack_margin_mv and each group's margin in hold and track, p2_mhz, z_mhz |
-| ota_step | OTA in a capacitive feedback configuration, 1 V step | t_settle_ns, slew_v_per_us (no row; the model runs it) |
+| ota_step | OTA in a capacitive feedback configuration, 1 V step, with the feedback capacitor and hold-gate resistance as parameters | t_settle_ns, slew_v_per_us (no row; the model runs it with the cell's capacitor and hold_loop's gate resistance) |
 | phases | sample_hold alone with a stand-in for the OTA output | gap_ns, spurious_holds, hold_delay_ns, tie delays, junction voltages |
-| hold_loop | whole driver frozen in hold at 0 and +/-1 V, loop broken at the OTA inputs, AC source on vcm | pm_diff_deg, pm_cm_deg, r_hold_ohm |
-| track_hold | whole driver, samples of +1 V, -1 V and 0.25 V, the input reversed during each hold; also at the ends of the input and vcmi ranges | t_settle_ns, held_error_mv |
-| wake | whole driver from power-down, four cases of en, clk and ready | t_wake_ns, spurious_hold_mv |
-| power | one clock period awake, then 10 us asleep with a full-scale input | i_active_ma, i_pd_ua |
+| hold_loop | whole driver frozen in hold at 0 and +/-1 V, differential loop broken at the OTA inputs, common-mode loop broken between cmfb_out and cmfb_in | pm_diff_deg, pm_cm_deg, gm_cm_low_db, r_hold_ohm |
+| track_hold | whole driver, samples of +1 V, -1 V and 0.25 V, the input reversed during each hold; also at the ends of the input and vcmi ranges | t_settle_ns, held_error_mv, track_reset_mv |
+| cm_kick | whole driver, 2 pC pulled out of each output 150 ns into a +1 V hold | kick_diff_mv, kick_cm_mv, kick_depth_mv |
+| wake | whole driver from power-down, four cases of en, clk and ready | t_wake_ns, spurious_hold_mv, first_hold_settle_ns, later_hold_settle_ns |
+| power | an operating point with en low, then one clock period awake and 10 us asleep with a full-scale input, gear integration | i_active_ma, i_pd_ua, i_pd_op_ua, i_vcm_sink_ua |
 | offset | zero input, held output, 40 mismatch seeds | offset_mv |
 | noise | .noise in track and in hold | vn_diff_uv |
 | long_hold | one +1 V sample held 5 us while the input reverses | cm_drift_mv, droop_mv |
-| model | command bench (rousehold/model_bench.py): runs ota_ac, ota_step, phases, hold_loop and an AC run of the sampling capacitor at its corner through the corner's header and netlist, runs the model, then simulates a 1 V step of the whole driver (benches/model/step.sp) | settle_error_pct and the model's own figures |
+| model | command bench (rousehold/model_bench.py): runs hold_loop, ota_step, ota_ac, phases, offset and an AC run of the sampling capacitor at its corner through the corner's header and netlist, runs the model, then simulates a 1 V step of the whole driver (benches/model/step.sp) | settle_error_pct and the model's own figures |
+| stress | command bench (rousehold/stress.py): each marked finger of the input and CMFB pairs from the drawn GDS with its own sa and sb on the kit's nfet_01v8, at the pair's bias, tt | stress_offset_mv, cmfb_stress_offset_mv |
 
 signoff/ota.toml signs the drawn ota off on its own: DRC, LVS, extraction, the open-loop gain of the extracted ota alone at tt, ss_hot_lowrc and ff_hot (96.0 to 103.6 dB, CI run), and a planted layout fault (one pair of inn fingers drawn onto dp), which LVS must catch.
 
 Settling time is measured from the 50% crossing of the falling clk edge to the last time the differential output leaves a 1 mV band around its value 400 to 440 ns into the hold. The input is reversed 450 ns into every hold, and the held-value error is read at the end of the hold, after that reversal.
 
-Four planted faults check that the sign-off catches a designer's slips. Each is a patch in tests/cases/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one.
+Five planted faults check that the sign-off catches a designer's slips. Each is a patch in tests/cases/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -321,14 +353,18 @@ Four planted faults check that the sign-off catches a designer's slips. Each is 
 | second_stage_half_width | both second-stage rows drawn 10 um wide instead of 20, which lowers the loop gain that the model uses | gain_swing row |
 | startup_pullup_short | the bias start-up pull-up written with L = 2 instead of 20, so the kick stays partly on after start-up | bias_startup row |
 | ready_gate_bypassed | the phase generator's ready gate fed en twice, so a clk fall before ready starts a hold | phase_spurious row |
+| pair_dummies_dropped | the input pair drawn without its dummies, so its outer fingers end at the diffusion edge (4.4 mV of stress offset) | stress_offset row |
 
 ## Limitations
 
 - The p-well to deep n-well junctions of the switches are a stand-in diode written from the PDK's pw2dn figures without series resistance, because the PDK's own diode stops the transient in ngspice.
 - Only the ota is drawn. bias and sample_hold are schematics, and the wires between the blocks are not modelled except an estimated 20 fF on ready.
-- signoff's row table labels every row "met on the schematic" in this configuration of kind models, although the ota in those runs is its extracted netlist (304 wiring capacitors in each run's cells.spice).
-- The open-loop gain at +/-1 V is 76.1 dB at ss_hot_lowrc against the plan's aim of 78 dB (the limit is 70 dB).
-- The extraction exceeds the plan's budget on o1 and the outputs (see Layout).
-- The output equaliser leaves up to 0.48 V on the outputs after a short track at ss_cold, so the settling of a step depends on the previous sample there (see Operation).
+- Antenna and density rules are not run on the drawn ota.
+- signoff's row table labels every row "met on the schematic" in this configuration of kind models, although the ota in those runs is its extracted netlist (the wiring capacitors in each run's cells.spice).
+- The differential hold-loop margin is 58.8 deg at ff_hot on the extracted ota, under the 60 deg design target (the limit is 55 deg).
+- The open-loop gain at +/-1 V is 76.1 dB at ss_hot_lowrc against a design target of 78 dB (the limit is 70 dB).
+- The input-referred offset is -5.1 to +5.9 mV at 3 sigma, over the 5 mV design target (the limit is 12 mV).
+- The extraction exceeds its design targets on o1 and the outputs (see Layout).
+- In hold the output common mode sits 11 to 14 mV above vcm, set by the common-mode loop's net gain of 32 to 53.
 - The model describes a step from equalised outputs. It has no track-phase acquisition, no charge injection and no mismatch, and its noise is the .noise estimate plus kT/C.
 - Crossings beyond the five corners are recorded in doc/crossings.md.

@@ -44,6 +44,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Operating point latched with the outputs at ground.** The first ota_op deck closed the DC point through 1 GOhm from each output to the opposite input, as ota_ac did. At ss_cold the operating point also solved with both outputs near 0 V and the inputs at 0.16 V, a state that the common-mode path through that feedback keeps. ota_op and ota_ac now feed back only the differential output around a fixed input common mode.
 
+**Input pair offset from length-of-diffusion stress.** The pair's dummies were islands of their own 0.7 um away, so the outer fingers ended 0.29 um from the edge of their diffusion. The kit's nfet_01v8 models carry the stress effect (sa, sb), and with each finger's drawn sa and sb the two sides differed by 7.6 mV at tt (stress bench on a GDS of that drawing), while the extracted netlist has no sa or sb and the offset row could not see it. With one dummy at each end on the pair's own diffusion and A B B A A B B A the offset was 1.0 mV, and with two dummies at each end it is 0.42 mV, for the CMFB pair as well (stress, tt). LVS drops a dummy only when all its terminals are on one net, and both ends of such a row are A drains, so the dummies sit on dp and cmfb_out. dp then carries 20.9 um2 of drain junction against 9.3 um2 on dn.
+
+**Differential margin lost to the redrawn core.** After the LVT short and the redrawn pairs, pm_diff at ff_hot fell from 61.9 to 58.8 deg on the extracted ota, under the 60 deg design target. On the schematic it fell only from 60.1 to 59.8 deg, and halving the short's pmos to 10/0.35 gave 59.9 deg (hold_loop, ff_hot, schematic), so the short's own junctions are not the cause. The extracted o1 wiring rose from 64 to 74 fF. The 20/0.35 pmos was kept, because it is the size that the track_reset trial was made with, and the row stays 3.8 deg above its 55 deg limit.
+
+**Offset spread larger after the repairs.** The offset over 40 mismatch seeds at tt went from -4.7 to +4.2 mV to -5.1 to +5.9 mV at 3 sigma about the mean (offset, CI runs before and after). Neither the short nor the clamps conduct in hold, and the runs do not separate how much of the change is the redrawn pair's extraction and how much a different draw of the fixed seeds over the changed device list.
+
 ## Sample-and-hold
 
 **Deep n-well junction as a stand-in.** The PDK's pw2dn diode can't be simulated. ngspice divides its series resistance of 9e-10 Ohm by the area in um2, which leaves about 1e-11 Ohm for a pocket. The junction current is then quantised to microamps and the transient stops with "timestep too small", whether the well is one diode or is split into units. Every switched_body_gate therefore has a stand-in diode from its p-well to vdd, written from the pw2dn figures at the corner (saturation current and capacitance per area and per perimeter, with their grading and temperature terms) and with no series resistance. Its capacitance matches the PDK's diode from -40 to 85 C. The pocket is sized for the nmos, its p-well tie and a p-tap, 2.76 um by wn + 0.8 um. The junction stays reverse-biased by at least 0.29 V (input gate at the sampling edge, ss_hot_lowrc, phases). The input-gate pockets raise the full-scale held error by 0.1 to 0.27 mV (track_hold), because late_track releases their bodies together with phi_early while the input gates still conduct.
