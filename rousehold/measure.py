@@ -156,13 +156,8 @@ def double_injection(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1) / denominator
 
 
-def phase_margin(frequencies, loop_gain):
-    """Unity-gain frequency and phase margin of a loop gain, negative feedback positive at DC.
-
-    The phase is unwrapped from the lowest frequency, which must show a gain
-    above one and a phase between +45 deg and -135 deg (at most a dominant pole
-    below the sweep).
-    """
+def loop_record(frequencies, loop_gain):
+    """Magnitudes and phases unwrapped from the lowest frequency, of a loop gain above one there."""
     if len(frequencies) != len(loop_gain) or len(frequencies) < 3:
         raise MeasureError("frequency and loop-gain records differ or are too short")
     if any(f1 <= f0 for f0, f1 in zip(frequencies, frequencies[1:])):
@@ -170,17 +165,33 @@ def phase_margin(frequencies, loop_gain):
     magnitudes = [abs(value) for value in loop_gain]
     if magnitudes[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
-    phases = unwrapped_phases(loop_gain)
+    return magnitudes, unwrapped_phases(loop_gain)
+
+
+def unity_crossing(frequencies, magnitudes, phases, index):
+    """Frequency and phase where |T| falls through one between index - 1 and index, or None."""
+    if not magnitudes[index] <= 1 < magnitudes[index - 1]:
+        return None
+    g0, g1 = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+    f0, f1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
+    share = g0 / (g0 - g1)
+    return math.exp(f0 + share * (f1 - f0)), phases[index - 1] + share * (phases[index] - phases[index - 1])
+
+
+def phase_margin(frequencies, loop_gain):
+    """Unity-gain frequency and phase margin of a loop gain, negative feedback positive at DC.
+
+    The phase is unwrapped from the lowest frequency, which must show a gain
+    above one and a phase between +45 deg and -135 deg (at most a dominant pole
+    below the sweep).
+    """
+    magnitudes, phases = loop_record(frequencies, loop_gain)
     if not -135 < phases[0] < 45:
         raise MeasureError(f"loop phase {phases[0]:.0f} deg at the lowest frequency: wrong sign or DC path")
     for index in range(1, len(frequencies)):
-        if magnitudes[index] <= 1 < magnitudes[index - 1]:
-            g0, g1 = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
-            f0, f1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
-            share = g0 / (g0 - g1)
-            unity = math.exp(f0 + share * (f1 - f0))
-            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
-            return unity, 180 + phase
+        unity = unity_crossing(frequencies, magnitudes, phases, index)
+        if unity:
+            return unity[0], 180 + unity[1]
     raise MeasureError("loop gain never falls below one")
 
 
@@ -209,14 +220,7 @@ def return_ratio_margins(frequencies, loop_gain):
     phase margin). The gain margin is the least |T| at the lowest frequency and at every later
     crossing of the negative real axis before the unity crossing.
     """
-    if len(frequencies) != len(loop_gain) or len(frequencies) < 3:
-        raise MeasureError("frequency and loop-gain records differ or are too short")
-    if any(f1 <= f0 for f0, f1 in zip(frequencies, frequencies[1:])):
-        raise MeasureError("frequencies must rise")
-    magnitudes = [abs(value) for value in loop_gain]
-    if magnitudes[0] <= 1:
-        raise MeasureError("loop gain is below one at the lowest frequency")
-    phases = unwrapped_phases(loop_gain)
+    magnitudes, phases = loop_record(frequencies, loop_gain)
     start = phases[0]
     if abs(abs(start) - 180) > 10:
         raise MeasureError(f"loop phase {start:.0f} deg at the lowest frequency: the return ratio is not real and negative")
@@ -224,13 +228,9 @@ def return_ratio_margins(frequencies, loop_gain):
     phases = [phase - 360 * turns for phase in phases]
     crossings = [magnitudes[0]]
     for index in range(1, len(frequencies)):
-        if magnitudes[index] <= 1 < magnitudes[index - 1]:
-            g0, g1 = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
-            f0, f1 = math.log(frequencies[index - 1]), math.log(frequencies[index])
-            share = g0 / (g0 - g1)
-            unity = math.exp(f0 + share * (f1 - f0))
-            phase = phases[index - 1] + share * (phases[index] - phases[index - 1])
-            return unity, 180 + phase, 20 * math.log10(min(crossings))
+        unity = unity_crossing(frequencies, magnitudes, phases, index)
+        if unity:
+            return unity[0], 180 + unity[1], 20 * math.log10(min(crossings))
         p0, p1 = phases[index - 1] + 180, phases[index] + 180
         if p0 != p1 and (p0 < 0 <= p1 or p1 < 0 <= p0):
             share = p0 / (p0 - p1)

@@ -50,6 +50,14 @@ def hold_windows(times, clock, vdd, start=0.0):
     return windows
 
 
+def only_hold(times, clock, vdd):
+    """(hold edge, end of hold) of a record that must hold exactly once."""
+    windows = hold_windows(times, clock, vdd)
+    if len(windows) != 1:
+        raise MeasureError(f"expected one hold phase, found {len(windows)}")
+    return windows[0]
+
+
 def steady(times, values, start, stop, what):
     """Mean over a window in which the values must not move by more than the band."""
     inside = [v for t, v in zip(times, values) if start <= t <= stop]
@@ -122,10 +130,7 @@ KICK_DEPTH = 0.25
 def cm_kick(folder, vdd):
     data = measure.read_table(os.path.join(folder, "cm_kick.dat"))
     times, vout, vocm = measure.column(data, "time"), measure.column(data, "vout"), measure.column(data, "vocm")
-    windows = hold_windows(times, measure.column(data, "clk"), vdd)
-    if len(windows) != 1:
-        raise MeasureError(f"expected one hold phase, found {len(windows)}")
-    edge, end = windows[0]
+    edge, end = only_hold(times, measure.column(data, "clk"), vdd)
     kick = measure.crossing(times, measure.column(data, "kick"), 0.5, edge, rising=True)
     if kick + KICK_SETTLE > end:
         raise MeasureError("the hold ends before the output is judged after the kick")
@@ -196,20 +201,15 @@ def power(folder, vdd):
 def offset(folder, vdd):
     data = measure.read_table(os.path.join(folder, "offset.dat"))
     times = measure.column(data, "time")
-    windows = hold_windows(times, measure.column(data, "clk"), vdd)
-    if len(windows) != 1:
-        raise MeasureError(f"expected one hold phase, found {len(windows)}")
-    _, held, sample = sampled_hold(times, measure.column(data, "vout"), measure.column(data, "vin"), *windows[0])
+    window = only_hold(times, measure.column(data, "clk"), vdd)
+    _, held, sample = sampled_hold(times, measure.column(data, "vout"), measure.column(data, "vin"), *window)
     return {"offset_mv": (held - sample) * 1e3}
 
 
 def long_hold(folder, vdd):
     data = measure.read_table(os.path.join(folder, "long_hold.dat"))
     times, vout, vocm = measure.column(data, "time"), measure.column(data, "vout"), measure.column(data, "vocm")
-    windows = hold_windows(times, measure.column(data, "clk"), vdd)
-    if len(windows) != 1:
-        raise MeasureError(f"expected one hold phase, found {len(windows)}")
-    edge, end = windows[0]
+    edge, end = only_hold(times, measure.column(data, "clk"), vdd)
     if end - edge < 4.9e-6:
         raise MeasureError("hold shorter than 5 us")
     settle, held, sample = sampled_hold(times, vout, measure.column(data, "vin"), edge, end)

@@ -5,15 +5,10 @@ import pytest
 
 from rousehold import post
 from rousehold.measure import MeasureError
+from records import write
 
 NS = 1e-9
 VDD = 1.8
-
-
-def write(path, columns):
-    names = list(columns)
-    rows = zip(*columns.values())
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
 
 
 def clock_level(t, falls, rises):
