@@ -51,7 +51,7 @@ The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota i
 | temperature | -40 to 85 C |
 | input common mode (inp + inn)/2 | vdd/2 +/- 50 mV |
 | vcmi | vdd/2 + 0.13 V +/- 30 mV, through at most 100 Ohm |
-| vcm | 0.9 V, through at most 100 Ohm; sinks the second stage's leakage in power-down, 0.37 uA at ff_hot |
+| vcm | 0.9 V, through at most 100 Ohm, and able to sink the second stage's leakage in power-down (0.37 uA at ff_hot) |
 | load | 5 pF on each output |
 | differential input | +/-1 V full scale, linear to the figures below |
 
@@ -78,7 +78,7 @@ In track the input gates connect inp and inn to the bottom plates of the samplin
 | hold (after the non-overlap gap) | hold gates | outp - outn equals the sampled inp - inn |
 | power-down (en low) | as in track; first-stage outputs and CMFB node pulled to vdd, outputs clamped to vcm, bias off | leakage only |
 
-The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 250 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA, so a hold 18 to 19 ns after ready settles 4.5 to 8.8 ns slower than a later one (see Timing). At the fast crossings at 1.62 V it settles in 50.9 ns against 42.4 ns (ff_hot_lowvdd) and 44.2 ns against 41.8 ns (ff_cold_lowvdd), from wake runs on the schematic with sweeps/crossings.toml.
+The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 250 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA, so a hold 18 to 19 ns after ready settles 4.5 to 8.8 ns slower than a later one (see Timing). At the fast crossings at 1.62 V it settles in 56.3 ns against 51.4 ns (ff_hot_lowvdd) and 55.6 ns against 49.1 ns (ff_cold_lowvdd, `make crossings`, extracted ota).
 
 In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). 100 ns into track the difference left is at most 11.6 mV at every corner (track_reset row, at most 20 mV). The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
 
@@ -227,7 +227,7 @@ The plot shows the differential loop gain of the whole driver frozen in hold at 
 
 The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within about 1 mV of their hold level against the junction leakage at 85 C (ss_hot). The post rejects a run whose top plates sit more than 10 mV off.
 
-The common-mode loop has two loops inside it. The CMFB loop returns the output common mode to vcm through the averager, the CMFB pair and the first-stage PMOS sources. In hold the output common mode also reaches the OTA inputs through the sampling capacitors, and a falling output common mode lowers the tail node and squeezes the tail. That cuts the first-stage current, raises o1 and lowers the outputs further, a positive loop of gain near 1,800 whose latched state has the outputs low and the pair off. The ota brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, which the top cell joins, and hold_loop breaks the loop between them with voltage and current injection, as it breaks the differential loop. The return ratio T at low frequency is real and negative, because the positive inner loop is stronger than the CMFB loop on its own. Such a loop is stable only while |T| stays above one where T is real and negative, so the post prints that low-frequency gain margin, 20 log |T|, and the cm_gain_margin row holds it at 20 dB or more. The phase margin is read at the unity crossing as the distance of the phase, unwrapped from -180 deg at low frequency, from -180 deg.
+The common-mode loop has two loops inside it. The CMFB loop returns the output common mode to vcm through the averager, the CMFB pair and the first-stage PMOS sources. In hold the output common mode also reaches the OTA inputs through the sampling capacitors, and a falling output common mode lowers the tail node and squeezes the tail. That cuts the first-stage current, raises o1 and lowers the outputs further, a positive loop whose gain the design review put near 1,800, and whose latched state has the outputs low and the pair off. The ota brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, which the top cell joins, and hold_loop breaks the loop between them with voltage and current injection, as it breaks the differential loop. The return ratio T at low frequency is real and negative, because the positive inner loop is stronger than the CMFB loop on its own. Such a loop is stable only while |T| stays above one where T is real and negative, so the post prints that low-frequency gain margin, 20 log |T|, and the cm_gain_margin row holds it at 20 dB or more. The phase margin is read at the unity crossing as the distance of the phase, unwrapped from -180 deg at low frequency, from -180 deg.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|
@@ -236,7 +236,7 @@ The common-mode loop has two loops inside it. The CMFB loop returns the output c
 | phase margin at the unity crossing (deg) | at least 45 | 74.0 | 84.8 | 80.2 | 65.1 | 63.5 |
 | unity crossing (MHz) | | 25.6 | 18.3 | 20.3 | 31.3 | 32.9 |
 
-The figures are the worst of the three hold points, from the extracted ota (hold_loop, CI run of commit 110dcbb). The net loop gain of 32 to 53 also sets the output common mode in hold, which sits 10.9 to 13.7 mV above vcm (cm_kick). The cm_kick bench pulls 2 pC out of each output 150 ns into a +1 V hold, which drops the output common mode by 299 to 333 mV and steers the CMFB pair fully. 200 ns later the held difference has moved by at most 0.007 mV and the common mode is within 13.7 mV of vcm (rows cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV).
+The figures are the worst of the three hold points, from the extracted ota (hold_loop, CI run of commit 110dcbb). The net loop gain of 32 to 53 also sets the output common mode in hold, which sits 10.9 to 13.7 mV above vcm (cm_kick). The cm_kick bench pulls 2 pC out of each output 150 ns into a +1 V hold, which drops the output common mode by 299 to 333 mV and steers the CMFB pair fully (at tt on the schematic its sense side falls from 46 to 0.3 uA of the 80 uA tail, from a probed copy of the bench). 200 ns later the held difference has moved by at most 0.007 mV and the common mode is within 13.7 mV of vcm (rows cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV).
 
 ## Settling model
 
