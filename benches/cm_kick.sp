@@ -11,7 +11,7 @@ binp inp_src 0 v={vin_cm + 0.5}
 binn inn_src 0 v={vin_cm - 0.5}
 
 * equal pulls out of both outputs, 150 ns into hold
-* 2 pC a side drops the output common mode by about 0.35 V, enough to steer the cmfb pair fully
+* 2 pC a side drops the output common mode by about 0.3 V, enough to steer the cmfb pair fully
 vkick kick 0 pwl(0 0 971n 0 971.5n 1 973.5n 1 974n 0)
 gkickp outp 0 kick 0 1m
 gkickn outn 0 kick 0 1m

@@ -28,7 +28,8 @@ cparn inn 0 0.1p
 * flip-around capacitors, each output to the opposite input.
 * the series step stands for the sampled charge: it jumps at the hold edge, 10 ns after trk falls,
 * and r_gate stands for the hold gate. The model bench sets cf_w, cf_l and r_gate from the
-* sample_hold cell and the hold_loop run.
+* sample_hold cell and the hold_loop run. Run alone, the deck takes the cell's capacitor and a
+* hold gate near its resistance at the slow corners.
 .param cf_w=22.4 cf_l=22.4 r_gate=150
 vstepp stp outp pwl(0 0 110n 0 111n 0.5)
 vstepn stn outn pwl(0 0 110n 0 111n -0.5)

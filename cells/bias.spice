@@ -1,6 +1,6 @@
 .subckt bias vdd vss en vbn vbpc ready
 
-* enable complement
+* enable complement, logic size
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
@@ -48,10 +48,11 @@ xmp6 ramp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd
 xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ 1.35 pF, ready about 340 ns after en at tt
 xtrp readyb ramp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ strong pull-up sets the trip
 xtrn readyb ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.122 ad=0.122 ps=1.42 pd=1.42 $ weak, limits crowbar current
+* output inverter, logic size
 xoutp ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xoutn ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
-* power-down
+* power-down switches, minimum width unless noted
 xpdvbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpdvbpc vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpdvn vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58

@@ -5,7 +5,7 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l={plength} as={0.29*wp} ad={0.
 .ends phase_inverter
 
 .subckt phase_nand2 a b out vdd vss
-* series devices widened by the stack height
+* series devices widened by the stack height, the rest at logic size
 xna out a mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.244 ad=0.244 ps=2.26 pd=2.26
 xpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.244 ad=0.244 ps=2.26 pd=2.26
@@ -13,7 +13,7 @@ xpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 as=0.244 ad=0.244 ps=2.2
 .ends phase_nand2
 
 .subckt phase_nor2 a b out vdd vss
-* series devices widened by the stack height
+* series devices widened by the stack height, the rest at logic size
 xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 as=0.731 ad=0.731 ps=5.62 pd=5.62
 xpb out b mid vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.25 as=0.731 ad=0.731 ps=5.62 pd=5.62
 xna out a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42
@@ -21,7 +21,7 @@ xnb out b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.4
 .ends phase_nor2
 
 .subckt phase_nor3 a b c out vdd vss
-* series devices widened by the stack height
+* series devices widened by the stack height, the rest at logic size
 xpa mid1 a vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14
 xpb mid2 b mid1 vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14
 xpc out c mid2 vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.25 as=1.096 ad=1.096 ps=8.14 pd=8.14

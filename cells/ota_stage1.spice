@@ -39,7 +39,7 @@ xsrn3 sn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 as=7.25 ad=7.25 ps=50.
 * vbnc replica
 * The follower pins rt at the tail node whatever the input level. vbnc sits a level shift and
 * a diode at cascode density above rt, so the pair keeps a vds of about iu times the shift.
-* followers, half a pair side each, and their tail
+* followers, half a pair side each, over half the pair's tail
 xrfp1 vdd inp rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xrfp2 vdd inp rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xrfn1 vdd inn rt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58

@@ -332,13 +332,13 @@ for x, side in ((-2 * unit - 1.05, "p"), (-unit - 0.35, "n"), (0.35, "n"), (unit
 ty = y + 4 + 0.72 + 0.3 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 
-# small nmos, the lvt short in four fingers
+# small nmos, the lvt short in five fingers, so that o1p and o1n carry three diffusions each
 ty = island_row(ty, "n", [
     (-12.0, 2.67, 0.5, ["vbnc", "shift"], ["vbnc"]),
     (-8.5, 0.42, 0.15, ["enb", "vss"], ["en"]),
     (-6.5, 1, 0.15, ["vss", "trkb"], ["trk"]),
     (-3.0 - span(["enb"], 0.15, 0.35), 1, 0.15, ["outp", "vcm"], ["enb"]),
-    (-span(["trk"] * 4, 0.15, 0.35) / 2, 2.5, 0.15, ["o1p", "o1n"] * 2 + ["o1p"], ["trk"] * 4, True),
+    (-span(["trk"] * 5, 0.15, 0.35) / 2, 2, 0.15, ["o1p", "o1n"] * 3, ["trk"] * 5, True),
     (3.0, 1, 0.15, ["vcm", "outn"], ["enb"]),
 ], ["outp", "vcm", "outn", "o1p", "o1n", "enb", "vss", "trkb", "vbnc", "shift"], ["enb", "trk", "en", "vbnc"])
 
@@ -357,13 +357,15 @@ nwell_bottom = ty + 0.6
 # pmos, bottom up
 ty += 1.6
 tap(-WIDE, WIDE, ty, "p")
+
+# small pmos, the lvt short in five fingers as the nmos one
 ty = island_row(ty, "p", [
     (-16.0, 2, 2, ["vbnc", "vdd", "vbnc"], ["vbpc", "vbpc"]),
     (-10.0, 0.84, 0.25, ["enb", "vdd"], ["en"]),
     (-8.4, 1.5, 0.25, ["trkb", "vdd", "trkb"], ["trk"] * 2),
     (-6.2, 1, 0.25, ["cmfb_out", "vdd"], ["en"]),
     (-3.65 - span(["en"], 0.25, 0.35), 2, 0.25, ["outp", "vcm"], ["en"]),
-    (-span(["trkb"] * 8, 0.35, 0.35) / 2, 2.5, 0.35, ["o1p", "o1n"] * 4 + ["o1p"], ["trkb"] * 8, True),
+    (-span(["trkb"] * 5, 0.35, 0.35) / 2, 4, 0.35, ["o1p", "o1n"] * 3, ["trkb"] * 5, True),
     (3.65, 2, 0.25, ["vcm", "outn"], ["en"]),
     (5.4, 1, 0.25, ["o1p", "vdd", "o1n"], ["en"] * 2),
 ], ["outp", "vcm", "outn", "o1p", "o1n", "vdd", "cmfb_out", "enb", "trkb", "vbnc"], ["en", "trkb", "trk", "vbpc"])

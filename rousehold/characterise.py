@@ -19,7 +19,7 @@ FIGURE_LINE = re.compile(r"^([A-Za-z][A-Za-z0-9_]*) = (\S+)$")
 
 def wake_energy(folder, vdd):
     data = measure.read_table(os.path.join(folder, "wake_energy.dat"))
-    times, current, vout, vin = (measure.column(data, name) for name in ("time", "isupply", "vout", "vin"))
+    times, current, vout, vin = measure.columns_of(data, "time", "isupply", "vout", "vin")
     enable = measure.crossing(times, measure.column(data, "en"), vdd / 2, 0.0, rising=True)
     ready = measure.crossing(times, measure.column(data, "ready"), vdd / 2, enable, rising=True)
 
@@ -54,7 +54,7 @@ def wake_energy(folder, vdd):
 
 def linear_range(folder, vdd):
     data = measure.read_table(os.path.join(folder, "linear_range.dat"))
-    times, vout, vin, clock = (measure.column(data, name) for name in ("time", "vout", "vin", "clk"))
+    times, vout, vin, clock = measure.columns_of(data, "time", "vout", "vin", "clk")
     windows = post.hold_windows(times, clock, vdd)
     if len(windows) != 2:
         raise MeasureError(f"expected two hold phases, found {len(windows)}")
@@ -80,7 +80,7 @@ def linear_range(folder, vdd):
 
 def track_time(folder, vdd):
     data = measure.read_table(os.path.join(folder, "track_time.dat"))
-    times, vout, vin, clock = (measure.column(data, name) for name in ("time", "vout", "vin", "clk"))
+    times, vout, vin, clock = measure.columns_of(data, "time", "vout", "vin", "clk")
     windows = post.hold_windows(times, clock, vdd)
     if len(windows) != 2:
         raise MeasureError(f"expected two hold phases, found {len(windows)}")

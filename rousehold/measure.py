@@ -61,6 +61,11 @@ def column(columns, name):
     return columns[name]
 
 
+def columns_of(table, *names):
+    """Several vectors of a table, in the order named."""
+    return tuple(column(table, name) for name in names)
+
+
 def complex_column(columns, name):
     """ngspice writes a complex vector as two columns under the same name."""
     if name not in columns or name + ".imag" not in columns:

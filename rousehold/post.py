@@ -103,7 +103,7 @@ def track_reset(times, vout, vin, windows):
 
 def track_hold(folder, vdd):
     data = measure.read_table(os.path.join(folder, "track_hold.dat"))
-    times, vout, clock, vin = measure.column(data, "time"), measure.column(data, "vout"), measure.column(data, "clk"), measure.column(data, "vin")
+    times, vout, clock, vin = measure.columns_of(data, "time", "vout", "clk", "vin")
     windows = hold_windows(times, clock, vdd)
     if len(windows) != 3:
         raise MeasureError(f"expected three hold phases, found {len(windows)}")
@@ -129,7 +129,7 @@ KICK_DEPTH = 0.25
 
 def cm_kick(folder, vdd):
     data = measure.read_table(os.path.join(folder, "cm_kick.dat"))
-    times, vout, vocm = measure.column(data, "time"), measure.column(data, "vout"), measure.column(data, "vocm")
+    times, vout, vocm = measure.columns_of(data, "time", "vout", "vocm")
     edge, end = only_hold(times, measure.column(data, "clk"), vdd)
     kick = measure.crossing(times, measure.column(data, "kick"), 0.5, edge, rising=True)
     if kick + KICK_SETTLE > end:
@@ -181,7 +181,7 @@ def wake(folder, vdd):
 
 def power(folder, vdd):
     data = measure.read_table(os.path.join(folder, "power.dat"))
-    times, current = measure.column(data, "time"), measure.column(data, "isupply")
+    times, current = measure.columns_of(data, "time", "isupply")
     falls, rises = clock_edges(times, measure.column(data, "clk"), vdd)
     if len(falls) != 2 or len(rises) != 2:
         raise MeasureError("expected two clock falls and two rises")
@@ -208,7 +208,7 @@ def offset(folder, vdd):
 
 def long_hold(folder, vdd):
     data = measure.read_table(os.path.join(folder, "long_hold.dat"))
-    times, vout, vocm = measure.column(data, "time"), measure.column(data, "vout"), measure.column(data, "vocm")
+    times, vout, vocm = measure.columns_of(data, "time", "vout", "vocm")
     edge, end = only_hold(times, measure.column(data, "clk"), vdd)
     if end - edge < 4.9e-6:
         raise MeasureError("hold shorter than 5 us")
@@ -302,7 +302,7 @@ def report(name, measurement):
     """Print the figures of one run as name = value, or the reason there are none."""
     try:
         figures = measurement(run_folder(), supply())
-    except (MeasureError, KeyError) as error:
+    except MeasureError as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for figure, value in figures.items():

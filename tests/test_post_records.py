@@ -132,17 +132,6 @@ def test_power_of_known_record(tmp_path):
     assert figures["i_pd_spread_ua"] == pytest.approx(0.6, rel=1e-6)
 
 
-@pytest.mark.parametrize("record", [
-    power_record(stop_ns=12000),
-    power_record(clock_edges=(820, 1220, 1820, 2220, 2250, 2260)),
-    {name: values for name, values in power_record().items() if name != "isupply"},
-])
-def test_power_fails_on_a_broken_record(tmp_path, record):
-    write(tmp_path / "power.dat", record)
-    with pytest.raises(MeasureError):
-        post.power(str(tmp_path), VDD)
-
-
 # offset
 
 def offset_record(offset_v, input_v=0.4e-3, clock_edges=(820,)):
@@ -155,16 +144,6 @@ def offset_record(offset_v, input_v=0.4e-3, clock_edges=(820,)):
 def test_offset_is_held_minus_sampled(tmp_path, offset_v):
     write(tmp_path / "offset.dat", offset_record(offset_v))
     assert post.offset(str(tmp_path), VDD)["offset_mv"] == pytest.approx(offset_v * 1e3, abs=1e-6)
-
-
-@pytest.mark.parametrize("record", [
-    offset_record(1e-3, clock_edges=(820, 1000, 1100)),
-    {name: values for name, values in offset_record(1e-3).items() if name != "vin"},
-])
-def test_offset_fails_on_a_broken_record(tmp_path, record):
-    write(tmp_path / "offset.dat", record)
-    with pytest.raises(MeasureError):
-        post.offset(str(tmp_path), VDD)
 
 
 # long hold
@@ -189,14 +168,23 @@ def test_long_hold_of_known_record(tmp_path):
     assert figures["cm_offset_mv"] == pytest.approx(12.0, abs=1e-4)
 
 
-@pytest.mark.parametrize("record", [
-    long_hold_record(clock_edges=(820, 3000)),
-    {name: values for name, values in long_hold_record().items() if name != "vocm"},
+def without(record, name):
+    return {key: values for key, values in record.items() if key != name}
+
+
+@pytest.mark.parametrize("bench, record", [
+    ("power", power_record(stop_ns=12000)),
+    ("power", power_record(clock_edges=(820, 1220, 1820, 2220, 2250, 2260))),
+    ("power", without(power_record(), "isupply")),
+    ("offset", offset_record(1e-3, clock_edges=(820, 1000, 1100))),
+    ("offset", without(offset_record(1e-3), "vin")),
+    ("long_hold", long_hold_record(clock_edges=(820, 3000))),
+    ("long_hold", without(long_hold_record(), "vocm")),
 ])
-def test_long_hold_fails_on_a_broken_record(tmp_path, record):
-    write(tmp_path / "long_hold.dat", record)
+def test_fails_on_a_broken_record(tmp_path, bench, record):
+    write(tmp_path / f"{bench}.dat", record)
     with pytest.raises(MeasureError):
-        post.long_hold(str(tmp_path), VDD)
+        post.BENCHES[bench](str(tmp_path), VDD)
 
 
 # noise
