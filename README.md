@@ -21,7 +21,7 @@ Rousehold is a fully differential flip-around sample-and-hold driver on the SKY1
 
 ## Results
 
-Figures from the CI run of `make test` (a whole `signoff run` of every configuration in signoff/) on a clean clone of commit 110dcbb, with the ota simulated from its extracted layout and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C).
+Figures from a run of `make test` (a whole `signoff run` of every configuration in signoff/) on commit ebc4a88, with the ota simulated from its extracted layout and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -29,19 +29,19 @@ Figures from the CI run of `make test` (a whole `signoff run` of every configura
 | hold-loop phase margin, differential | at least 55 deg | 58.8 deg | ff_hot | met, extracted ota |
 | hold-loop phase margin, common mode | at least 45 deg | 63.5 deg | ff_hot | met, extracted ota |
 | 1 V step to 0.1% after the hold edge | at most 200 ns | 88.7 ns | ss_cold | met, extracted ota |
-| wake, en to held output within 0.1% | at most 1000 ns | 738.8 ns | ss_cold | met, extracted ota |
+| wake, en to held output within 0.1% | at most 1000 ns | 738.9 ns | ss_cold | met, extracted ota |
 | active supply current | at most 1.4 mA | 0.829 mA | tt | met, extracted ota |
 | power-down supply current | at most 1 uA | 0.376 uA | ff_hot | met, extracted ota |
-| input-referred offset, 3-sigma | within 12 mV | +5.9 mV | tt, 40 seeds | met, extracted ota |
+| input-referred offset, 3-sigma | within 12 mV | +7.2 mV | tt, 40 seeds | met, extracted ota |
 | held output against the sampled input | at most 2 mV | 0.57 mV | ff_hot | met, extracted ota |
 | bias start-up | at most 500 ns | 232.9 ns | ss_hot | met |
-| model against transistors, 0.1% settling | at most 15% | 5.3% | ss_hot | met, model against the extracted ota |
+| model against transistors, 0.1% settling | at most 15% | 5.4% | ss_hot | met, model against the extracted ota |
 | settling at the slow corners (stretch) | at most 120 ns | 88.7 ns | ss_cold | met, extracted ota |
 | sampled noise, estimate from .noise (stretch) | at most 300 uV | 210.2 uV | ff_hot | met, extracted ota |
 
-The project's own rows are met as well. The output difference left 100 ns into track after a full-scale hold is 11.6 mV at ss_cold (track_reset, at most 20 mV). The common-mode loop in hold keeps 30.0 dB of low-frequency gain margin at ss_hot_lowrc (cm_gain_margin, at least 20 dB). A common-mode kick that steers the CMFB pair fully moves the held difference by 0.007 mV at ss_hot_lowrc and leaves the common mode 13.7 mV from vcm at ss_cold after 200 ns (cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV). The input pair's stress offset from its drawn diffusion lengths is 0.42 mV at tt (stress_offset, within 1 mV). Settling over five mismatch seeds at ss_cold is 92.8 ns at worst, the held value at the ends of the input common-mode and vcmi ranges is within 0.64 mV, the open-loop gain at +/-1 V output is 76.1 dB against 70, and the least first-stage Vds - Vdsat in hold is 69.7 mV against 50 (schematic sub-blocks). No hold starts before a valid clk fall, common-mode drift and droop over a 5 us hold are met, and so are phase-generator non-overlap and ordering. The four planted circuit and layout faults of this configuration are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
+The project's own rows are met as well. The output difference left 100 ns into track after a full-scale hold is 12.6 mV at ss_cold (track_reset, at most 20 mV). The common-mode loop in hold keeps 30.0 dB of low-frequency gain margin at ss_hot_lowrc (cm_gain_margin, at least 20 dB). A common-mode kick that steers the CMFB pair fully moves the held difference by 0.007 mV at ss_hot_lowrc and leaves the common mode 13.7 mV from vcm at ss_cold after 200 ns (cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV). The input pair's stress offset from its drawn diffusion lengths is 0.42 mV at tt (stress_offset, within 1 mV). Settling over five mismatch seeds at ss_cold is 93.2 ns at worst, the held value at the ends of the input common-mode and vcmi ranges is within 0.64 mV, the open-loop gain at +/-1 V output is 76.1 dB against 70, and the least first-stage Vds - Vdsat in hold is 69.7 mV against 50 (schematic sub-blocks). No hold starts before a valid clk fall, common-mode drift and droop over a 5 us hold are met, and so are phase-generator non-overlap and ordering. The four planted circuit and layout faults of this configuration are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
 
-Every figure above comes from one run, the CI run (`.ci/run`) on a clean clone of commit 110dcbb, which ended `SIGNOFF PASS` for both configurations in 7 min 41 s. The release run, `signoff run signoff/rousehold.toml --release`, was last made on commit 6e0085d, before the review repairs, and has not been repeated since.
+Every figure above comes from one run, `make test` on commit ebc4a88, which ended `SIGNOFF PASS` for both configurations. The release run, `signoff run signoff/rousehold.toml --release`, was last made on commit 6e0085d, before the review repairs, and has not been repeated since.
 
 ## Use
 

@@ -55,7 +55,7 @@ The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota i
 | load | 5 pF on each output |
 | differential input | +/-1 V full scale, linear to the figures below |
 
-In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is 0.35 to 0.64 mV (CI run of commit 110dcbb, extracted ota).
+In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is 0.35 to 0.64 mV (make test run of commit ebc4a88, extracted ota).
 
 The linear differential output range is the largest sample whose held value stays within 2 mV of the input, for that amplitude and every smaller one (`make characterise`, extracted ota, swept 0.8 to 1.6 V).
 
@@ -80,7 +80,7 @@ In track the input gates connect inp and inn to the bottom plates of the samplin
 
 The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 250 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA, so a hold 18 to 19 ns after ready settles 4.5 to 8.8 ns slower than a later one (see Timing). At the fast crossings at 1.62 V it settles in 56.3 ns against 51.4 ns (ff_hot_lowvdd) and 55.6 ns against 49.1 ns (ff_cold_lowvdd, `make crossings`, extracted ota).
 
-In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). 100 ns into track the difference left is at most 11.6 mV at every corner (track_reset row, at most 20 mV). The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
+In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). 100 ns into track the difference left is at most 12.6 mV at every corner (track_reset row, at most 20 mV). With mismatch the track-phase output also carries the OTA's own offset, which holds the outputs up to 7.6 mV apart after a long track, so the five mismatch seeds at ss_cold read 10.3 to 21.6 mV (track_hold). The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
 
 ### Switch bodies
 
@@ -105,24 +105,24 @@ The plot shows the whole driver waking at tt with the extracted ota, with a hub 
 |---|---|---|---|---|---|---|
 | ready after en (ns) | 339 | 471 | 431 | 250 | 268 | wake |
 | en to held output within 0.1%, hold edge 20 ns after ready (ns) | 427 | 594 | 546 | 332 | 332 | wake |
-| settling of that first hold (ns) | 66.6 | 92.8 | 88.1 | 56.3 | 44.7 | wake |
+| settling of that first hold (ns) | 66.6 | 92.8 | 88.2 | 56.3 | 44.7 | wake |
 | settling of a later hold (ns) | 59.0 | 88.3 | 82.1 | 51.3 | 35.9 | wake |
 | en to held output within 0.1%, first hold at 650 ns (ns, limit 1000) | 709 | 739 | 733 | 702 | 686 | wake |
 | clk edge to hold gates (ns) | 4.00 | 5.71 | 5.74 | 5.74 | 3.15 | phases |
 | non-overlap gap (ns, at least 0.5) | 1.93 | 2.64 | 2.86 | 2.86 | 1.58 | phases |
 | bottom plates within 1 mV of the input after the track edge (ns) | 20.2 | 32.7 | 30.1 | 22.6 | 16.1 | phases |
-| difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.004 | 11.6 | 1.68 | 0.41 | 0.00002 | track_hold |
+| difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.004 | 12.6 | 1.62 | 0.40 | 0.00002 | track_hold |
 | least track time (ns) | 30 | 50 | 40 | 40 | 25 | track_time, `make characterise` |
 | 1 V step to 0.1% after the least track time (ns) | 58.9 | 92.5 | 84.6 | 53.3 | 35.0 | track_time, `make characterise` |
 | 1 V step to 0.1% after the hold edge (ns, at most 200) | 59.1 | 88.7 | 82.4 | 51.6 | 36.0 | track_hold |
 
-All figures are from the extracted ota. Those of wake, phases and track_hold come from the CI run of commit 110dcbb, and those of track_time from the characterisation (doc/characterisation.md).
+All figures are from the extracted ota. Those of wake, phases and track_hold come from the `make test` run of commit ebc4a88, and those of track_time from the characterisation (doc/characterisation.md).
 
 The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.7 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. After the least track time of 50 ns, the next hold at ss_cold settles in 92.5 ns, against the 120 ns aim. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
 
 ## Operating point
 
-Figures from the CI run of commit 110dcbb: bias_start, ota_op, and ota_ac for the OTA supply current. ota_op builds the OTA from its sub-blocks on the schematic at the 0 V hold point, and ota_ac runs the extracted ota.
+Figures from the `make test` run of commit ebc4a88: bias_start, ota_op, and ota_ac for the OTA supply current. ota_op builds the OTA from its sub-blocks on the schematic at the 0 V hold point, and ota_ac runs the extracted ota.
 
 | Quantity | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|
@@ -154,7 +154,7 @@ At 1.62 V the track-phase input level is 90 mV below the hold level, so the tail
 
 ## Pole-zero cancellation
 
-Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. ota_op computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in its AC sweep (schematic, CI run of commit 110dcbb).
+Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. ota_op computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in its AC sweep (schematic, `make test` run of commit ebc4a88).
 
 | Corner | p2 (MHz) | zero (MHz) | third pole, 1/(Rz C1) (MHz) | Rz (kOhm) | Cc (pF) |
 |---|---|---|---|---|---|
@@ -168,7 +168,7 @@ The zero follows p2 within 6% at tt and within 21% at the slow corners. With low
 
 ## Performance
 
-Extracted figures are from the CI run of commit 110dcbb (`make test`, a whole `signoff run` of both configurations on a clean clone), with the ota simulated from its extracted layout (capacitance only) and bias and sample_hold as schematics. Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0`, same commit). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model`, same circuit). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
+Extracted figures are from the `make test` run of commit ebc4a88 (a whole `signoff run` of both configurations), with the ota simulated from its extracted layout (capacitance only) and bias and sample_hold as schematics. Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0`, on commit 110dcbb, whose netlists differ from those of ebc4a88 in comments only). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model` with the layout of commit 110dcbb, before the first-stage short was redrawn in five fingers). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -189,9 +189,9 @@ Extracted figures are from the CI run of commit 110dcbb (`make test`, a whole `s
 | 1 V step from equalised outputs to 0.1% (ns) | | extracted | 59.1 | 88.4 | 82.2 | 51.4 | 36.0 |
 | | | schematic | 50.9 | 76.2 | 72.0 | 44.7 | 32.8 |
 | | | model | 56.7 | 84.1 | 77.8 | 50.2 | 35.2 |
-| model against transistors (%) | at most 15 | extracted | 4.0 | 4.8 | 5.3 | 2.2 | 2.2 |
+| model against transistors (%) | at most 15 | extracted | 4.1 | 4.8 | 5.4 | 2.2 | 2.3 |
 | | | schematic | 1.2 | 4.1 | 4.0 | 0.02 | 0.4 |
-| difference left 100 ns into track (mV) | at most 20 | extracted | 0.004 | 11.6 | 1.68 | 0.41 | 0.00002 |
+| difference left 100 ns into track (mV) | at most 20 | extracted | 0.004 | 12.6 | 1.62 | 0.40 | 0.00002 |
 | held-value error at 1 V (mV) | at most 2 | extracted | 0.56 | 0.37 | 0.36 | 0.43 | 0.57 |
 | | | schematic | 0.55 | 0.30 | 0.28 | 0.31 | 0.51 |
 | of which finite loop gain (uV) | | model | -10 | -22 | -67 | -166 | -16 |
@@ -204,8 +204,8 @@ Extracted figures are from the CI run of commit 110dcbb (`make test`, a whole `s
 | bias start-up (ns) | at most 500 | schematic | 178 | 226 | 233 | 204 | 147 |
 | active supply current (mA) | at most 1.4 at tt | extracted | 0.829 | | | | 1.174 |
 | power-down supply current (uA) | at most 1 at ff_hot | extracted | 0.002 | | | | 0.376 |
-| output common-mode drift over 5 us (mV) | at most 20 | extracted | 0.0002 | 0.0036 | 0.0004 | 0.0002 | 0.0004 |
-| held-value droop over 5 us, input reversed (mV) | at most 1 | extracted | 0.0006 | 0.0008 | 0.0013 | 0.0013 | 0.00002 |
+| output common-mode drift over 5 us (mV) | at most 20 | extracted | 0.0002 | 0.0037 | 0.0003 | 0.0003 | 0.0005 |
+| held-value droop over 5 us, input reversed (mV) | at most 1 | extracted | 0.0006 | 0.0005 | 0.0013 | 0.0012 | 0.00001 |
 
 The input pair's systematic offset from the drawn diffusion lengths is 0.42 mV at tt (stress, at most 1 mV). The held-value error at tt is a gain about 0.05% high (0.56 mV at 1 V), which the model's finite-gain term (-10 uV) does not explain. The runs do not separate its source.
 
@@ -215,7 +215,7 @@ The energy of one wake at tt is 0.654 nJ: 363 pC from vdd at 1.8 V, from the en 
 
 The plot shows the whole driver at tt with the extracted ota, sampling +1 V, -1 V and 0.25 V with the input reversed in each hold (track_hold, `make figures`).
 
-The function bench (track_hold) reverses the input in every hold, and its -1 V step follows 500 ns of track after the +1 V hold. The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -5.1 to +5.9 mV as 3-sigma about the mean at tt, against 12 mV. Settling at ss_cold over five mismatch seeds is 86.0 to 92.8 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.35 to 0.64 mV at ss_cold, ss_hot_lowrc and ff_hot.
+The function bench (track_hold) reverses the input in every hold, and its -1 V step follows 500 ns of track after the +1 V hold. The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -6.5 to +7.2 mV as 3-sigma about the mean at tt, against 12 mV. Settling at ss_cold over five mismatch seeds is 86.2 to 93.2 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.35 to 0.64 mV at ss_cold, ss_hot_lowrc and ff_hot.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the kT/C noise left on the sampling capacitors is integrated from .noise in the track state, the OTA and averager noise from .noise at the outputs in the hold state, and the two are added as powers. The model adds 2kT/Cs at the corner's temperature, with Cs from an AC run of the MIM capacitor at that corner, to the same hold-state estimate.
 
@@ -236,7 +236,7 @@ The common-mode loop has two loops inside it. The CMFB loop returns the output c
 | phase margin at the unity crossing (deg) | at least 45 | 74.0 | 84.8 | 80.2 | 65.1 | 63.5 |
 | unity crossing (MHz) | | 25.6 | 18.3 | 20.3 | 31.3 | 32.9 |
 
-The figures are the worst of the three hold points, from the extracted ota (hold_loop, CI run of commit 110dcbb). The net loop gain of 32 to 53 also sets the output common mode in hold, which sits 10.9 to 13.7 mV above vcm (cm_kick). The cm_kick bench pulls 2 pC out of each output 150 ns into a +1 V hold, which drops the output common mode by 299 to 333 mV and steers the CMFB pair fully (at tt on the schematic its sense side falls from 46 to 0.3 uA of the 80 uA tail, from a probed copy of the bench). 200 ns later the held difference has moved by at most 0.007 mV and the common mode is within 13.7 mV of vcm (rows cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV).
+The figures are the worst of the three hold points, from the extracted ota (hold_loop, `make test` run of commit ebc4a88). The net loop gain of 32 to 53 also sets the output common mode in hold, which sits 10.9 to 13.7 mV above vcm (cm_kick). The cm_kick bench pulls 2 pC out of each output 150 ns into a +1 V hold, which drops the output common mode by 299 to 333 mV and steers the CMFB pair fully (at tt on the schematic its sense side falls from 46 to 0.3 uA of the 80 uA tail, from a probed copy of the bench). 200 ns later the held difference has moved by at most 0.007 mV and the common mode is within 13.7 mV of vcm (rows cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV).
 
 ## Settling model
 
@@ -262,7 +262,7 @@ The hold gates are inside the measured T(s), and their time constant with the sa
 
 The plot sets the model's step (dashed) beside the transistor step of the whole driver at each corner (model bench, `make model`, extracted ota). The model bench (`model` in signoff/rousehold.toml) repeats the block runs and the transistor step at each corner in CI and prints settle_error_pct, which the model_agreement row holds to 15%.
 
-The model also gives the finite-gain error of the held value, -v/(1 + T0(v)), with T0 interpolated in v squared between the loop gains at 0 V and full scale, and the SNDR of a sampled sine. Each SNDR record is 8192 samples of a coherent sine (2047 cycles) with the finite-gain error, the incomplete settling of each hold after 200 ns, and seeded Gaussian noise of the sampled-noise figure above. The model's offset is the systematic offset of the offset bench at the corner without mismatch. It adds only a DC term, which the SNDR leaves out, and the mismatch offset of the offset row (-5.1 to +5.9 mV at 3 sigma) is not in the model.
+The model also gives the finite-gain error of the held value, -v/(1 + T0(v)), with T0 interpolated in v squared between the loop gains at 0 V and full scale, and the SNDR of a sampled sine. Each SNDR record is 8192 samples of a coherent sine (2047 cycles) with the finite-gain error, the incomplete settling of each hold after 200 ns, and seeded Gaussian noise of the sampled-noise figure above. The model's offset is the systematic offset of the offset bench at the corner without mismatch. It adds only a DC term, which the SNDR leaves out, and the mismatch offset of the offset row (-6.5 to +7.2 mV at 3 sigma) is not in the model.
 
 ![SNDR against amplitude](model_sndr.png)
 
@@ -272,7 +272,7 @@ The SNDR rises 20 dB a decade up to full scale at every corner, so noise sets it
 
 ![ota layout](ota_layout.png)
 
-The picture is drawn by layout/ota.py itself (`make figures`), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 253.2 um (18,790 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 13 ports (signoff/ota.toml, CI run of commit 110dcbb). Antenna and density rules are not run. From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches with the LVT first-stage short), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
+The picture is drawn by layout/ota.py itself (`make figures`), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 254.7 um (18,901 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 13 ports (signoff/ota.toml, `make test` run of commit ebc4a88). Antenna and density rules are not run. From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches with the LVT first-stage short in five fingers, so that o1p and o1n each carry three of its diffusions), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
 
 | Group | Arrangement |
 |---|---|
@@ -289,16 +289,16 @@ Both pairs keep their dummies on the fingers' own diffusion because the kit's nf
 
 Both ends of an A B B A A B B A row are A drains, and LVS drops a dummy only when all its terminals are on one net. The dummies therefore have their gate and both diffusions on the outer drain net (dp, cmfb_out), so dp carries more drain junction than dn (20.9 against 9.3 um2 in the extraction). That moves a pole near 1 GHz by a fraction and leaves the DC offset alone. Cc sits above the cell rather than over the second stage.
 
-Extracted wiring capacitance from the CI run of commit 110dcbb, without the MIM plate overlap that Magic counts in parallel with each capacitor (140.7 fF beside Cc and 21 to 23 fF beside each bridge on each output):
+Extracted wiring capacitance from the `make test` run of commit ebc4a88, without the MIM plate overlap that Magic counts in parallel with each capacitor (140.7 fF beside Cc and 21 to 23 fF beside each bridge on each output):
 
 | Net | Wiring (fF) | Design target (fF) |
 |---|---|---|
-| o1p | 73.9 | 50 |
-| o1n | 71.5 | 50 |
-| outp | 114.7 | 100 |
-| outn | 116.0 | 100 |
+| o1p | 73.0 | 50 |
+| o1n | 72.4 | 50 |
+| outp | 114.9 | 100 |
+| outn | 116.3 | 100 |
 
-Both targets are exceeded. On o1, about 31 fF is the second-stage gate's own overlap to its contacts and about 13 fF the PMOS cascode drains, so 50 fF can't be reached at these device sizes, and the LVT first-stage short with its wiring added about 9 fF. The sides differ by 2.4 fF on o1 and 1.3 fF on the outputs. On the outputs the bottom plates add about 50 fF to the substrate, and the rest is wiring and device contacts. These loads are included in every extracted figure above. Against the schematic they cost 0.4 to 1.8 deg of differential margin and add about 16% to the settling time at ss_cold.
+Both targets are exceeded. On o1, about 31 fF is the second-stage gate's own overlap to its contacts and about 13 fF the PMOS cascode drains, so 50 fF can't be reached at these device sizes, and the LVT first-stage short with its wiring added about 9 fF. The sides differ by 0.6 fF on o1 and 1.4 fF on the outputs. On the outputs the bottom plates add about 50 fF to the substrate, and the rest is wiring and device contacts. These loads are included in every extracted figure above. Against the schematic they cost 0.4 to 1.8 deg of differential margin and add about 16% to the settling time at ss_cold.
 
 ## Changes from the reference design
 
@@ -363,7 +363,7 @@ Five planted faults check that the sign-off catches a designer's slips. Each is 
 - signoff's row table labels every row "met on the schematic" in this configuration of kind models, although the ota in those runs is its extracted netlist (the wiring capacitors in each run's cells.spice).
 - The differential hold-loop margin is 58.8 deg at ff_hot on the extracted ota, under the 60 deg design target (the limit is 55 deg).
 - The open-loop gain at +/-1 V is 76.1 dB at ss_hot_lowrc against a design target of 78 dB (the limit is 70 dB).
-- The input-referred offset is -5.1 to +5.9 mV at 3 sigma, over the 5 mV design target (the limit is 12 mV).
+- The input-referred offset is -6.5 to +7.2 mV at 3 sigma, over the 5 mV design target (the limit is 12 mV). Forty seeds leave the 3-sigma figure uncertain by about a fifth, and a change of the device list alone moves it by as much (see the design notes).
 - The extraction exceeds its design targets on o1 and the outputs (see Layout).
 - In hold the output common mode sits 11 to 14 mV above vcm, set by the common-mode loop's net gain of 32 to 53.
 - The model describes a step from equalised outputs. It has no track-phase acquisition, no charge injection and no mismatch, and its noise is the .noise estimate plus kT/C.

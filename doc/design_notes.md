@@ -46,9 +46,11 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Input pair offset from length-of-diffusion stress.** The pair's dummies were islands of their own 0.7 um away, so the outer fingers ended 0.29 um from the edge of their diffusion. The kit's nfet_01v8 models carry the stress effect (sa, sb), and with each finger's drawn sa and sb the two sides differed by 7.6 mV at tt (stress bench on a GDS of that drawing), while the extracted netlist has no sa or sb and the offset row could not see it. With one dummy at each end on the pair's own diffusion and A B B A A B B A the offset was 1.0 mV, and with two dummies at each end it is 0.42 mV, for the CMFB pair as well (stress, tt). LVS drops a dummy only when all its terminals are on one net, and both ends of such a row are A drains, so the dummies sit on dp and cmfb_out. dp then carries 20.9 um2 of drain junction against 9.3 um2 on dn.
 
+**First-stage short with unequal junction on o1.** The LVT short was first drawn as four nmos and eight pmos fingers on one diffusion each, which puts one more diffusion on o1p than on o1n in both devices, and the extracted o1 wiring differed by 2.4 fF between the sides. Five fingers of each (2/0.15 and 4/0.35) give o1p and o1n three diffusions each, and the wiring now differs by 0.6 fF (73.0 against 72.4 fF, extraction of `make test` on commit ebc4a88).
+
 **Differential margin lost to the redrawn core.** After the LVT short and the redrawn pairs, pm_diff at ff_hot fell from 61.9 to 58.8 deg on the extracted ota, under the 60 deg design target. On the schematic it fell only from 60.1 to 59.8 deg, and halving the short's pmos to 10/0.35 gave 59.9 deg (hold_loop, ff_hot, schematic), so the short's own junctions are not the cause. The extracted o1 wiring rose from 64 to 74 fF. The 20/0.35 pmos was kept, because it is the size that the track_reset trial was made with, and the row stays 3.8 deg above its 55 deg limit.
 
-**Offset spread larger after the repairs.** The offset over 40 mismatch seeds at tt went from -4.7 to +4.2 mV to -5.1 to +5.9 mV at 3 sigma about the mean (offset, CI runs before and after). Neither the short nor the clamps conduct in hold, and the runs do not separate how much of the change is the redrawn pair's extraction and how much a different draw of the fixed seeds over the changed device list.
+**Offset spread larger after the repairs.** The offset over 40 mismatch seeds at tt went from -4.7 to +4.2 mV to -5.1 to +5.9 mV at 3 sigma about the mean (offset, CI runs before and after). Neither the short nor the clamps conduct in hold. Redrawing only the first-stage short from four fingers into five then moved the figure to -6.5 to +7.2 mV, and single seeds moved by up to 5.3 mV (seed 17 from +0.8 to -4.5 mV), although that change can't move the offset. The fixed seeds are therefore drawn afresh whenever the extracted device list changes, and 40 of them leave the 3-sigma figure uncertain by about a fifth. The true spread was not separated from that noise.
 
 ## Sample-and-hold
 
