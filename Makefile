@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build layout test unit signoff pending sample figures model crossings clean
+.PHONY: all build layout extracted test unit signoff pending sample figures model crossings clean
 
 all: build
 
@@ -20,10 +20,14 @@ layout: build
 	mkdir -p build/gds
 	$(BIN)/python layout/ota.py build/gds/ota.gds
 
+extracted: layout
+	PATH=$(abspath $(BIN)):$$PATH signoff extract layout/magic.toml ota
+	$(BIN)/python -m rousehold.annotate build/gds/ota.gds build/extracted/ota.spice build/extracted/ota_stress.spice
+
 unit: build
 	$(BIN)/python -m pytest -q tests
 
-signoff: build
+signoff: extracted
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
 		PATH=$(abspath $(BIN)):$$PATH signoff run $$config || exit 1; \
@@ -37,7 +41,7 @@ test: unit layout signoff pending
 
 SAMPLE := build/sample/spec
 
-sample: layout
+sample: extracted
 	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml track_hold wake --corner tt --samples 0 --out build/sample
 	$(BIN)/python -m rousehold.plots track_hold $(SAMPLE)/track_hold/tt/track_hold.dat build/track_hold_tt.png
 	$(BIN)/python -m rousehold.plots wake $(SAMPLE)/wake/tt/wake.dat build/wake_tt.png
@@ -49,13 +53,13 @@ figures: sample
 
 CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_hot
 
-model: layout
+model: extracted
 	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml model noise --corner $(CORNERS) --samples 0 --out build/model
 	$(BIN)/python -m rousehold.model_records build/model doc
 
 CROSSINGS := ss_cold_lowrc,ss_cold_highvdd,ff_hot_lowvdd,ff_hot_highrc,ff_cold_lowvdd,tt_hot_lowvdd_lowrc
 
-crossings: layout
+crossings: extracted
 	PATH=$(abspath $(BIN)):$$PATH signoff sim sweeps/crossings.toml bias_start ota_ac ota_op hold_loop phases track_hold wake \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings
 

@@ -7,6 +7,7 @@ xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.5
 xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 as=3.48 ad=3.48 ps=24.58 pd=24.58
 
 * input pair, 4 x 8/0.5 a side (was 50/1): l halved for less cin and vgs, 16 um2 a side for matching
+* drawn as 8 fingers of 4/0.5 a side, two-finger units mirrored about the row's centre
 xinp1 dp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xinp2 dp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xinp3 dp inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.58 pd=16.58
@@ -28,13 +29,16 @@ xpcp2 o1p vbpc sp vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.5
 xpcn1 o1n vbpc sn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 xpcn2 o1n vbpc sn vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 as=11.6 ad=11.6 ps=80.58 pd=80.58
 
-* cmfb-driven sources, 3 x 25/0.5 a side (was 55.38/1), same unit as the cmfb diode
-xsrp1 sp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
-xsrp2 sp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
-xsrp3 sp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
-xsrn1 sn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
-xsrn2 sn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
-xsrn3 sn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 as=7.25 ad=7.25 ps=50.58 pd=50.58
+* cmfb-driven sources, 3 x 32/0.5 a side (was 55.38/1), 1.6 times the cmfb diode
+* 1.6 rather than 1.5 makes up for the diode's larger vsd, so the cmfb pair stands near balance
+* and the output common mode within 15 mV of vcm in hold
+* drawn as 12 fingers of 8/0.5 a side in mirrored two-finger units
+xsrp1 sp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xsrp2 sp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xsrp3 sp vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xsrn1 sn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xsrn2 sn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
+xsrn3 sn vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 as=9.28 ad=9.28 ps=64.58 pd=64.58
 
 * vbnc replica
 * The follower pins rt at the tail node whatever the input level. vbnc sits a level shift and

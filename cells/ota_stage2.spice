@@ -35,9 +35,11 @@ xskn3 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58
 xskn4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58 pd=48.58
 
 * nulling resistor, 2.85 um wide to keep the head resistance small
-* rz = (1 + cl/cc)/gm2 = 1.8 kohm at tt puts the zero on the second pole (was 1.9 kohm with cc 2.5 pF)
-xrzp o1p czp vss sky130_fd_pr__res_high_po_2p85 l=14.6
-xrzn o1n czn vss sky130_fd_pr__res_high_po_2p85 l=14.6
+* about 1.7 kohm at tt (was 1.9 kohm with cc 2.5 pf), the zero 15% above the second pole
+* (1 + cl/cc)/gm2 would put the zero on p2 at tt, but rz also sets the third pole 1/(rz c1),
+* and the extracted loop at ff_hot kept only 58.7 deg there with the 14.6 um resistor
+xrzp o1p czp vss sky130_fd_pr__res_high_po_2p85 l=13.6
+xrzn o1n czn vss sky130_fd_pr__res_high_po_2p85 l=13.6
 
 * miller capacitor, 2 x 1.5 pF a side (was 2.5 pF): 89 ns settling at ss_cold extracted, 63.5 deg worst cm margin
 xccp1 czp outp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4

@@ -367,3 +367,88 @@ and the chopper are taken up when those modes are built.
      - Corrected in the datasheet, the design notes and this table.
      - doc/datasheet.md, doc/design_notes.md, this table
 
+
+Review of the repaired driver
+-----------------------------
+
+After the repairs above, three reviewers who had no part in them read the
+circuit and its waveforms, the drawn ota, and the measurement code, model and
+documents. They ran single benches at single corners in scratch copies,
+extracted the drawn cell with each finger's sa and sb added, and ran
+mutations of the measurement code against its tests. The changed plan for the
+layout was then read by one more reviewer, who ran the extraction, the LVS
+match and the planted faults on an annotated netlist in a scratch copy. The
+layout findings are below. The findings on the common-mode rows, the track
+memory and the tests are taken up with those rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 31
+     - The CMFB-driven PMOS sources were two-finger units p n n p p n n p
+       between single dummies, so side A owned both outermost fingers. The
+       pfet_01v8 stress coefficient is 3.4 times the nfet's, and these
+       devices are the first stage's loads. With each finger's sa and sb
+       added to the extracted netlist the offset bench read -4.7 mV at tt
+       without mismatch, and the 40-seed offset row -11.2 mV at 3 sigma,
+       where CI had read 7.2 mV.
+     - serious
+     - Every matched group (input pair, CMFB pair, PMOS sources, CMFB
+       loads) is drawn in two-finger units in the order A B B A B A A B
+       with two dummies at each end, so that both sides see mirror-image
+       distances to the diffusion ends. The signed-off extraction carries
+       each finger's sa and sb from the drawing.
+     - offset and offset_systematic on the annotated extraction, the
+       stress bench's figure for each group, tests/test_layout.py
+   * - 32
+     - The centroid test and the stress bench read marks typed beside the
+       net lists. With only the source row's drain order changed to
+       p p p p n n n n, the tests, DRC and LVS all passed.
+     - serious
+     - row() derives each gate's mark from the diffusion nets beside it,
+       one rule for every group. The layout test checks one centroid and
+       mirrored sa and sb on both sides of every group, and runs two
+       patched copies of the script that must fail: the old source row and
+       the blocked drain order.
+     - tests/test_layout.py (source_row_old_order, source_drains_blocked)
+   * - 33
+     - With the project's own extraction named in the configuration,
+       second_stage_half_width (a patch of the drawing alone, built by
+       make layout) simulated the stale full-width netlist and passed, and
+       rebuilt it was refused as not an extraction of the cell. The
+       dropped-dummies fault no longer moves the offset once the sides are
+       mirrored, because the stress term is symmetric in sa and sb.
+     - serious
+     - A slip in a drawn block patches its schematic and its drawing
+       together and is built by make extracted, which rebuilds the
+       annotated netlist. The dropped-dummies fault is replaced by the old
+       source row, caught by offset_systematic. pair_finger_swapped stays an
+       LVS catch built by make layout.
+     - the planted faults of both configurations
+   * - 34
+     - signoff extract on a configuration that names its own extraction
+       only copies that file, so the base netlist would be the annotator's
+       own stale output, and on a clean tree the command fails.
+     - serious
+     - Magic's netlist comes from layout/magic.toml, which names no
+       extraction and sits outside signoff/. make extracted builds the
+       annotated netlist before every target that simulates (signoff,
+       model, sample, figures, crossings, characterise).
+     - make test on a clean clone
+   * - 35
+     - A B B A B A A B can't be drawn with single fingers that share every
+       source and drain, because a lone finger between two of the other
+       side would need the common source on both of its sides.
+     - serious
+     - Two-finger units, drain in the middle and source outside, for every
+       matched group. The input pair is 8 fingers of 4/0.5 a side, the
+       CMFB pair 8 of 5/0.5, the sources 8 of 9.375/0.5 and the loads 8 of
+       6.25/0.5, with each side's total width unchanged. The dummies sit on
+       the common source (tail, the CMFB tail and vdd), not on dp.
+     - DRC and LVS of signoff/ota.toml, tests/test_layout.py

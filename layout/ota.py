@@ -12,7 +12,7 @@ LAYERS = {
 
 SD = 0.29
 CC_SIZE = 27.4
-RZ_LENGTH = 14.6
+RZ_LENGTH = 13.6
 BRIDGE_SIZE = 14.1
 STRIP = 0.35
 RAIL = 0.32
@@ -28,12 +28,37 @@ def snap(value):
     return round(value / 0.005) * 0.005
 
 
-def box(name, x1, y1, x2, y2, mark=None):
+# net names as the extracted netlist gives them
+FLAT = {net: "xstage1_" + net for net in ("tail", "dp", "dn", "sp", "sn", "rt", "shift", "vbnc")}
+FLAT.update(ct="xcmfb_tail", dref="xcmfb_dref", mid="xcmfb_mid", czp="xstage2_czp", czn="xstage2_czn")
+
+
+def box(name, x1, y1, x2, y2, mark=None, nets=None):
+    """a rectangle; mark (property 1) names a matched group's side, nets (property 2) a gate's device and terminals"""
     shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
     drawn = top.shapes(layer[name]).insert(shape)
     if mark:
         drawn.set_property(1, mark)
+    if nets:
+        drawn.set_property(2, nets)
     return shape
+
+
+def terminals(kind, lvt, left, gate, right):
+    """model, left diffusion, gate, right diffusion and body of one finger, under the extracted names"""
+    model = f"sky130_fd_pr__{kind}fet_01v8" + ("_lvt" if lvt else "")
+    body = "vss" if kind == "n" else "vdd"
+    return " ".join([model] + [FLAT.get(net, net) for net in (left, gate, right, body)])
+
+
+def side_of(group, halves, left, gate, right):
+    """A or B from the diffusion nets on either side of a finger, dummy where it has no gate net"""
+    if gate is None:
+        return f"{group} dummy"
+    touched = [half in (left, right) for half in halves]
+    if touched.count(True) != 1:
+        raise ValueError(f"{group} finger between {left} and {right} touches {touched.count(True)} of {halves}")
+    return f"{group} " + "AB"[touched.index(True)]
 
 
 def cuts(name, x1, y1, x2, y2, size, space):
@@ -68,11 +93,12 @@ def implant(kind, x1, y1, x2, y2):
     box("nsdm" if kind == "n" else "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
 
 
-def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1, marks=None):
+def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1, group=None, halves=()):
     """one diffusion, gates on the bottom strip unless named in up, None a dummy tied to the source or drain outside it
 
     Each net of order gets its own rail height over the diffusion. Islands side by side must share the order,
-    else two nets would meet on one rail. marks go on the gate shapes over the diffusion, one per gate.
+    else two nets would meet on one rail. A matched group marks each gate with the side whose net of halves
+    its diffusions touch.
     """
     pitch = l + SD
     x2 = x + len(gates) * pitch + SD
@@ -97,10 +123,13 @@ def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1, marks=Non
             rail(net, ry, min(hits), max(hits))
 
     # gates
+    active = [i for i, net in enumerate(gates) if net is not None]
     sides = {}
     for i, net in enumerate(gates):
         gx = x + SD + i * pitch
-        box("poly", gx, y - 0.13, gx + l, y + w + 0.13, marks and marks[i])
+        tie = sds[i] if i < active[0] else sds[i + 1]
+        mark = group and side_of(group, halves, sds[i], net, sds[i + 1])
+        box("poly", gx, y - 0.13, gx + l, y + w + 0.13, mark, terminals(kind, lvt, sds[i], net or tie, sds[i + 1]))
         if net is None:
             continue
         side = "up" if net in up else "down"
@@ -126,7 +155,6 @@ def row(x, y, w, l, sds, gates, kind, order, up=(), lvt=False, reps=1, marks=Non
         rail(net, sy + 0.185, a, b)
 
     # dummies, gate and both sides on the net outside them, so that LVS drops them as shorted
-    active = [i for i, net in enumerate(gates) if net is not None]
     pad_y, pad = y + w + STRIP, max(l, 0.27) / 2
     for run in ([i for i in range(active[0])], [i for i in range(active[-1] + 1, len(gates))]):
         if not run:
@@ -162,7 +190,8 @@ def small(x, y, w, l, sds, gates, kind, top_rails, bottom_rails, lvt=False):
     for i, net in enumerate(gates):
         gx = x + sd + i * pitch + l / 2
         pad = max(l, 0.27)
-        box("poly", gx - l / 2, y - STRIP, gx + l / 2, y + w + 0.13)
+        box("poly", gx - l / 2, y - 0.13, gx + l / 2, y + w + 0.13, None, terminals(kind, lvt, sds[i], net, sds[i + 1]))
+        box("poly", gx - l / 2, y - STRIP, gx + l / 2, y - 0.13)
         box("poly", gx - pad / 2, y - STRIP - 0.37, gx + pad / 2, y - STRIP)
         cuts("licon", gx - 0.085, y - STRIP - 0.27, gx + 0.085, y - STRIP - 0.1, 0.17, 0.17)
         box("li", gx - 0.085, y - STRIP - 0.35, gx + 0.085, y - STRIP - 0.02)
@@ -210,9 +239,20 @@ def island_row(ty, kind, islands, up_nets, down_nets):
     return ty
 
 
-def sides(group, gates, first):
-    """group marks for a row's gates: A for the nets in first, B for the others, dummy for None"""
-    return [f"{group} " + ("dummy" if net is None else "A" if net in first else "B") for net in gates]
+# two-finger units for both sides of a matched group, so that each side sees mirror-image distances to the ends
+# and both share one centroid
+UNITS = "ABBABAAB"
+
+
+def units(a, b, source, order=UNITS):
+    """gates and diffusions of the units, drain in the middle and the source shared, two dummies at each end;
+    a and b are each side's gate and drain"""
+    gates, sds = [None] * 2, [source] * 3
+    for side in order:
+        gate, drain = a if side == "A" else b
+        gates += [gate] * 2
+        sds += [drain, source]
+    return gates + [None] * 2, sds + [source] * 2
 
 
 # res_high_po: the body is the poly under the marker, heads are slotted contacts to met1
@@ -306,29 +346,28 @@ tails_sd = ["vss", "vss"] + ["ct", "vss"] * 2 + ["tail", "vss"] * 6 + ["ct", "vs
 row(-span(tails, 1) / 2, y, 4, 1, tails_sd, tails, "n", ["vss", "tail", "ct", "rt"])
 y = next_row(y, 4, "n")
 
-# cmfb pair, ABBAABBA between two dummies at each end
-sense = [None] * 2 + ["mid", "vcm", "vcm", "mid"] * 2 + [None] * 2
-sense_sd = ["cmfb_out"] * 3 + ["ct", "dref", "ct", "cmfb_out"] * 2 + ["cmfb_out"] * 2
-row(-span(sense, 0.5) / 2, y, 10, 0.5, sense_sd, sense, "n", ["ct", "cmfb_out", "dref"], up=["mid"],
-    marks=sides("cmfb_pair", sense, ["mid"]))
-y = next_row(y, 10, "n")
+# cmfb pair, 8 x 5/0.5 a side
+sense, sense_sd = units(("mid", "cmfb_out"), ("vcm", "dref"), "ct")
+row(-span(sense, 0.5) / 2, y, 5, 0.5, sense_sd, sense, "n", ["ct", "cmfb_out", "dref"], up=["mid"],
+    group="cmfb_pair", halves=("cmfb_out", "dref"))
+y = next_row(y, 5, "n")
 
-# input pair, ABBAABBA between two dummies at each end, the replica followers beside it
+# input pair, 8 x 4/0.5 a side, the replica followers beside it
 order = ["tail", "dp", "dn", "vdd", "rt"]
-pair = [None] * 2 + ["inp", "inn", "inn", "inp"] * 2 + [None] * 2
-pair_sd = ["dp"] * 3 + ["tail", "dn", "tail", "dp"] * 2 + ["dp"] * 2
-row(-span(pair, 0.5) / 2, y, 8, 0.5, pair_sd, pair, "n", order, up=["inp"], marks=sides("input_pair", pair, ["inp"]))
+pair, pair_sd = units(("inp", "dp"), ("inn", "dn"), "tail")
+row(-span(pair, 0.5) / 2, y, 4, 0.5, pair_sd, pair, "n", order, up=["inp"], group="input_pair", halves=("dp", "dn"))
 offset = span(pair, 0.5) / 2 + 1.0
-row(-offset - span(["inp"] * 2, 0.5), y, 8, 0.5, ["vdd", "rt", "vdd"], ["inp", "inn"], "n", order, up=["inp"])
-row(offset, y, 8, 0.5, ["vdd", "rt", "vdd"], ["inn", "inp"], "n", order, up=["inp"])
-y = next_row(y, 8, "n")
+followers = ["vdd", "rt", "vdd", "rt", "vdd"]
+row(-offset - span(["inp"] * 4, 0.5), y, 4, 0.5, followers, ["inp", "inn", "inn", "inp"], "n", order, up=["inp"])
+row(offset, y, 4, 0.5, followers, ["inn", "inp", "inp", "inn"], "n", order, up=["inp"])
+y = next_row(y, 4, "n")
 
 # nmos cascodes, ABBA islands
 unit = span(["vbnc"] * 2, 0.5)
 order = ["dp", "o1p", "o1n", "dn"]
 for x, side in ((-2 * unit - 1.05, "p"), (-unit - 0.35, "n"), (0.35, "n"), (unit + 1.05, "p")):
     row(x, y, 4, 0.5, ["d" + side, "o1" + side, "d" + side], ["vbnc"] * 2, "n", order,
-        marks=["ncascode " + "AB"[side == "n"]] * 2)
+        group="ncascode", halves=("o1p", "o1n"))
 ty = y + 4 + 0.72 + 0.3 + 0.205
 tap(-WIDE, WIDE, ty, "n")
 
@@ -376,7 +415,7 @@ unit = span(["vbpc"] * 2, 0.5)
 order = ["sp", "o1p", "o1n", "sn"]
 for k, side in enumerate("pnnppnnp"):
     row(-4 * unit - 2.45 + k * (unit + 0.7), y, 10, 0.5, ["s" + side, "o1" + side, "s" + side], ["vbpc"] * 2, "p", order,
-        marks=["pcascode " + "AB"[side == "n"]] * 2)
+        group="pcascode", halves=("o1p", "o1n"))
 y = next_row(y, 10, "p")
 
 # second-stage sources, lvt, one side each
@@ -387,21 +426,19 @@ row(HALF, y, 20, 1, [n.replace("outp", "outn") for n in stage_sd], [n and "o1n" 
     ["vdd", "outp", "outn"], lvt=True, reps=2)
 y = next_row(y, 20, "p")
 
-# cmfb-driven sources, pairs ABBAABBA
-source = [None] + ["cmfb_in"] * 16 + [None]
-source_sd = ["vdd"]
-for side in "pnnppnnp":
-    source_sd += ["vdd", "s" + side]
-source_sd += ["vdd", "vdd"]
-marks = ["source dummy"] + ["source " + "AB"[side == "n"] for side in "pnnppnnp" for _ in range(2)] + ["source dummy"]
-row(-span(source, 0.5) / 2, y, 9.375, 0.5, source_sd, source, "p", ["vdd", "sp", "sn"], reps=2, marks=marks)
-y = next_row(y, 9.375, "p")
+# cmfb-driven sources, 12 x 8/0.5 a side
+# Both these and the cmfb loads that they mirror stay at 7 um or more, in one width bin of the kit's pfet models,
+# because 6.25 um loads against 9.375 um sources moved the output common mode by about 10 mV.
+source, source_sd = units(("cmfb_in", "sp"), ("cmfb_in", "sn"), "vdd", "ABABBBAAABAB")
+row(-span(source, 0.5) / 2, y, 8, 0.5, source_sd, source, "p", ["vdd", "sp", "sn"], reps=2,
+    group="source", halves=("sp", "sn"))
+y = next_row(y, 8, "p")
 
-# cmfb diode loads, AABBBBAA
-load = [None] + ["cmfb_out"] * 2 + ["dref"] * 4 + ["cmfb_out"] * 2 + [None]
-load_sd = ["vdd", "vdd", "cmfb_out", "vdd", "dref", "vdd", "dref", "vdd", "cmfb_out", "vdd", "vdd"]
-row(-span(load, 0.5) / 2, y, 12.5, 0.5, load_sd, load, "p", ["vdd", "cmfb_out", "dref"], up=["cmfb_out"], reps=2)
-ty = y + 12.5 + 0.72 + 0.3 + 0.205
+# cmfb diode loads, 8 x 7.5/0.5 a side
+load, load_sd = units(("cmfb_out", "cmfb_out"), ("dref", "dref"), "vdd")
+row(-span(load, 0.5) / 2, y, 7.5, 0.5, load_sd, load, "p", ["vdd", "cmfb_out", "dref"], up=["cmfb_out"], reps=2,
+    group="load", halves=("cmfb_out", "dref"))
+ty = y + 7.5 + 0.72 + 0.3 + 0.205
 tap(-WIDE, WIDE, ty, "p")
 box("nwell", -WIDE - 0.5, nwell_bottom, WIDE + 0.5, ty + 0.6)
 

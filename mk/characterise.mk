@@ -8,7 +8,7 @@ CHARACTERISE_SIM = PATH=$(abspath $(BIN)):$$PATH signoff sim sweeps/characterise
 
 # signoff sim empties its --out folder, so each bench has a folder of its own.
 # A failed run is kept in the record, and the summary then fails.
-characterise: layout
+characterise: extracted
 	rm -rf $(CHARACTERISE)
 	mkdir -p $(CHARACTERISE)
 	$(CHARACTERISE_SIM) wake_energy --corner tt --out $(CHARACTERISE)/wake_energy 2>&1 | tee $(CHARACTERISE)/wake_energy.log

@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 from dataclasses import dataclass
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -13,13 +14,23 @@ from rousehold.measure import MeasureError
 DIFF = (65, 20)
 POLY = (66, 20)
 GATE_PROPERTY = 1
-DEVICE = "sky130_fd_pr__nfet_01v8"
 SIDES = ("A", "B")
 
-# side current from the tail, and drain-source voltage at the ota's tt operating point
+
+class Bias(NamedTuple):
+    model: str
+    polarity: int
+    current: float
+    vds: float
+
+
+# side current and |vds| at the ota's tt operating point; the cmfb loads are diodes, so their |vds| is the
+# |vgs| that carries the cmfb pair's side current
 BIAS = {
-    "input_pair": (60e-6, 0.30),
-    "cmfb_pair": (40e-6, 0.52),
+    "input_pair": Bias("sky130_fd_pr__nfet_01v8", 1, 60e-6, 0.30),
+    "cmfb_pair": Bias("sky130_fd_pr__nfet_01v8", 1, 40e-6, 0.52),
+    "source": Bias("sky130_fd_pr__pfet_01v8", -1, 60e-6, 0.24),
+    "load": Bias("sky130_fd_pr__pfet_01v8", -1, 40e-6, 1.06),
 }
 
 # figure, group and whether sa and sb are given, for each case of the deck
@@ -27,6 +38,8 @@ CASES = {
     "input_pair": ("stress_offset_mv", "input_pair", True),
     "free": ("stress_free_offset_mv", "input_pair", False),
     "cmfb_pair": ("cmfb_stress_offset_mv", "cmfb_pair", True),
+    "source": ("source_stress_offset_mv", "source", True),
+    "load": ("load_stress_offset_mv", "load", True),
 }
 CURRENT_TOLERANCE = 1e-4
 SPICE_ERROR = re.compile(r"^(error|fatal)\b|simulation\(s\) aborted|no such vector|is not available|"
@@ -77,7 +90,7 @@ def channel(gate, diffusion, where):
 
 
 def fingers(path):
-    """The matched gates of both pairs, by group and side, from the gate property of the drawing."""
+    """The matched gates of every group in BIAS, by group and side, from the gate property of the drawing."""
     if not os.path.isfile(path):
         raise MeasureError(f"no GDS file {path}")
     layout = db.Layout()
@@ -125,33 +138,38 @@ def fingers(path):
 
 
 def deck(found, header):
-    """One operating point for both sides of every case."""
-    lines = ["stress offsets of the ota pairs from the drawn diffusion lengths", f".include {header}",
+    """One operating point for both sides of every case.
+
+    Source and body of every finger are on node 0, and a pfet's drain and gate go below it. Its body then sits on
+    its source, as on the supply in the ota, so one deck serves both polarities.
+    """
+    lines = ["stress offsets of the ota's matched groups from the drawn diffusion lengths", f".include {header}",
              ".options reltol=1e-6 vntol=1e-9 abstol=1e-14", ""]
     for case, (_, group, stressed) in CASES.items():
-        current, vds = BIAS[group]
+        bias = BIAS[group]
+        sign = bias.polarity
         for side in SIDES:
             name = f"{case}_{side.lower()}"
-            # ib feeds the gate node and fb draws the side's drain current back out of it,
-            # so the operating point puts the gate where the drain current equals ib
+            # ib feeds the gate node and fb draws the side's drain current back out of it, both signed by
+            # the polarity, so the operating point puts the gate where the drain current equals ib
             lines += [f"* {case} {side}, {len(found[group][side])} fingers",
-                      f"vd_{name} d_{name} 0 {vds}",
-                      f"ib_{name} 0 g_{name} {current}",
+                      f"vd_{name} d_{name} 0 {sign * bias.vds}",
+                      f"ib_{name} 0 g_{name} {sign * bias.current}",
                       f"fb_{name} g_{name} 0 vd_{name} -1"]
             for index, finger in enumerate(found[group][side]):
                 size = f"w={finger.w:.4f} l={finger.l:.4f}"
                 if stressed:
                     size += f" sa={finger.sa:.4f} sb={finger.sb:.4f}"
-                lines.append(f"x{name}_{index} d_{name} g_{name} 0 0 {DEVICE} {size}")
-            lines += [f".nodeset v(g_{name})=0.8", ""]
+                lines.append(f"x{name}_{index} d_{name} g_{name} 0 0 {bias.model} {size}")
+            lines += [f".nodeset v(g_{name})={sign * 0.8}", ""]
 
     lines += [".control", "set num_threads=1", "op"]
     names = []
-    for case in CASES:
+    for case, (_, group, _) in CASES.items():
         lines.append(f"let offset_{case} = 1e3*(v(g_{case}_a) - v(g_{case}_b))")
         names.append(f"offset_{case}")
         for side in "ab":
-            lines.append(f"let current_{case}_{side} = -i(vd_{case}_{side})")
+            lines.append(f"let current_{case}_{side} = {-BIAS[group].polarity}*i(vd_{case}_{side})")
             names.append(f"current_{case}_{side}")
     lines += [f"print {' '.join(names)}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -178,7 +196,7 @@ def simulate(found, header, folder):
 
     offsets = {}
     for case, (_, group, _) in CASES.items():
-        current = BIAS[group][0]
+        current = BIAS[group].current
         for side in "ab":
             drawn = value(f"current_{case}_{side}")
             if abs(drawn - current) > CURRENT_TOLERANCE * current:

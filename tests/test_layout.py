@@ -1,4 +1,5 @@
 import math
+import shutil
 import subprocess
 import sys
 from collections import defaultdict
@@ -7,14 +8,20 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from rousehold.measure import MeasureError
+from rousehold.stress import channel
+
 ROOT = Path(__file__).resolve().parents[1]
 POLY, DIFF, POLYRES, CAPM = (66, 20), (65, 20), (66, 13), (89, 44)
-GROUPS = {"input_pair", "cmfb_pair", "ncascode", "pcascode", "source", "miller", "rz"}
-PAIRS = {"input_pair", "cmfb_pair"}
+UNITS = {"input_pair", "cmfb_pair", "source", "load"}
+GATED = UNITS | {"ncascode", "pcascode"}
+GROUPS = GATED | {"miller", "rz"}
 
 # Every coordinate of the script is snapped to the 5 nm grid, so each of two mirrored halves can move by one
 # step: 0.01 um allows that and is far below a finger pitch (0.79 um), where a misplaced finger would show.
+# The same holds for a finger's sa and sb.
 CENTROID_UM = 0.01
+MIRROR_UM = 0.01
 
 
 def centroid(polygon):
@@ -48,11 +55,11 @@ def marked(path):
                 faults.append(f"unknown mark {value!r}")
                 continue
             groups[words[0]][words[1]].append((shape.dpolygon, number))
-    diffusion = layout.find_layer(*DIFF)
-    strips = [] if diffusion is None else list(db.Region(top.begin_shapes_rec(diffusion)).merged().each())
+    index = layout.find_layer(*DIFF)
+    diffusion = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
     poly = layout.find_layer(*POLY)
     gates = [] if poly is None else [shape.dpolygon for shape in top.shapes(poly).each()]
-    return groups, faults, strips, gates, layout.dbu
+    return groups, faults, diffusion, gates, layout.dbu
 
 
 def crossing(gate, strips, dbu):
@@ -65,9 +72,25 @@ def crossing(gate, strips, dbu):
     return None
 
 
+def lengths(fingers, diffusion, dbu, where):
+    """sorted (w, l, nearer end, farther end) of each finger, in database units, and the fingers that fail"""
+    sizes, failed = [], []
+    for polygon in fingers:
+        centre = polygon.bbox().center()
+        try:
+            w, l, sa, sb = channel(db.Region(polygon.to_itype(dbu)), diffusion,
+                                   f"{where} gate at ({centre.x:.3f}, {centre.y:.3f}) um")
+        except MeasureError as error:
+            failed.append(str(error))
+            continue
+        sizes.append((w, l, min(sa, sb), max(sa, sb)))
+    return sorted(sizes), failed
+
+
 def problems(drawing, group):
     """what is wrong with one group, as lines; none when its sides match"""
-    groups, faults, strips, gates, dbu = drawing
+    groups, faults, diffusion, gates, dbu = drawing
+    strips = list(diffusion.each())
     found = list(faults)
     shapes = groups.get(group)
     if not shapes or not shapes.get("A") or not shapes.get("B"):
@@ -94,8 +117,24 @@ def problems(drawing, group):
         if crossing(gate, strips, dbu) in places - {None} and not any(gate == polygon for polygon, _ in fingers):
             found.append(f"{group}: an unmarked gate at x = {gate.bbox().center().x:.3f} on a marked diffusion")
 
-    # pairs: one diffusion, two dummies or more beyond each outer finger
-    if group in PAIRS:
+    # gates: both sides see the same diffusion lengths, each finger's sa and sb taken as an unordered pair
+    if group in GATED:
+        sizes = {}
+        for side in "AB":
+            sizes[side], failed = lengths([polygon for polygon, number in shapes[side] if number == POLY],
+                                          diffusion, dbu, f"{group} {side}")
+            found += [f"{group}: {line}" for line in failed]
+        if len(sizes["A"]) != len(sizes["B"]):
+            found.append(f"{group}: {len(sizes['A'])} A and {len(sizes['B'])} B fingers have a channel")
+        for a, b in zip(sizes["A"], sizes["B"]):
+            if any(abs(x - y) * dbu > MIRROR_UM for x, y in zip(a, b)):
+                shown = ["/".join(f"{value * dbu:.3f}" for value in size) for size in (a, b)]
+                found.append(f"{group}: sa and sb are not mirrored, w/l/near/far {shown[0]} um on side A "
+                             f"against {shown[1]} um on side B")
+                break
+
+    # two-finger units: one diffusion, two dummies or more beyond each outer finger
+    if group in UNITS:
         if len(places) != 1 or None in places:
             found.append(f"{group}: the fingers and dummies are on {len(places)} diffusions, not one")
         order = [side for _, side in sorted(fingers, key=lambda item: item[0].bbox().center().x)]
@@ -105,11 +144,15 @@ def problems(drawing, group):
     return found
 
 
+def draw(script, folder):
+    gds = folder / "ota.gds"
+    subprocess.run([sys.executable, str(script), str(gds)], check=True, cwd=folder)
+    return marked(gds)
+
+
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
-    gds = tmp_path_factory.mktemp("layout") / "ota.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "ota.py"), str(gds)], check=True, cwd=ROOT)
-    return marked(gds)
+    return draw(ROOT / "layout" / "ota.py", tmp_path_factory.mktemp("layout"))
 
 
 @pytest.mark.parametrize("group", sorted(GROUPS))
@@ -119,6 +162,28 @@ def test_drawn_group_is_matched(drawn, group):
 
 def test_drawn_marks_are_known(drawn):
     assert drawn[1] == []
+
+
+# planted faults of the source row, and the checks that each must fail, no other
+FAULTS = {
+    "source_row_old_order.patch": ["not mirrored", "fewer than two dummies"],
+    "source_drains_blocked.patch": ["centroid"],
+}
+
+
+@pytest.mark.parametrize("case", sorted(FAULTS))
+def test_planted_source_fault_is_caught(tmp_path, case):
+    (tmp_path / "layout").mkdir()
+    shutil.copy(ROOT / "layout" / "ota.py", tmp_path / "layout" / "ota.py")
+    subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(ROOT / "tests" / "cases" / case)],
+                   check=True, cwd=tmp_path)
+    drawing = draw(tmp_path / "layout" / "ota.py", tmp_path)
+    found = problems(drawing, "source")
+    for reason in FAULTS[case]:
+        assert any(reason in line for line in found), found
+    assert all(any(reason in line for reason in FAULTS[case]) for line in found), found
+    others = {group: problems(drawing, group) for group in GROUPS - {"source"}}
+    assert others == {group: [] for group in others}
 
 
 def pair(path, sides, group="input_pair"):
@@ -138,29 +203,45 @@ def pair(path, sides, group="input_pair"):
 
 DUMMIES = ["dummy"] * 2
 
+# two-finger units A B B A B A A B, as the script draws its matched rows
+UNIT_ROW = list("AABBBBAABBAAAABB")
 
-def test_checker_passes_common_centroid(tmp_path):
-    assert problems(pair(tmp_path / "good.gds", DUMMIES + list("ABBAABBA") + DUMMIES), "input_pair") == []
+
+def test_checker_passes_mirrored_units(tmp_path):
+    assert problems(pair(tmp_path / "good.gds", DUMMIES + UNIT_ROW + DUMMIES), "input_pair") == []
 
 
 def test_checker_rejects_sides_in_blocks(tmp_path):
-    found = problems(pair(tmp_path / "blocks.gds", DUMMIES + list("AAAABBBB") + DUMMIES), "input_pair")
+    found = problems(pair(tmp_path / "blocks.gds", DUMMIES + sorted(UNIT_ROW) + DUMMIES), "input_pair")
     assert any("centroid" in line for line in found)
 
 
+def test_checker_rejects_centroid_without_mirror(tmp_path):
+    # each side of A B B A A B B A is its own mirror image, so A holds the fingers nearer the ends
+    found = problems(pair(tmp_path / "centred.gds", DUMMIES + list("ABBAABBA") + DUMMIES), "input_pair")
+    assert found and all("not mirrored" in line for line in found)
+
+
 def test_checker_rejects_one_dummy(tmp_path):
-    found = problems(pair(tmp_path / "short.gds", ["dummy"] + list("ABBAABBA") + DUMMIES), "input_pair")
+    found = problems(pair(tmp_path / "short.gds", ["dummy"] + UNIT_ROW + DUMMIES), "input_pair")
     assert any("dummies" in line for line in found)
 
 
 def test_checker_rejects_unmarked_finger(tmp_path):
-    found = problems(pair(tmp_path / "unmarked.gds", DUMMIES + list("ABBAABB") + [None] + DUMMIES), "input_pair")
+    found = problems(pair(tmp_path / "unmarked.gds", DUMMIES + UNIT_ROW[:-1] + [None] + DUMMIES), "input_pair")
     assert any("unmarked gate" in line for line in found)
 
 
 def test_checker_rejects_missing_group(tmp_path):
-    assert problems(pair(tmp_path / "good.gds", DUMMIES + list("ABBAABBA") + DUMMIES), "cmfb_pair")
+    assert problems(pair(tmp_path / "good.gds", DUMMIES + UNIT_ROW + DUMMIES), "cmfb_pair")
 
 
 def test_checker_rejects_unknown_mark(tmp_path):
-    assert problems(pair(tmp_path / "odd.gds", DUMMIES + list("ABBAABBA") + DUMMIES, "input pair"), "input_pair")
+    assert problems(pair(tmp_path / "odd.gds", DUMMIES + UNIT_ROW + DUMMIES, "input pair"), "input_pair")
+
+
+def test_checker_rejects_finger_off_its_diffusion(tmp_path):
+    drawing = pair(tmp_path / "good.gds", DUMMIES + UNIT_ROW + DUMMIES)
+    groups = drawing[0]
+    groups["input_pair"]["A"].append((db.DPolygon(db.DBox(30.0, -0.13, 30.5, 8.13)), POLY))
+    assert any("crosses 0 diffusion" in line for line in problems(drawing, "input_pair"))

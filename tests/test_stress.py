@@ -43,8 +43,15 @@ def expected(positions, count, w=8.0, l=0.5, first=SD):
     return sorted((w, l, round(first + k * pitch, 3), round(first + (count - 1 - k) * pitch, 3)) for k in positions)
 
 
-def cmfb_row(y=20.0):
-    return (0.0, y, 10.0, 0.5, ["cmfb_pair A", "cmfb_pair B", "cmfb_pair A", "cmfb_pair B"])
+def group_row(group, y, w=10.0):
+    """four gates A B A B, whose sides see mirrored diffusion lengths"""
+    return (0.0, y, w, 0.5, [f"{group} {side}" for side in "ABAB"])
+
+
+def others(leave_out=()):
+    """the cmfb pair, the sources and the loads, a row each above the input pair"""
+    groups = [group for group in ("cmfb_pair", "source", "load") if group not in leave_out]
+    return [group_row(group, 20.0 * (k + 1)) for k, group in enumerate(groups)]
 
 
 def islands(y=0.0):
@@ -55,43 +62,44 @@ def islands(y=0.0):
 
 @pytest.mark.parametrize("rotate", [False, True])
 def test_islands(tmp_path, rotate):
-    found = stress.fingers(write(tmp_path / "pair.gds", islands() + [cmfb_row()], rotate))
+    found = stress.fingers(write(tmp_path / "pair.gds", islands() + others(), rotate))
     assert sides(found, "input_pair", "A") == expected([0, 1, 6, 7], 8)
     assert sides(found, "input_pair", "B") == expected([2, 3, 4, 5], 8)
-    assert sides(found, "cmfb_pair", "A") == expected([0, 2], 4, w=10.0)
-    assert sides(found, "cmfb_pair", "B") == expected([1, 3], 4, w=10.0)
+    for group in ("cmfb_pair", "source", "load"):
+        assert sides(found, group, "A") == expected([0, 2], 4, w=10.0)
+        assert sides(found, group, "B") == expected([1, 3], 4, w=10.0)
 
 
 def test_dummies_on_diffusion(tmp_path):
     gates = ["input_pair dummy", "input_pair A", "input_pair B", "input_pair B", "input_pair A", "input_pair dummy"]
-    found = stress.fingers(write(tmp_path / "pair.gds", [(0.0, 0.0, 8.0, 0.5, gates), cmfb_row()]))
+    found = stress.fingers(write(tmp_path / "pair.gds", [(0.0, 0.0, 8.0, 0.5, gates)] + others()))
     assert sides(found, "input_pair", "A") == expected([1, 4], 6)
     assert sides(found, "input_pair", "B") == expected([2, 3], 6)
 
 
 def test_gate_without_property_fails(tmp_path):
     gates = [None, None, None, None]
-    path = write(tmp_path / "pair.gds", [(0.0, 0.0, 8.0, 0.5, gates), cmfb_row()])
+    path = write(tmp_path / "pair.gds", [(0.0, 0.0, 8.0, 0.5, gates)] + others())
     with pytest.raises(MeasureError, match="input_pair"):
         stress.fingers(path)
 
 
 def test_unequal_sides_fail(tmp_path):
     gates = ["input_pair A", "input_pair B", "input_pair B", "input_pair A", "input_pair A"]
-    path = write(tmp_path / "pair.gds", [(0.0, 0.0, 8.0, 0.5, gates), cmfb_row()])
+    path = write(tmp_path / "pair.gds", [(0.0, 0.0, 8.0, 0.5, gates)] + others())
     with pytest.raises(MeasureError, match="3 A and 2 B"):
         stress.fingers(path)
 
 
 def test_unknown_side_fails(tmp_path):
     gates = ["input_pair A", "input_pair C"]
-    path = write(tmp_path / "pair.gds", [(0.0, 0.0, 8.0, 0.5, gates), cmfb_row()])
+    path = write(tmp_path / "pair.gds", [(0.0, 0.0, 8.0, 0.5, gates)] + others())
     with pytest.raises(MeasureError, match="side C"):
         stress.fingers(path)
 
 
 def test_gate_short_of_the_diffusion_fails(tmp_path):
-    path = write(tmp_path / "pair.gds", islands() + [cmfb_row()])
+    path = write(tmp_path / "pair.gds", islands() + others())
     layout = db.Layout()
     layout.read(path)
     poly = layout.layer(*stress.POLY)
@@ -100,6 +108,33 @@ def test_gate_short_of_the_diffusion_fails(tmp_path):
     layout.write(path)
     with pytest.raises(MeasureError, match="does not cross"):
         stress.fingers(path)
+
+
+@pytest.mark.parametrize("group", ["cmfb_pair", "source", "load"])
+def test_missing_group_fails(tmp_path, group):
+    path = write(tmp_path / "pair.gds", islands() + others(leave_out=[group]))
+    with pytest.raises(MeasureError, match=f"'{group} A' or '{group} B'"):
+        stress.fingers(path)
+
+
+def test_deck_of_a_pfet_group(tmp_path):
+    gates = ["source dummy", "source A", "source B", "source dummy"]
+    rows = islands() + others(leave_out=["source"]) + [(0.0, 80.0, 9.375, 0.5, gates)]
+    lines = stress.deck(stress.fingers(write(tmp_path / "pair.gds", rows)), "header.spice").splitlines()
+    for line in ["vd_source_a d_source_a 0 -0.24",
+                 "ib_source_a 0 g_source_a -6e-05",
+                 "fb_source_a g_source_a 0 vd_source_a -1",
+                 "xsource_a_0 d_source_a g_source_a 0 0 sky130_fd_pr__pfet_01v8 w=9.3750 l=0.5000 sa=1.0800 sb=1.8700",
+                 "xsource_b_0 d_source_b g_source_b 0 0 sky130_fd_pr__pfet_01v8 w=9.3750 l=0.5000 sa=1.8700 sb=1.0800",
+                 ".nodeset v(g_source_a)=-0.8",
+                 "let offset_source = 1e3*(v(g_source_a) - v(g_source_b))",
+                 "let current_source_a = 1*i(vd_source_a)",
+                 "vd_load_a d_load_a 0 -1.06",
+                 "ib_load_a 0 g_load_a -4e-05",
+                 "vd_input_pair_a d_input_pair_a 0 0.3",
+                 "let current_input_pair_a = -1*i(vd_input_pair_a)"]:
+        assert line in lines
+    assert sum(line.startswith("xsource_") for line in lines) == 2
 
 
 def test_missing_gds_fails(tmp_path):
@@ -122,7 +157,7 @@ def fail_with_header(tmp_path, monkeypatch, capsys, header):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     if header is not None:
         (tmp_path / "header.spice").write_text(header)
-    assert stress.main(["stress", write(tmp_path / "pair.gds", islands() + [cmfb_row()])]) == 1
+    assert stress.main(["stress", write(tmp_path / "pair.gds", islands() + others())]) == 1
     printed = capsys.readouterr()
     assert printed.out == ""
     return printed.err
@@ -132,10 +167,27 @@ def test_ngspice_error_fails(tmp_path, monkeypatch, capsys):
     assert "ngspice failed" in fail_with_header(tmp_path, monkeypatch, capsys, None)
 
 
+# a resistor draws a fixed current whatever the gate does; a transconductor follows vgs in either polarity
+RESISTOR = "rds d s 1k\n"
+IDEAL = "gds d s g s 1e-3\n"
+
+
+def models(nfet, pfet=None):
+    return "".join(f".subckt sky130_fd_pr__{kind}fet_01v8 d g s b w=1 l=1 sa=0 sb=0\n{body}rgate g s 1e12\n.ends\n"
+                   for kind, body in (("n", nfet), ("p", pfet)) if body)
+
+
 def test_false_operating_point_fails(tmp_path, monkeypatch, capsys):
-    # a resistor in place of the device draws a fixed current whatever the gate does
-    header = ".subckt sky130_fd_pr__nfet_01v8 d g s b w=1 l=1 sa=0 sb=0\nrds d s 1k\nrgate g s 1e12\n.ends\n"
-    assert "not 6e-05 A" in fail_with_header(tmp_path, monkeypatch, capsys, header)
+    assert "not 6e-05 A" in fail_with_header(tmp_path, monkeypatch, capsys, models(RESISTOR, RESISTOR))
+
+
+def test_false_pfet_operating_point_fails(tmp_path, monkeypatch, capsys):
+    printed = fail_with_header(tmp_path, monkeypatch, capsys, models(IDEAL, RESISTOR))
+    assert "current_source_a is 0.00048 A, not 6e-05 A" in printed
+
+
+def test_pfet_model_missing_fails(tmp_path, monkeypatch, capsys):
+    assert "ngspice failed" in fail_with_header(tmp_path, monkeypatch, capsys, models(IDEAL))
 
 
 def run_at_tt(folder, rows, monkeypatch, capsys):
@@ -159,13 +211,16 @@ def run_at_tt(folder, rows, monkeypatch, capsys):
 def test_offset_at_tt(tmp_path, monkeypatch, capsys):
     # mirrored positions hold one finger of each side, so both sides see the same diffusion lengths
     even = ["input_pair dummy", "input_pair A", "input_pair B", "input_pair A", "input_pair B", "input_pair dummy"]
-    symmetric = run_at_tt(tmp_path / "even", [(0.0, 0.0, 8.0, 0.5, even), cmfb_row()], monkeypatch, capsys)
-    assert abs(symmetric["stress_offset_mv"]) < 0.05
-    assert abs(symmetric["stress_free_offset_mv"]) < 0.05
-    assert abs(symmetric["cmfb_stress_offset_mv"]) < 0.05
+    symmetric = run_at_tt(tmp_path / "even", [(0.0, 0.0, 8.0, 0.5, even)] + others(), monkeypatch, capsys)
+    for figure, value in symmetric.items():
+        assert abs(value) < 0.05, figure
 
-    # side A at both ends of the diffusion has the higher threshold, kvth0 being positive
+    # side A at both ends of the diffusion has the higher threshold, kvth0 being positive, so its gate sits
+    # above side B's in either polarity: a pfet's threshold rises toward zero
     edge = ["input_pair A", "input_pair B", "input_pair B", "input_pair A"]
-    asymmetric = run_at_tt(tmp_path / "edge", [(0.0, 0.0, 8.0, 0.5, edge), cmfb_row()], monkeypatch, capsys)
+    sources = ["source A", "source B", "source B", "source A"]
+    rows = [(0.0, 0.0, 8.0, 0.5, edge), (0.0, 80.0, 9.375, 0.5, sources)] + others(leave_out=["source"])
+    asymmetric = run_at_tt(tmp_path / "edge", rows, monkeypatch, capsys)
     assert asymmetric["stress_offset_mv"] > 2
+    assert asymmetric["source_stress_offset_mv"] > 2
     assert abs(asymmetric["stress_free_offset_mv"]) < 0.05

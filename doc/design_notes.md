@@ -44,7 +44,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Operating point latched with the outputs at ground.** The first ota_op deck closed the DC point through 1 GOhm from each output to the opposite input, as ota_ac did. At ss_cold the operating point also solved with both outputs near 0 V and the inputs at 0.16 V, a state that the common-mode path through that feedback keeps. ota_op and ota_ac now feed back only the differential output around a fixed input common mode.
 
-**Input pair offset from length-of-diffusion stress.** The pair's dummies were islands of their own 0.7 um away, so the outer fingers ended 0.29 um from the edge of their diffusion. The kit's nfet_01v8 models carry the stress effect (sa, sb), and with each finger's drawn sa and sb the two sides differed by 7.6 mV at tt (stress bench on a GDS of that drawing), while the extracted netlist has no sa or sb and the offset row could not see it. With one dummy at each end on the pair's own diffusion and A B B A A B B A the offset was 1.0 mV, and with two dummies at each end it is 0.42 mV, for the CMFB pair as well (stress, tt). LVS drops a dummy only when all its terminals are on one net, and both ends of such a row are A drains, so the dummies sit on dp and cmfb_out. dp then carries 20.9 um2 of drain junction against 9.3 um2 on dn.
+**Input pair offset from length-of-diffusion stress.** The pair's dummies were islands of their own 0.7 um away, so the outer fingers ended 0.29 um from the edge of their diffusion. The kit's nfet_01v8 models carry the stress effect (sa, sb), and with each finger's drawn sa and sb the two sides differed by 7.6 mV at tt (stress bench on a GDS of that drawing), while the extracted netlist has no sa or sb and the offset row could not see it. With one dummy at each end on the pair's own diffusion and A B B A A B B A the offset was 1.0 mV, and with two dummies at each end it is 0.42 mV, for the CMFB pair as well (stress, tt). LVS drops a dummy only when all its terminals are on one net, and both ends of such a row were A drains, so the dummies sat on dp and cmfb_out, and dp carried 20.9 um2 of drain junction against 9.3 um2 on dn. The two-finger units below moved them to the common source.
+
+**PMOS source row owned its outer fingers.** The CMFB-driven sources were drawn as two-finger units p n n p p n n p between single dummies, so the fingers ran A A B B B B A A A A B B B B A A and side A (sp) owned both outermost ones. pfet_01v8 carries 3.4 times the nfet's stress coefficient, and the sources are the first stage's loads, so the whole driver held -4.25 mV of offset at tt without mismatch once each extracted finger carried its drawn sa and sb (offset bench, tt, a scratch copy of the drawing with that row). A B B A A B B A with single fingers can't be mirrored either, because one side always owns the fingers nearest an end. Every matched group is now drawn in two-finger units, drain in the middle and source outside, in the order A B B A B A A B with two dummies at each end, so the sides see mirror-image distances to the diffusion ends. The same run on the redrawn cell gives -0.008 mV, and the stress bench reads zero for each group to its numerical precision.
+
+**Output common mode moved by the finger width.** Redrawn in mirrored two-finger units, the CMFB loads became 8 fingers of 6.25/0.5 a side against sources of 9.375/0.5, and the output common mode in hold moved from 13.7 to 23.3 mV above vcm at ss_cold (cm_kick, also without sa and sb), over the cm_kick_cm row's 20 mV. The kit's pfet_01v8 models are binned in width, with a bin edge at 7 um, and the loads had left the sources' bin. Loads and sources both at 7.5 um still left 21.2 mV, which is the diode's Vsd of about 1.06 V against the sources' 0.24 V. The loads are now 8 fingers of 7.5/0.5 a side (2 x 30/0.5) and the sources 12 fingers of 8/0.5 (3 x 32/0.5), a ratio of 1.6 instead of 1.5, which leaves 15.1 mV at ss_cold. A ratio of 1.75 left 7.3 mV but took pm_cm at ff_hot from 64.5 to 56.6 deg, because the wider sources load the CMFB output (cm_kick and hold_loop, five corners, extracted).
+
+**Differential margin under 60 deg at ff_hot.** With the redrawn groups, the model's step at ff_hot took 41.1 ns against the transistors' 35.1 ns (17%, over the model_agreement row's 15%). Both loop records were nearly the same. The ringing of the 58.7 deg loop left a second hump at 0.52% of the step that is left after slewing, just over the 1 mV band, where the transistors' hump stayed at 0.79 mV. Rz raised to 15.6 um lowered the margin (56.5 deg), because it also sets the third pole 1/(Rz C1). Rz of 13.6 um instead of 14.6 (1.69 kOhm at tt) gives 60.5 deg at ff_hot and puts the zero 15% above p2 at tt, and the model then agrees within 4.5% at every corner (hold_loop and model, five corners, extracted).
+
+**Marks typed beside the nets.** The matching marks on the gates were a list typed next to each row's net list, and devices in parallel look the same to LVS. With only the source row's drains changed to p p p p n n n n, the layout test, DRC and LVS all passed. row() now derives each gate's mark from the diffusion nets beside it, and the layout test runs that slip on a patched copy of the script, which must fail the centroid check.
 
 **First-stage short with unequal junction on o1.** The LVT short was first drawn as four nmos and eight pmos fingers on one diffusion each, which puts one more diffusion on o1p than on o1n in both devices, and the extracted o1 wiring differed by 2.4 fF between the sides. Five fingers of each (2/0.15 and 4/0.35) give o1p and o1n three diffusions each, and the wiring now differs by 0.6 fF (73.0 against 72.4 fF, extraction of `make test` on commit ebc4a88).
 
