@@ -41,7 +41,7 @@ xskn4 outn vbn vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 as=6.96 ad=6.96 ps=48.58
 xrzp o1p czp vss sky130_fd_pr__res_high_po_2p85 l=13.6
 xrzn o1n czn vss sky130_fd_pr__res_high_po_2p85 l=13.6
 
-* miller capacitor, 2 x 1.5 pF a side (was 2.5 pF): 89 ns settling at ss_cold extracted, 63.5 deg worst cm margin
+* miller capacitor, 2 x 1.5 pF a side (was 2.5 pF): 84 ns settling at ss_cold extracted, 60.9 deg worst cm margin
 xccp1 czp outp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xccp2 czp outp sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4
 xccn1 czn outn sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4

@@ -315,9 +315,10 @@ and the chopper are taken up when those modes are built.
      - Both pairs are drawn A B B A A B B A on one diffusion with two
        dummies at each end. A bench gives each drawn finger its sa and sb
        on the kit's device and prints the systematic offset.
-     - stress_offset row (stress, tt), the pair_dummies_dropped fault,
-       tests/test_layout.py (centroids of every matched group, with a case
-       drawn A A A A B B B B that must fail)
+     - stress_offset row (stress, tt), tests/test_layout.py (centroids of
+       every matched group, with a case drawn in blocks that must fail).
+       The pair_dummies_dropped fault that covered it was replaced, see
+       entry 33.
    * - 26
      - Five measurement functions behind signed-off rows had no test
        (post.wake, post.power, post.offset, post.long_hold, post.noise), nor

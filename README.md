@@ -21,27 +21,27 @@ Rousehold is a fully differential flip-around sample-and-hold driver on the SKY1
 
 ## Results
 
-Figures from a run of `make test` (a whole `signoff run` of every configuration in signoff/) on commit ebc4a88, with the ota simulated from its extracted layout and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C).
+Figures from a run of `make test` (a whole `signoff run` of every configuration in signoff/) on commit 5726069, with the ota simulated from its extracted layout, each transistor finger carrying its drawn diffusion lengths (sa, sb), and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| open-loop differential DC gain | at least 70 dB | 96.0 dB | ss_hot_lowrc | met, extracted ota |
-| hold-loop phase margin, differential | at least 55 deg | 58.8 deg | ff_hot | met, extracted ota |
-| hold-loop phase margin, common mode | at least 45 deg | 63.5 deg | ff_hot | met, extracted ota |
-| 1 V step to 0.1% after the hold edge | at most 200 ns | 88.7 ns | ss_cold | met, extracted ota |
-| wake, en to held output within 0.1% | at most 1000 ns | 738.9 ns | ss_cold | met, extracted ota |
-| active supply current | at most 1.4 mA | 0.829 mA | tt | met, extracted ota |
-| power-down supply current | at most 1 uA | 0.376 uA | ff_hot | met, extracted ota |
-| input-referred offset, 3-sigma | within 12 mV | +7.2 mV | tt, 40 seeds | met, extracted ota |
-| held output against the sampled input | at most 2 mV | 0.57 mV | ff_hot | met, extracted ota |
+| open-loop differential DC gain | at least 70 dB | 94.7 dB | ff_hot | met, extracted ota |
+| hold-loop phase margin, differential | at least 55 deg | 60.5 deg | ff_hot | met, extracted ota |
+| hold-loop phase margin, common mode | at least 45 deg | 60.9 deg | ff_hot | met, extracted ota |
+| 1 V step to 0.1% after the hold edge | at most 200 ns | 83.6 ns | ss_cold | met, extracted ota |
+| wake, en to held output within 0.1% | at most 1000 ns | 733.9 ns | ss_cold | met, extracted ota |
+| active supply current | at most 1.4 mA | 0.857 mA | tt | met, extracted ota |
+| power-down supply current | at most 1 uA | 0.351 uA | ff_hot | met, extracted ota |
+| input-referred offset, 3-sigma | within 12 mV | -7.1 mV | tt, 40 seeds | met, extracted ota |
+| held output against the sampled input | at most 2 mV | 0.53 mV | tt | met, extracted ota |
 | bias start-up | at most 500 ns | 232.9 ns | ss_hot | met |
-| model against transistors, 0.1% settling | at most 15% | 5.4% | ss_hot | met, model against the extracted ota |
-| settling at the slow corners (stretch) | at most 120 ns | 88.7 ns | ss_cold | met, extracted ota |
-| sampled noise, estimate from .noise (stretch) | at most 300 uV | 210.2 uV | ff_hot | met, extracted ota |
+| model against transistors, 0.1% settling | at most 15% | 4.5% | ss_hot | met, model against the extracted ota |
+| settling at the slow corners (stretch) | at most 120 ns | 83.6 ns | ss_cold | met, extracted ota |
+| sampled noise, estimate from .noise (stretch) | at most 300 uV | 208.6 uV | ff_hot | met, extracted ota |
 
-The project's own rows are met as well. The output difference left 100 ns into track after a full-scale hold is 12.6 mV at ss_cold (track_reset, at most 20 mV). The common-mode loop in hold keeps 30.0 dB of low-frequency gain margin at ss_hot_lowrc (cm_gain_margin, at least 20 dB). A common-mode kick that steers the CMFB pair fully moves the held difference by 0.007 mV at ss_hot_lowrc and leaves the common mode 13.7 mV from vcm at ss_cold after 200 ns (cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV). The input pair's stress offset from its drawn diffusion lengths is 0.42 mV at tt (stress_offset, within 1 mV). Settling over five mismatch seeds at ss_cold is 93.2 ns at worst, the held value at the ends of the input common-mode and vcmi ranges is within 0.64 mV, the open-loop gain at +/-1 V output is 76.1 dB against 70, and the least first-stage Vds - Vdsat in hold is 69.7 mV against 50 (schematic sub-blocks). No hold starts before a valid clk fall, common-mode drift and droop over a 5 us hold are met, and so are phase-generator non-overlap and ordering. The four planted circuit and layout faults of this configuration are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
+The project's own rows are met as well. The driver's offset without mismatch, with the stress of every finger in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and the input pair's own stress figure is below 1e-10 mV (stress_offset). The output difference left 100 ns into track after a full-scale hold is 11.3 mV at ss_cold (track_reset, at most 20 mV). The common-mode loop in hold keeps 29.5 dB of low-frequency gain margin at ss_hot_lowrc (cm_gain_margin, at least 20 dB). A common-mode kick that steers the CMFB pair fully moves the held difference by 0.006 mV at ss_hot_lowrc and leaves the common mode 15.1 mV from vcm at ss_cold after 200 ns (cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV). Settling over five mismatch seeds at ss_cold is 87.5 ns at worst, the held value at the ends of the input common-mode and vcmi ranges is within 0.54 mV, the open-loop gain at +/-1 V output is 76.6 dB against 70, and the least first-stage Vds - Vdsat in hold is 69.9 mV against 50 (schematic sub-blocks). No hold starts before a valid clk fall, common-mode drift and droop over a 5 us hold are met, and so are phase-generator non-overlap and ordering. The four planted circuit and layout faults of this configuration are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, the annotated extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
 
-Every figure above comes from one run, `make test` on commit ebc4a88, which ended `SIGNOFF PASS` for both configurations. The release run, `signoff run signoff/rousehold.toml --release`, was last made on commit 6e0085d, before the review repairs, and has not been repeated since.
+Every figure above comes from one run, `make test` on commit 5726069, which ended `SIGNOFF PASS` for both configurations. The release run, `signoff run signoff/rousehold.toml --release`, was last made on commit 6e0085d, before the review repairs, and has not been repeated since.
 
 ## Use
 
@@ -51,6 +51,12 @@ Draw the ota into build/gds/ota.gds:
 
 ```
 make layout
+```
+
+Extract it and add each transistor finger's drawn sa and sb, into build/extracted/ota_stress.spice, the netlist that both configurations sign off on (every target that simulates makes it first):
+
+```
+make extracted
 ```
 
 Run the whole circuit sampling at the typical corner, and plot the held output to build/track_hold_tt.png (`make figures` also copies it to doc/ and redraws doc/ota_layout.png):
@@ -79,10 +85,10 @@ Runs outside CI, each recorded in doc/:
 | Folder | Contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE subcircuits, and the top cell rousehold |
-| layout/ | the klayout.db script that draws the ota |
+| layout/ | the klayout.db script that draws the ota, and layout/magic.toml, the configuration that `make extracted` takes Magic's netlist from |
 | benches/ | ngspice decks, one for each row's bench; benches/model/ holds the decks that only the model bench runs |
-| rousehold/ | measurement code that turns bench waveforms into figures, the settling model (model.py) and its command bench (model_bench.py), the stress bench (stress.py), characterisation and plots |
-| tests/ | unit tests of the measurement code, the model and the stress bench on synthetic records and drawings that the tests build, and of the drawn ota's matched groups; tests/cases/ holds the planted faults |
+| rousehold/ | measurement code that turns bench waveforms into figures, the settling model (model.py) and its command bench (model_bench.py), the stress bench (stress.py), the sa and sb annotation of the extracted netlist (annotate.py), characterisation and plots |
+| tests/ | unit tests of the measurement code, the model, the stress bench and the annotation on synthetic records and drawings that the tests build, and of the drawn ota's matched groups; tests/cases/ holds the planted faults and the patched drawings that the layout test must reject |
 | signoff/ | the sign-off configurations (the driver, and the drawn ota on its own), the copy of the locked limits, and the pending list |
 | sweeps/ | configurations for runs outside CI |
 | doc/ | datasheet, design review, design notes, characterisation, crossings |

@@ -51,13 +51,13 @@ The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota i
 | temperature | -40 to 85 C |
 | input common mode (inp + inn)/2 | vdd/2 +/- 50 mV |
 | vcmi | vdd/2 + 0.13 V +/- 30 mV, through at most 100 Ohm |
-| vcm | 0.9 V, through at most 100 Ohm, and able to sink the second stage's leakage in power-down (0.37 uA at ff_hot) |
+| vcm | 0.9 V, through at most 100 Ohm, and able to sink the second stage's leakage in power-down (0.34 uA at ff_hot) |
 | load | 5 pF on each output |
 | differential input | +/-1 V full scale, linear to the figures below |
 
-In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is 0.35 to 0.64 mV (make test run of commit ebc4a88, extracted ota).
+In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is 0.27 to 0.54 mV (`make test` run of commit 5726069, extracted ota).
 
-The linear differential output range is the largest sample whose held value stays within 2 mV of the input, for that amplitude and every smaller one (`make characterise`, extracted ota, swept 0.8 to 1.6 V).
+The linear differential output range is the largest sample whose held value stays within 2 mV of the input, for that amplitude and every smaller one (`make characterise`, extracted ota of an earlier drawing, swept 0.8 to 1.6 V).
 
 | Corner | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|
@@ -103,26 +103,26 @@ The plot shows the whole driver waking at tt with the extracted ota, with a hub 
 
 | Quantity | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| ready after en (ns) | 339 | 471 | 431 | 250 | 268 | wake |
-| en to held output within 0.1%, hold edge 20 ns after ready (ns) | 427 | 594 | 546 | 332 | 332 | wake |
-| settling of that first hold (ns) | 66.6 | 92.8 | 88.2 | 56.3 | 44.7 | wake |
-| settling of a later hold (ns) | 59.0 | 88.3 | 82.1 | 51.3 | 35.9 | wake |
-| en to held output within 0.1%, first hold at 650 ns (ns, limit 1000) | 709 | 739 | 733 | 702 | 686 | wake |
+| ready after en (ns) | 339 | 471 | 431 | 251 | 268 | wake |
+| en to held output within 0.1%, hold edge 20 ns after ready (ns) | 423 | 589 | 541 | 329 | 322 | wake |
+| settling of that first hold (ns) | 62.7 | 87.6 | 83.8 | 53.6 | 35.3 | wake |
+| settling of a later hold (ns) | 55.9 | 83.4 | 78.3 | 49.1 | 34.8 | wake |
+| en to held output within 0.1%, first hold at 650 ns (ns, limit 1000) | 706 | 734 | 729 | 700 | 685 | wake |
 | clk edge to hold gates (ns) | 4.00 | 5.71 | 5.74 | 5.74 | 3.15 | phases |
 | non-overlap gap (ns, at least 0.5) | 1.93 | 2.64 | 2.86 | 2.86 | 1.58 | phases |
 | bottom plates within 1 mV of the input after the track edge (ns) | 20.2 | 32.7 | 30.1 | 22.6 | 16.1 | phases |
-| difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.004 | 12.6 | 1.62 | 0.40 | 0.00002 | track_hold |
+| difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.003 | 11.3 | 1.47 | 0.36 | 0.000005 | track_hold |
 | least track time (ns) | 30 | 50 | 40 | 40 | 25 | track_time, `make characterise` |
 | 1 V step to 0.1% after the least track time (ns) | 58.9 | 92.5 | 84.6 | 53.3 | 35.0 | track_time, `make characterise` |
-| 1 V step to 0.1% after the hold edge (ns, at most 200) | 59.1 | 88.7 | 82.4 | 51.6 | 36.0 | track_hold |
+| 1 V step to 0.1% after the hold edge (ns, at most 200) | 56.0 | 83.6 | 78.4 | 49.2 | 34.9 | track_hold |
 
-All figures are from the extracted ota. Those of wake, phases and track_hold come from the `make test` run of commit ebc4a88, and those of track_time from the characterisation (doc/characterisation.md).
+All figures are from the extracted ota. Those of wake, phases and track_hold come from the `make test` run of commit 5726069 and block runs on the same tree (`signoff sim`, printed figures), and those of track_time from the characterisation (doc/characterisation.md), which ran on an earlier drawing of the ota.
 
 The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.7 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. After the least track time of 50 ns, the next hold at ss_cold settles in 92.5 ns, against the 120 ns aim. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
 
 ## Operating point
 
-Figures from the `make test` run of commit ebc4a88: bias_start, ota_op, and ota_ac for the OTA supply current. ota_op builds the OTA from its sub-blocks on the schematic at the 0 V hold point, and ota_ac runs the extracted ota.
+Figures from block runs on the tree of commit 5726069 (`signoff sim` of bias_start, ota_op, and ota_ac for the OTA supply current). ota_op builds the OTA from its sub-blocks on the schematic at the 0 V hold point, and ota_ac runs the extracted ota.
 
 | Quantity | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|
@@ -131,7 +131,7 @@ Figures from the `make test` run of commit ebc4a88: bias_start, ota_op, and ota_
 | vdd - vbpc (V) | 1.36 | 1.37 | 1.30 | 1.38 | 1.38 |
 | vbnc (V) | 1.42 | 1.28 | 1.38 | 1.38 | 1.56 |
 | first-stage output (V) | 1.12 | 0.80 | 0.95 | 0.90 | 1.42 |
-| OTA supply current (uA) | 827 | 574 | 768 | 1140 | 1169 |
+| OTA supply current (uA) | 854 | 599 | 792 | 1170 | 1201 |
 
 The OTA draws 120 uA in its tail, 240 uA in each second-stage branch, 80 uA in the CMFB and 70 uA in the vbnc replica at tt, all mirrored from vbn with nfet_01v8 of L = 1 um and W = 4 um per unit current.
 
@@ -145,77 +145,77 @@ Vds - Vdsat of one finger on each side of every first-stage group, the smaller o
 |---|---|---|---|---|---|
 | tail, hold / track (mV) | 148 / 148 | 156 / 81 | 140 / 66 | 89 / 16 | 123 / 198 |
 | input pair, hold / track (mV) | 206 / 207 | 121 / 126 | 149 / 179 | 125 / 165 | 287 / 266 |
-| NMOS cascode, hold / track (mV) | 407 / 421 | 256 / 346 | 224 / 303 | 165 / 250 | 536 / 493 |
-| PMOS cascode, hold / track (mV) | 302 / 316 | 562 / 574 | 269 / 282 | 261 / 274 | 70 / 85 |
-| CMFB-driven source, hold / track (mV) | 124 / 125 | 70 / 71 | 131 / 133 | 150 / 155 | 179 / 178 |
-| least in hold (stack_margin, at least 50) | 124 | 70 | 131 | 89 | 70 |
+| NMOS cascode, hold / track (mV) | 407 / 422 | 257 / 347 | 227 / 303 | 169 / 250 | 536 / 493 |
+| PMOS cascode, hold / track (mV) | 302 / 316 | 562 / 574 | 269 / 282 | 260 / 274 | 70 / 85 |
+| CMFB-driven source, hold / track (mV) | 135 / 135 | 78 / 80 | 142 / 144 | 163 / 168 | 193 / 191 |
+| least in hold (stack_margin, at least 50) | 135 | 78 | 140 | 89 | 70 |
 
 At 1.62 V the track-phase input level is 90 mV below the hold level, so the tail has the least room in track (16 mV at ss_hot_lowrc). At 1.98 V it is 90 mV above, and the PMOS cascode is the tightest device because the first-stage output sits at vdd less the second stage's Vsg. The second-stage PMOS is in triode at a 1.4 V output on 1.62 V (-88 mV at ss_hot_lowrc), which the gain at full swing below includes.
 
 ## Pole-zero cancellation
 
-Rz is sized as (1 + CL/Cc)/gm2, so that its left-half-plane zero lands on the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. ota_op computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in its AC sweep (schematic, `make test` run of commit ebc4a88).
+Rz is sized near (1 + CL/Cc)/gm2, so that its left-half-plane zero lands near the second pole. gm2 comes from a constant-gm bias built on the same res_high_po as Rz, which keeps gm2 Rz near constant. ota_op computes p2 and the zero from gm2, the first-stage node capacitance and Rz at the operating point, with Cc taken from the Rz Cc product measured in its AC sweep (schematic, `signoff sim` of ota_op on the tree of commit 5726069).
 
 | Corner | p2 (MHz) | zero (MHz) | third pole, 1/(Rz C1) (MHz) | Rz (kOhm) | Cc (pF) |
 |---|---|---|---|---|---|
-| tt | 36.3 | 38.3 | 89 | 1.81 | 3.03 |
-| ss_cold | 37.9 | 30.0 | 91 | 2.05 | 3.31 |
-| ss_hot | 33.3 | 29.2 | 80 | 2.05 | 3.51 |
-| ss_hot_lowrc | 39.5 | 50.0 | 99 | 1.54 | 2.76 |
-| ff_hot | 37.0 | 50.4 | 95 | 1.55 | 2.76 |
+| tt | 36.3 | 41.8 | 95 | 1.69 | 3.03 |
+| ss_cold | 37.9 | 32.6 | 97 | 1.92 | 3.31 |
+| ss_hot | 33.3 | 31.8 | 86 | 1.92 | 3.51 |
+| ss_hot_lowrc | 39.5 | 54.6 | 105 | 1.44 | 2.76 |
+| ff_hot | 37.0 | 55.2 | 101 | 1.45 | 2.76 |
 
-The zero follows p2 within 6% at tt and within 21% at the slow corners. With low resistors it moves 27 to 37% above p2, because gm2 is the gm of a pfet_01v8_lvt, which the NMOS constant-gm core does not set exactly.
+Rz is 7% under the value that puts the zero on p2 at tt, because it also sets the third pole. With the 14.6 um resistor of the earlier drawing the extracted loop kept 58.7 deg at ff_hot, and with 13.6 um it keeps 60.5 deg. The zero then sits 15% above p2 at tt and within 14% below it at the slow corners. With low resistors it moves 38 to 49% above p2, because gm2 is the gm of a pfet_01v8_lvt, which the NMOS constant-gm core does not set exactly.
 
 ## Performance
 
-Extracted figures are from the `make test` run of commit ebc4a88 (a whole `signoff run` of both configurations), with the ota simulated from its extracted layout (capacitance only) and bias and sample_hold as schematics. Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0`, on commit 110dcbb, whose netlists differ from those of ebc4a88 in comments only). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model` with the layout of commit 110dcbb, before the first-stage short was redrawn in five fingers). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
+Extracted figures are from the `make test` run of commit 5726069 (a whole `signoff run` of both configurations), with the ota simulated from its annotated extraction (capacitance only, each finger's sa and sb) and bias and sample_hold as schematics. Crossover, step from equalised outputs, current and power-down figures that no row holds come from block runs on the same tree (`signoff sim` of power, and the model bench of `make model`). Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0` on the same tree). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model` on the same tree). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|---|
-| open-loop DC gain (dB) | at least 70 | extracted | 103.6 | 102.2 | 99.5 | 96.0 | 98.4 |
-| | | schematic | 102.2 | 99.8 | 98.0 | 94.4 | 98.0 |
-| open-loop DC gain at +/-1 V out (dB) | at least 70 | extracted | 100.5 | 93.6 | 83.8 | 76.1 | 96.0 |
-| | | schematic | 99.1 | 90.8 | 81.8 | 73.9 | 95.6 |
-| hold-loop phase margin, differential (deg) | at least 55 | extracted | 65.7 | 75.0 | 69.7 | 62.7 | 58.8 |
-| | | schematic | 67.3 | 76.3 | 71.5 | 63.1 | 59.8 |
-| hold-loop crossover at that margin (MHz) | | extracted | 58.0 | 53.3 | 49.8 | 61.9 | 64.0 |
-| | | schematic | 59.2 | 56.1 | 51.3 | 64.1 | 64.8 |
-| hold-loop phase margin, common mode (deg) | at least 45 | extracted | 74.0 | 84.8 | 80.2 | 65.1 | 63.5 |
-| | | schematic | 73.7 | 84.8 | 80.3 | 64.5 | 63.1 |
-| common-mode low-frequency gain margin (dB) | at least 20 | extracted | 33.9 | 34.5 | 33.2 | 30.0 | 32.0 |
-| | | schematic | 34.8 | 35.2 | 34.0 | 30.3 | 32.8 |
-| 1 V step to 0.1% in the function bench (ns) | at most 200 | extracted | 59.1 | 88.7 | 82.4 | 51.6 | 36.0 |
-| | | schematic | 50.9 | 76.3 | 72.0 | 44.8 | 32.8 |
-| 1 V step from equalised outputs to 0.1% (ns) | | extracted | 59.1 | 88.4 | 82.2 | 51.4 | 36.0 |
-| | | schematic | 50.9 | 76.2 | 72.0 | 44.7 | 32.8 |
-| | | model | 56.7 | 84.1 | 77.8 | 50.2 | 35.2 |
-| model against transistors (%) | at most 15 | extracted | 4.1 | 4.8 | 5.4 | 2.2 | 2.3 |
-| | | schematic | 1.2 | 4.1 | 4.0 | 0.02 | 0.4 |
-| difference left 100 ns into track (mV) | at most 20 | extracted | 0.004 | 12.6 | 1.62 | 0.40 | 0.00002 |
-| held-value error at 1 V (mV) | at most 2 | extracted | 0.56 | 0.37 | 0.36 | 0.43 | 0.57 |
-| | | schematic | 0.55 | 0.30 | 0.28 | 0.31 | 0.51 |
-| of which finite loop gain (uV) | | model | -10 | -22 | -67 | -166 | -16 |
-| held difference moved by a common-mode kick (mV) | at most 1 | extracted | 0.003 | 0.001 | 0.002 | 0.007 | 0.001 |
-| output common mode from vcm after the kick (mV) | at most 20 | extracted | 11.8 | 13.7 | 11.2 | 12.8 | 10.9 |
-| sampled noise, differential (uVrms) | at most 300 (stretch) | extracted, estimate | 182 | 153 | 193 | 208 | 210 |
-| | | model | 184 | 156 | 196 | 212 | 212 |
-| SNDR of a 1 V peak sine (dB) | | model | 71.7 | 73.1 | 71.2 | 70.5 | 70.5 |
-| least first-stage Vds - Vdsat in hold (mV) | at least 50 | schematic sub-blocks | 124 | 70 | 131 | 89 | 70 |
+| open-loop DC gain (dB) | at least 70 | extracted | 104.5 | 104.0 | 100.2 | 96.4 | 94.7 |
+| | | schematic | 102.4 | 100.1 | 98.2 | 94.5 | 98.2 |
+| open-loop DC gain at +/-1 V out (dB) | at least 70 | extracted | 101.4 | 95.1 | 84.5 | 76.6 | 91.9 |
+| | | schematic | 99.4 | 91.7 | 82.9 | 75.1 | 95.7 |
+| hold-loop phase margin, differential (deg) | at least 55 | extracted | 68.0 | 77.2 | 72.6 | 65.0 | 60.5 |
+| | | schematic | 69.0 | 79.0 | 74.1 | 64.1 | 60.8 |
+| hold-loop crossover at +1 V (MHz) | | extracted | 56.7 | 52.7 | 48.1 | 59.7 | 62.1 |
+| | | schematic | 55.4 | 51.2 | 47.3 | 60.6 | 61.4 |
+| hold-loop phase margin, common mode (deg) | at least 45 | extracted | 71.6 | 83.4 | 77.8 | 62.4 | 60.9 |
+| | | schematic | 68.5 | 79.9 | 75.1 | 59.1 | 57.9 |
+| common-mode low-frequency gain margin (dB) | at least 20 | extracted | 33.6 | 34.1 | 32.9 | 29.5 | 31.8 |
+| | | schematic | 35.1 | 35.7 | 34.2 | 30.3 | 32.9 |
+| 1 V step to 0.1% in the function bench (ns) | at most 200 | extracted | 56.0 | 83.6 | 78.4 | 49.2 | 34.9 |
+| | | schematic | 47.6 | 74.0 | 68.9 | 39.3 | 32.6 |
+| 1 V step from equalised outputs to 0.1% (ns) | | extracted | 56.0 | 83.5 | 78.4 | 49.2 | 34.9 |
+| | | schematic | 47.6 | 74.0 | 68.8 | 39.3 | 32.6 |
+| | | model | 54.5 | 80.0 | 74.9 | 48.7 | 34.8 |
+| model against transistors (%) | at most 15 | extracted | 2.7 | 4.3 | 4.5 | 1.1 | 0.1 |
+| | | schematic | 0.3 | 3.2 | 3.1 | 3.8 | 2.2 |
+| difference left 100 ns into track (mV) | at most 20 | extracted | 0.003 | 11.3 | 1.47 | 0.36 | 0.000005 |
+| held-value error at 1 V (mV) | at most 2 | extracted | 0.53 | 0.31 | 0.30 | 0.35 | 0.51 |
+| | | schematic | 0.55 | 0.30 | 0.28 | 0.32 | 0.51 |
+| of which finite loop gain (uV) | | model | -9 | -19 | -62 | -157 | -26 |
+| held difference moved by a common-mode kick (mV) | at most 1 | extracted | 0.003 | 0.002 | 0.003 | 0.006 | 0.0006 |
+| output common mode from vcm after the kick (mV) | at most 20 | extracted | 11.6 | 15.1 | 9.7 | 10.6 | 9.4 |
+| sampled noise, differential (uVrms) | at most 300 (stretch) | extracted, estimate | 181 | 152 | 191 | 206 | 209 |
+| | | model | 183 | 155 | 194 | 210 | 211 |
+| SNDR of a 1 V peak sine (dB) | | model | 71.8 | 73.2 | 71.3 | 70.5 | 70.5 |
+| least first-stage Vds - Vdsat in hold (mV) | at least 50 | schematic sub-blocks | 135 | 78 | 140 | 89 | 70 |
 | bias start-up (ns) | at most 500 | schematic | 178 | 226 | 233 | 204 | 147 |
-| active supply current (mA) | at most 1.4 at tt | extracted | 0.829 | | | | 1.174 |
-| power-down supply current (uA) | at most 1 at ff_hot | extracted | 0.002 | | | | 0.376 |
-| output common-mode drift over 5 us (mV) | at most 20 | extracted | 0.0002 | 0.0037 | 0.0003 | 0.0003 | 0.0005 |
-| held-value droop over 5 us, input reversed (mV) | at most 1 | extracted | 0.0006 | 0.0005 | 0.0013 | 0.0012 | 0.00001 |
+| active supply current (mA) | at most 1.4 at tt | extracted | 0.857 | | | | 1.206 |
+| power-down supply current (uA) | at most 1 at ff_hot | extracted | 0.002 | | | | 0.351 |
+| output common-mode drift over 5 us (mV) | at most 20 | extracted | 0.0005 | 0.0031 | 0.0004 | 0.0002 | 0.0003 |
+| held-value droop over 5 us, input reversed (mV) | at most 1 | extracted | 0.0006 | 0.0006 | 0.0013 | 0.0012 | 0.00002 |
 
-The input pair's systematic offset from the drawn diffusion lengths is 0.42 mV at tt (stress, at most 1 mV). The held-value error at tt is a gain about 0.05% high (0.56 mV at 1 V), which the model's finite-gain term (-10 uV) does not explain. The runs do not separate its source.
+The driver's offset without mismatch, with every finger's drawn sa and sb in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and each matched group's own stress figure is below 1e-10 mV (see Layout). The held-value error at tt is a gain about 0.05% high (0.53 mV at 1 V), which the model's finite-gain term (-9 uV) does not explain. The runs do not separate its source.
 
-The energy of one wake at tt is 0.654 nJ: 363 pC from vdd at 1.8 V, from the en edge until the held output is within 1 mV of a full-scale sample, with the hold edge 20 ns after ready (418 ns, wake_energy, `make characterise`, extracted ota). Only the vdd supply is counted, not the references or the input source. Asleep, the driver draws 0.376 uA at ff_hot and 2 nA at tt. Of that, 0.370 uA at ff_hot is the second stage's pfet_01v8_lvt leaking with Vgs = 0 into vcm through the output clamps, so vcm must sink it in power-down (power, i_vcm_sink_ua). The judged window is simulated with gear, and the operating point with en low gives 0.3756 uA beside it (i_pd_op_ua).
+The energy of one wake at tt is 0.654 nJ: 363 pC from vdd at 1.8 V, from the en edge until the held output is within 1 mV of a full-scale sample, with the hold edge 20 ns after ready (418 ns, wake_energy, `make characterise`, extracted ota of an earlier drawing). Only the vdd supply is counted, not the references or the input source. Asleep, the driver draws 0.351 uA at ff_hot and 2 nA at tt. Of that, 0.344 uA at ff_hot is the second stage's pfet_01v8_lvt leaking with Vgs = 0 into vcm through the output clamps, so vcm must sink it in power-down (power, i_vcm_sink_ua). The judged window is simulated with gear, and the operating point with en low gives 0.350 uA beside it (i_pd_op_ua).
 
 ![track and hold at tt](track_hold_tt.png)
 
 The plot shows the whole driver at tt with the extracted ota, sampling +1 V, -1 V and 0.25 V with the input reversed in each hold (track_hold, `make figures`).
 
-The function bench (track_hold) reverses the input in every hold, and its -1 V step follows 500 ns of track after the +1 V hold. The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -6.5 to +7.2 mV as 3-sigma about the mean at tt, against 12 mV. Settling at ss_cold over five mismatch seeds is 86.2 to 93.2 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.35 to 0.64 mV at ss_cold, ss_hot_lowrc and ff_hot.
+The function bench (track_hold) reverses the input in every hold, and its -1 V step follows 500 ns of track after the +1 V hold. The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -7.1 to +6.2 mV as 3-sigma about the mean at tt, against 12 mV, with the stress of every finger included. Settling at ss_cold over five mismatch seeds is 81.6 to 87.5 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.27 to 0.54 mV at ss_cold, ss_hot_lowrc and ff_hot.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the kT/C noise left on the sampling capacitors is integrated from .noise in the track state, the OTA and averager noise from .noise at the outputs in the hold state, and the two are added as powers. The model adds 2kT/Cs at the corner's temperature, with Cs from an AC run of the MIM capacitor at that corner, to the same hold-state estimate.
 
@@ -231,12 +231,12 @@ The common-mode loop has two loops inside it. The CMFB loop returns the output c
 
 | Figure | Limit | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|
-| common-mode T at low frequency | | -49.7 | -53.0 | -45.5 | -31.7 | -39.9 |
-| low-frequency gain margin (dB) | at least 20 | 33.9 | 34.5 | 33.2 | 30.0 | 32.0 |
-| phase margin at the unity crossing (deg) | at least 45 | 74.0 | 84.8 | 80.2 | 65.1 | 63.5 |
-| unity crossing (MHz) | | 25.6 | 18.3 | 20.3 | 31.3 | 32.9 |
+| common-mode T at low frequency | | -47.9 | -50.8 | -44.1 | -29.8 | -38.7 |
+| low-frequency gain margin (dB) | at least 20 | 33.6 | 34.1 | 32.9 | 29.5 | 31.8 |
+| phase margin at the unity crossing (deg) | at least 45 | 71.6 | 83.4 | 77.8 | 62.4 | 60.9 |
+| unity crossing (MHz) | | 26.6 | 19.3 | 21.3 | 32.6 | 33.7 |
 
-The figures are the worst of the three hold points, from the extracted ota (hold_loop, `make test` run of commit ebc4a88). The net loop gain of 32 to 53 also sets the output common mode in hold, which sits 10.9 to 13.7 mV above vcm (cm_kick). The cm_kick bench pulls 2 pC out of each output 150 ns into a +1 V hold, which drops the output common mode by 299 to 333 mV and steers the CMFB pair fully (at tt on the schematic its sense side falls from 46 to 0.3 uA of the 80 uA tail, from a probed copy of the bench). 200 ns later the held difference has moved by at most 0.007 mV and the common mode is within 13.7 mV of vcm (rows cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV).
+The figures are the worst of the three hold points, from the extracted ota (hold_loop, `make test` run of commit 5726069). In hold the output common mode sits 9.4 to 15.1 mV from vcm (cm_kick), because the CMFB pair stands off balance at rest (see Limitations). The cm_kick bench pulls 2 pC out of each output 150 ns into a +1 V hold, which drops the output common mode by 297 to 331 mV and steers the CMFB pair fully (in a probed copy of the bench at tt on the schematic, with the earlier sources of 1.5 times the diode, its sense side fell from 46 to 0.3 uA of the 80 uA tail). 200 ns later the held difference has moved by at most 0.006 mV and the common mode is within 15.1 mV of vcm (rows cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV).
 
 ## Settling model
 
@@ -245,16 +245,16 @@ rousehold/model.py predicts the 0.1% settling time of a hold step as three parts
 | Part | Source | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|
 | clk edge to hold gates (ns) | phases | 4.0 | 5.7 | 5.7 | 5.7 | 3.1 |
-| slewing (ns) | ota_step slew rate | 24.7 | 42.9 | 28.5 | 14.7 | 14.9 |
-| linear settling (ns) | hold_loop T(s) at +1 V | 28.0 | 35.6 | 43.5 | 29.8 | 17.1 |
-| differential slew rate (V/us) | ota_step | 34.9 | 21.1 | 29.7 | 52.7 | 54.2 |
-| step left to linear settling (mV) | | 137 | 94 | 154 | 225 | 191 |
+| slewing (ns) | ota_step slew rate | 23.6 | 40.0 | 27.2 | 14.1 | 14.5 |
+| linear settling (ns) | hold_loop T(s) at +1 V | 26.9 | 34.3 | 41.9 | 28.8 | 17.2 |
+| differential slew rate (V/us) | ota_step | 36.3 | 22.5 | 30.8 | 54.1 | 55.3 |
+| step left to linear settling (mV) | | 145 | 100 | 161 | 236 | 199 |
 | hold-gate resistance (Ohm) | hold_loop operating point | 79 | 189 | 150 | 151 | 74 |
 | hold gate with its sampling capacitor (ns) | | 0.08 | 0.22 | 0.17 | 0.14 | 0.07 |
 | sampling capacitor (pF) | MIM at the corner | 1.02 | 1.14 | 1.14 | 0.90 | 0.90 |
-| systematic offset (mV) | offset, no mismatch | -0.02 | -0.08 | -0.09 | -0.12 | 0.07 |
+| systematic offset (mV) | offset, no mismatch | -0.005 | -0.024 | -0.029 | -0.036 | 0.024 |
 
-The figures are from the model bench on the extracted ota (`make model`). ota_step runs with the sampling capacitor's drawn size (22.4 um) as its feedback capacitor and with the hold-gate resistance that hold_loop reads at the corner.
+The figures are from the model bench on the extracted ota (`make model` on the tree of commit 5726069). ota_step runs with the sampling capacitor's drawn size (22.4 um) as its feedback capacitor and with the hold-gate resistance that hold_loop reads at the corner.
 
 The hold gates are inside the measured T(s), and their time constant with the sampling capacitor is 0.22 ns at most, so they add no term of their own. The linear part is the step response of T/(1 + T), where T(s) is the measured loop gain at the hold point of the step's final value, obtained as twice the inverse transform of Re{T/(1 + T)}. It is normalised to its final value, so the finite-gain error is a separate term. The loop slews until the part of the step that is left is small enough for the steepest slope of that response to stay within the slew rate. The linear response is not that of a single crossover and margin. The zero of Rz and Cc sits below p2 at the resistor-high corners (see Pole-zero cancellation), and the resulting doublet slows the tail. In the runs before the LVT short, a small step still had 11 to 13% of its error left after 10 ns at ss_cold and ss_hot, where one pole at the crossover would leave 3 to 5%, and that remainder decayed with a time constant near 10 ns. The model follows such a tail because it uses the whole measured T(s).
 
@@ -262,43 +262,57 @@ The hold gates are inside the measured T(s), and their time constant with the sa
 
 The plot sets the model's step (dashed) beside the transistor step of the whole driver at each corner (model bench, `make model`, extracted ota). The model bench (`model` in signoff/rousehold.toml) repeats the block runs and the transistor step at each corner in CI and prints settle_error_pct, which the model_agreement row holds to 15%.
 
-The model also gives the finite-gain error of the held value, -v/(1 + T0(v)), with T0 interpolated in v squared between the loop gains at 0 V and full scale, and the SNDR of a sampled sine. Each SNDR record is 8192 samples of a coherent sine (2047 cycles) with the finite-gain error, the incomplete settling of each hold after 200 ns, and seeded Gaussian noise of the sampled-noise figure above. The model's offset is the systematic offset of the offset bench at the corner without mismatch. It adds only a DC term, which the SNDR leaves out, and the mismatch offset of the offset row (-6.5 to +7.2 mV at 3 sigma) is not in the model.
+The model also gives the finite-gain error of the held value, -v/(1 + T0(v)), with T0 interpolated in v squared between the loop gains at 0 V and full scale, and the SNDR of a sampled sine. Each SNDR record is 8192 samples of a coherent sine (2047 cycles) with the finite-gain error, the incomplete settling of each hold after 200 ns, and seeded Gaussian noise of the sampled-noise figure above. The model's offset is the systematic offset of the offset bench at the corner without mismatch. It adds only a DC term, which the SNDR leaves out, and the mismatch offset of the offset row (-7.1 to +6.2 mV at 3 sigma) is not in the model.
 
 ![SNDR against amplitude](model_sndr.png)
 
-The SNDR rises 20 dB a decade up to full scale at every corner, so noise sets it. With the noise left out (no amplifier noise and a 1 F sampling capacitor in the model, parameters of `make model`), the gain lost at full swing alone gives 90.6 dB at full scale at ss_hot_lowrc and 97.3 dB at ss_hot.
+The SNDR rises 20 dB a decade up to full scale at every corner, so noise sets it. With the noise left out (no amplifier noise and a 1 F sampling capacitor in the model, parameters of `make model` on the tree of commit 5726069), the gain lost at full swing alone gives 91.5 dB at full scale at ss_hot_lowrc and 97.0 dB at ss_hot.
 
 ## Layout
 
 ![ota layout](ota_layout.png)
 
-The picture is drawn by layout/ota.py itself (`make figures`), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 254.7 um (18,901 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 13 ports (signoff/ota.toml, `make test` run of commit ebc4a88). Antenna and density rules are not run. From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches with the LVT first-stage short in five fingers, so that o1p and o1n each carry three of its diffusions), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
+The picture is drawn by layout/ota.py itself (`make figures`), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 238.9 um (17,723 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 13 ports (signoff/ota.toml, `make test` run of commit 5726069). Antenna and density rules are not run. From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches with the LVT first-stage short in five fingers, so that o1p and o1n each carry three of its diffusions), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
 
 | Group | Arrangement |
 |---|---|
-| input pair, 4 fingers a side | A B B A A B B A on one diffusion with two dummies at each end, common gate and source strips, common centroid in x |
-| CMFB pair, 4 fingers a side | the same way |
+| input pair, 8 fingers of 4/0.5 a side | two-finger units (drain in the middle, source shared with the next unit) in the order A B B A B A A B on one diffusion, two dummies at each end on the source, common gate strips |
+| CMFB pair, 8 fingers of 5/0.5 a side | the same way |
+| CMFB loads, 8 fingers of 7.5/0.5 a side | the same way |
+| CMFB-driven sources, 12 fingers of 8/0.5 a side | the same way, units in the order A B A B B B A A A B A B |
 | tails | one row with dummies at the ends, the same 4 um finger as the bias unit |
-| cascodes | interleaved islands, mirrored about the cell's axis |
+| cascodes | islands of one two-finger unit each, interleaved and mirrored about the cell's axis |
 | Cc | four 27.4 um MIM units in a 2 by 2 cross-coupled square, top plate (metal 4) on czp and czn |
 | bridges | two 14.1 um MIM units, top plate on mid |
-| Rz | each resistor as two 7.3 um halves in the order A B B A, with a dummy at each end |
+| Rz | each resistor as two 6.8 um halves in the order A B B A, with a dummy at each end |
 | averager, level shift | res_high_po segments side by side with a dummy at each end, heads on metal 1; the averager is six 33.3 um segments a side |
 
-Both pairs keep their dummies on the fingers' own diffusion because the kit's nfet_01v8 models carry the length-of-diffusion stress effect, which the extracted netlist can't show (it has no sa or sb). The stress bench reads each marked finger's sa and sb from the drawing, simulates the kit's device with them at the pair's bias and prints the systematic offset. It is 0.42 mV for the input pair and 0.42 mV for the CMFB pair at tt (stress_offset row, at most 1 mV). Drawn with its dummies as islands of their own, the input pair gave 7.6 mV, and with one dummy at each end 1.0 mV. A pytest (tests/test_layout.py) reads the drawn GDS and checks that both sides of every matched group (input pair, CMFB pair, cascodes, CMFB-driven sources, Cc square, Rz) have the same area and one centroid.
+The kit's MOS models carry the length-of-diffusion stress effect (sa, sb), and pfet_01v8's threshold term is 3.4 times the nfet's. In each matched group the two sides see mirror-image distances to the diffusion ends, so the stress shifts both sides alike and the groups share one centroid. The order A B B A A B B A can't do that, because one side always holds the fingers nearest an end, and single fingers sharing every source and drain can't be put in the order A B B A B A A B. Hence the two-finger units. The dummies carry the common source on all their terminals, so that LVS drops them and dp and dn carry the same junction.
 
-Both ends of an A B B A A B B A row are A drains, and LVS drops a dummy only when all its terminals are on one net. The dummies therefore have their gate and both diffusions on the outer drain net (dp, cmfb_out), so dp carries more drain junction than dn (20.9 against 9.3 um2 in the extraction). That moves a pole near 1 GHz by a fraction and leaves the DC offset alone. Cc sits above the cell rather than over the second stage.
+Magic's netlist has no sa or sb. `make extracted` takes it from `signoff extract layout/magic.toml ota`, a configuration without an `extracted` key kept outside signoff/, and rousehold/annotate.py adds each finger's sa and sb from the drawing into build/extracted/ota_stress.spice. layout/ota.py writes each gate's device and nets on its shape, and the annotator matches every MOS line of Magic's netlist to one drawn finger by model, size and nets, and fails on any line or finger left over. Both configurations sign off on that netlist (the ota's `extracted` key), so every extracted figure in this datasheet includes the stress.
 
-Extracted wiring capacitance from the `make test` run of commit ebc4a88, without the MIM plate overlap that Magic counts in parallel with each capacitor (140.7 fF beside Cc and 21 to 23 fF beside each bridge on each output):
+| Stress figure at tt (stress bench, `make test` run of commit 5726069) | Value |
+|---|---|
+| input pair, gate difference at equal current (stress_offset, within 1 mV) | below 1e-10 mV |
+| CMFB pair | below 1e-10 mV |
+| CMFB-driven sources | below 1e-10 mV |
+| CMFB loads | below 1e-10 mV |
+| whole driver, offset without mismatch on the annotated extraction (offset_systematic, within 1 mV) | -0.005 mV |
+
+The stress bench simulates each marked finger of a group with its own sa and sb on the kit's device at the group's bias, so it reads the drawing alone. The offset row and offset_systematic read the annotated extraction. With the source row in its earlier order (p n n p units with one dummy at each end), the driver's offset without mismatch was -3.1 mV at tt. A pytest (tests/test_layout.py) reads the drawn GDS and checks, for every matched group, the same area and one centroid on both sides, mirrored sa and sb for the transistor groups, and two dummies at each end for the two-finger rows. The marks that it reads are set by layout/ota.py from the diffusion nets beside each gate, and the test draws two patched copies of the script that must fail (the earlier source row, and its drains in blocks).
+
+The CMFB loads and sources mirror each other and both use fingers of 7 um or more. The PDK's pfet_01v8 models are binned in width with an edge at 7 um, and loads of 6.25 um fingers against sources of 9.375 um moved the output common mode by about 10 mV. Cc sits above the cell rather than over the second stage.
+
+Extracted wiring capacitance from the `make test` run of commit 5726069, without the MIM plate overlap that Magic counts in parallel with each capacitor (140.7 to 140.9 fF beside Cc and 21 to 23 fF beside each bridge on each output):
 
 | Net | Wiring (fF) | Design target (fF) |
 |---|---|---|
 | o1p | 73.0 | 50 |
-| o1n | 72.4 | 50 |
-| outp | 114.9 | 100 |
-| outn | 116.3 | 100 |
+| o1n | 72.3 | 50 |
+| outp | 114.2 | 100 |
+| outn | 115.5 | 100 |
 
-Both targets are exceeded. On o1, about 31 fF is the second-stage gate's own overlap to its contacts and about 13 fF the PMOS cascode drains, so 50 fF can't be reached at these device sizes, and the LVT first-stage short with its wiring added about 9 fF. The sides differ by 0.6 fF on o1 and 1.4 fF on the outputs. On the outputs the bottom plates add about 50 fF to the substrate, and the rest is wiring and device contacts. These loads are included in every extracted figure above. Against the schematic they cost 0.4 to 1.8 deg of differential margin and add about 16% to the settling time at ss_cold.
+Both targets are exceeded. On o1, about 31 fF is the second-stage gate's own overlap to its contacts and about 13 fF the PMOS cascode drains, so 50 fF can't be reached at these device sizes, and the LVT first-stage short with its wiring added about 9 fF. The sides differ by 0.7 fF on o1 and 1.3 fF on the outputs. On the outputs the bottom plates add about 50 fF to the substrate, and the rest is wiring and device contacts. These loads are included in every extracted figure above. Against the schematic they cost 0.4 to 1.8 deg of differential margin and add about 16% to the settling time at ss_cold.
 
 ## Changes from the reference design
 
@@ -307,21 +321,21 @@ The starting design is the fully differential two-stage OTA of the CMOS OpAmp Co
 | Item | Reference | Rousehold | Reason |
 |---|---|---|---|
 | first-stage tail | 33.33/1, 114 uA | 4 x 12/1, 120 uA | mirrored from the bias unit (4/1 at Iu) |
-| input pair | 50/1 | 4 x 8/0.5 each side | lower input capacitance and Vgs for tail headroom; offset still within budget |
+| input pair | 50/1 | 4 x 8/0.5 each side, drawn as 8 x 4/0.5 | lower input capacitance and Vgs for tail headroom; offset still within budget |
 | NMOS cascodes | 20.65/1, gate from a bias voltage | 2 x 8/0.5, gate from a replica of the tail node inside the ota | vbnc follows the input level and the overdrives, so the pair and cascodes keep their margin at every corner |
 | PMOS cascodes | 33.6/1 | 2 x 40/0.5 | pfet_01v8 threshold near 1 V needs wide devices for low Vsg |
-| first-stage PMOS sources | 55.38/1, gate from a bias voltage | 3 x 25/0.5, gate from the CMFB diode | CMFB output is the diode-connected load on the sense side, so its pole is far above the common-mode crossover |
+| first-stage PMOS sources | 55.38/1, gate from a bias voltage | 3 x 32/0.5, gate from the CMFB diode (2 x 30/0.5) | CMFB output is the diode-connected load on the sense side, so its pole is far above the common-mode crossover; 1.6 times the diode's width, not 1.5, because the diode sits at a larger Vsd |
 | second stage | pfet 81/0.3, 572 uA | pfet_01v8_lvt 10 x 20/1, 240 uA | pfet_01v8 at ss_cold needs 1.27 V of Vsg, which leaves no room for the telescopic stack at 1.62 V; the width keeps 76 dB of gain at a 1.4 V output on 1.62 V |
 | second-stage sinks | 20.1/0.5 | 4 x 24/1 | mirrored from the bias unit |
-| Cc, Rz | 2.5 pF, 1.9 kOhm | 3 pF MIM, 1.85 kOhm res_high_po 2.85 um wide | Rz = (1 + CL/Cc)/gm2; 2.85 um keeps the head resistance small; 3 pF for 89 ns at ss_cold |
+| Cc, Rz | 2.5 pF, 1.9 kOhm | 3 pF MIM, 1.7 kOhm res_high_po 2.85 um wide | Rz near (1 + CL/Cc)/gm2, 7% under it for the third pole 1/(Rz C1); 2.85 um keeps the head resistance small; 3 pF for 84 ns at ss_cold |
 | CMFB | one pair on each output, high-impedance output | res_high_po averager (95 kOhm) with 0.4 pF bridges, one pair, 80 uA | a pair on each output is fully steered by a 1 V hold; bridges of 0.4 pF rather than 0.2 pF raised pm_cm at ss_hot_lowrc from 56.7 to 64.4 deg (schematic, hold_loop) |
 | bias | resistor-referenced diode chain, 10 kOhm | constant-gm core, 7.1 kOhm res_high_po, start-up, power-down, ready | gm tracks 1/R of the same resistor as Rz; power-down and wake |
 | sampling | none | flip-around with 1 pF MIM per side and LVT gates | kT/C noise near 100 uV at 85 C |
-| supply current | about 1.3 mA in the OTA (572 uA a side in the second stage) | 0.83 mA for the whole driver at tt | the 1.4 mA budget holds the bias, phases and drivers as well |
+| supply current | about 1.3 mA in the OTA (572 uA a side in the second stage) | 0.86 mA for the whole driver at tt | the 1.4 mA budget holds the bias, phases and drivers as well |
 
 ## Verification
 
-Every bench is a plain ngspice deck in benches/, run by `signoff` at the five corners. Inputs come through 1 kOhm per side, clk and en through 100 Ohm with 1 ns edges, vcm and vcmi through 100 Ohm, and each output carries 5 pF. Benches that contain the ota use its extracted layout, except ota_op.
+Every bench is a plain ngspice deck in benches/, run by `signoff` at the five corners. Inputs come through 1 kOhm per side, clk and en through 100 Ohm with 1 ns edges, vcm and vcmi through 100 Ohm, and each output carries 5 pF. Benches that contain the ota use its extracted layout with each finger's sa and sb (see Layout), except ota_op.
 
 | Bench | Configuration | Figures |
 |---|---|---|
@@ -339,9 +353,9 @@ Every bench is a plain ngspice deck in benches/, run by `signoff` at the five co
 | noise | .noise in track and in hold | vn_diff_uv |
 | long_hold | one +1 V sample held 5 us while the input reverses | cm_drift_mv, droop_mv |
 | model | command bench (rousehold/model_bench.py): runs hold_loop, ota_step, ota_ac, phases, offset and an AC run of the sampling capacitor at its corner through the corner's header and netlist, runs the model, then simulates a 1 V step of the whole driver (benches/model/step.sp) | settle_error_pct and the model's own figures |
-| stress | command bench (rousehold/stress.py): each marked finger of the input and CMFB pairs from the drawn GDS with its own sa and sb on the kit's nfet_01v8, at the pair's bias, tt | stress_offset_mv, cmfb_stress_offset_mv |
+| stress | command bench (rousehold/stress.py): each marked finger of the input pair, the CMFB pair, the CMFB-driven sources and the CMFB loads from the drawn GDS with its own sa and sb on the kit's device, at the group's bias, tt | stress_offset_mv, cmfb_stress_offset_mv, source_stress_offset_mv, load_stress_offset_mv |
 
-signoff/ota.toml signs the drawn ota off on its own: DRC, LVS, extraction, the open-loop gain of the extracted ota alone at tt, ss_hot_lowrc and ff_hot (96.0 to 103.6 dB, CI run), and a planted layout fault (one pair of inn fingers drawn onto dp), which LVS must catch.
+signoff/ota.toml signs the drawn ota off on its own: DRC, LVS, the annotated extraction, the open-loop gain of the extracted ota alone at tt, ss_hot_lowrc and ff_hot (94.7 to 104.5 dB, `make test` run of commit 5726069), and a planted layout fault (the input pair's B units drawn onto dp), which LVS must catch.
 
 Settling time is measured from the 50% crossing of the falling clk edge to the last time the differential output leaves a 1 mV band around its value 400 to 440 ns into the hold. The input is reversed 450 ns into every hold, and the held-value error is read at the end of the hold, after that reversal.
 
@@ -349,22 +363,22 @@ Five planted faults check that the sign-off catches a designer's slips. Each is 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| pair_finger_swapped (signoff/ota.toml) | one inn finger pair of the input pair drawn with its drain on dp | LVS |
-| second_stage_half_width | both second-stage rows drawn 10 um wide instead of 20, which lowers the loop gain that the model uses | gain_swing row |
+| pair_finger_swapped (signoff/ota.toml) | the input pair's B units drawn with their drain on dp | LVS |
+| second_stage_half_width | the second stage written and drawn at 10/1 a finger instead of 20/1, which lowers the loop gain that the model uses; the annotated extraction is rebuilt from it | gain_swing row |
 | startup_pullup_short | the bias start-up pull-up written with L = 2 instead of 20, so the kick stays partly on after start-up | bias_startup row |
 | ready_gate_bypassed | the phase generator's ready gate fed en twice, so a clk fall before ready starts a hold | phase_spurious row |
-| pair_dummies_dropped | the input pair drawn without its dummies, so its outer fingers end at the diffusion edge (4.4 mV of stress offset) | stress_offset row |
+| source_row_old_order | the CMFB-driven sources drawn in their earlier order, p n n p units with one dummy at each end, so that sp holds both outermost fingers (-3.1 mV of offset at tt) | offset_systematic row, on the annotated extraction |
 
 ## Limitations
 
 - The p-well to deep n-well junctions of the switches are a stand-in diode written from the PDK's pw2dn figures without series resistance, because the PDK's own diode stops the transient in ngspice.
 - Only the ota is drawn. bias and sample_hold are schematics, and the wires between the blocks are not modelled except an estimated 20 fF on ready.
 - Antenna and density rules are not run on the drawn ota.
+- The ota's extracted fingers carry their drawn sa and sb, but bias and sample_hold are schematics without them, so a mirror from the bias cell into the ota includes the stress of the ota's side alone.
 - signoff's row table labels every row "met on the schematic" in this configuration of kind models, although the ota in those runs is its extracted netlist (the wiring capacitors in each run's cells.spice).
-- The differential hold-loop margin is 58.8 deg at ff_hot on the extracted ota, under the 60 deg design target (the limit is 55 deg).
-- The open-loop gain at +/-1 V is 76.1 dB at ss_hot_lowrc against a design target of 78 dB (the limit is 70 dB).
-- The input-referred offset is -6.5 to +7.2 mV at 3 sigma, over the 5 mV design target (the limit is 12 mV). Forty seeds leave the 3-sigma figure uncertain by about a fifth, and a change of the device list alone moves it by as much (see the design notes).
+- The open-loop gain at +/-1 V is 76.6 dB at ss_hot_lowrc against a design target of 78 dB (the limit is 70 dB).
+- The input-referred offset is -7.1 to +6.2 mV at 3 sigma, over the 5 mV design target (the limit is 12 mV). Forty seeds leave the 3-sigma figure uncertain by about a fifth, and a change of the device list alone moves it by as much (see the design notes).
 - The extraction exceeds its design targets on o1 and the outputs (see Layout).
-- In hold the output common mode sits 11 to 14 mV above vcm, set by the common-mode loop's net gain of 32 to 53.
+- In hold the output common mode sits 9.4 to 15.1 mV from vcm (cm_kick). The CMFB pair stands off balance at rest, because its diode-connected side sits at a larger Vsd than the sources that it mirrors into. Sources of 1.6 times the diode's width take up most of it, and a larger ratio costs common-mode margin at ff_hot (see the design notes).
 - The model describes a step from equalised outputs. It has no track-phase acquisition, no charge injection and no mismatch, and its noise is the .noise estimate plus kT/C.
 - Crossings beyond the five corners are recorded in doc/crossings.md.
