@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from rousehold.measure import MeasureError
-from rousehold.stress import DIFF, POLY, channel
+from rousehold.stress import channel, drawing
 
 NETS_PROPERTY = 2
 MOS_MODEL = re.compile(r"__[np]fet_")
@@ -35,22 +35,7 @@ def key(model, w, l, body, gate, drain, source):
 
 def drawn(path):
     """Every finger's key and (sa, sb) in um, from the nets property on its channel shape."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"no GDS file {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if len(layout.top_cells()) != 1:
-        raise MeasureError(f"{path} has {len(layout.top_cells())} top cells, not one")
-    top = layout.top_cell()
-    diff_layer, poly_layer = layout.find_layer(*DIFF), layout.find_layer(*POLY)
-    if diff_layer is None or poly_layer is None:
-        raise MeasureError(f"{path} has no diffusion or no poly layer")
-    diffusion = db.Region(top.begin_shapes_rec(diff_layer))
-    diffusion.merge()
-    unit = layout.dbu
+    layout, top, diffusion, poly_layer, unit = drawing(path)
 
     found, marked = defaultdict(list), db.Region()
     shapes = top.begin_shapes_rec(poly_layer)

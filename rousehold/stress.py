@@ -89,8 +89,11 @@ def channel(gate, diffusion, where):
     return width, length, sa, sb
 
 
-def fingers(path):
-    """The matched gates of every group in BIAS, by group and side, from the gate property of the drawing."""
+def drawing(path):
+    """Layout, top cell, merged diffusion, poly layer and database unit of a GDS with one top cell.
+
+    The caller must keep the layout, which owns the cell.
+    """
     if not os.path.isfile(path):
         raise MeasureError(f"no GDS file {path}")
     layout = db.Layout()
@@ -107,6 +110,12 @@ def fingers(path):
     diffusion = db.Region(top.begin_shapes_rec(diff_layer))
     diffusion.merge()
     unit = layout.dbu
+    return layout, top, diffusion, poly_layer, unit
+
+
+def fingers(path):
+    """The matched gates of every group in BIAS, by group and side, from the gate property of the drawing."""
+    layout, top, diffusion, poly_layer, unit = drawing(path)
 
     found = {group: {side: [] for side in SIDES} for group in BIAS}
     shapes = top.begin_shapes_rec(poly_layer)

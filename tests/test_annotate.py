@@ -78,22 +78,22 @@ def test_within_tolerance(tmp_path):
     assert "w=2.0008 l=0.5 sa=0.2900 sb=2.6600" in text
 
 
-def test_line_without_finger_fails(tmp_path):
-    netlist = NETLIST.replace("Cw0", "X6 n3 k n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5\nCw0")
-    with pytest.raises(MeasureError, match=r"gate k body vss between n1 and n3: 1 in the netlist, 0 drawn"):
-        run(tmp_path, netlist=netlist)
+# a line with no finger, a finger with no line, and one of two parallel fingers without its line
+COUNTS = [
+    ("Cw0", "X6 n3 k n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5\nCw0",
+     r"gate k body vss between n1 and n3: 1 in the netlist, 0 drawn"),
+    ("X5 n3 k n2 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5\n", "",
+     r"gate k body vss between n2 and n3: 0 in the netlist, 1 drawn"),
+    ("X1 n1 g n2 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5\n", "",
+     r"gate g body vss between n1 and n2: 1 in the netlist, 2 drawn"),
+]
 
 
-def test_finger_without_line_fails(tmp_path):
-    netlist = NETLIST.replace("X5 n3 k n2 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5\n", "")
-    with pytest.raises(MeasureError, match=r"gate k body vss between n2 and n3: 0 in the netlist, 1 drawn"):
-        run(tmp_path, netlist=netlist)
-
-
-def test_parallel_count_differs_fails(tmp_path):
-    netlist = NETLIST.replace("X1 n1 g n2 vss sky130_fd_pr__nfet_01v8 ad=0.58 pd=4.58 as=0.58 ps=4.58 w=2 l=0.5\n", "")
-    with pytest.raises(MeasureError, match=r"gate g body vss between n1 and n2: 1 in the netlist, 2 drawn"):
-        run(tmp_path, netlist=netlist)
+@pytest.mark.parametrize("old, new, message", COUNTS)
+def test_count_differs_fails(tmp_path, old, new, message):
+    assert old in NETLIST
+    with pytest.raises(MeasureError, match=message):
+        run(tmp_path, netlist=NETLIST.replace(old, new))
 
 
 def test_width_differs_fails(tmp_path):
