@@ -381,4 +381,4 @@ Five planted faults check that the sign-off catches a designer's slips. Each is 
 - The extraction exceeds its design targets on o1 and the outputs (see Layout).
 - In hold the output common mode sits 9.4 to 15.1 mV from vcm (cm_kick). The CMFB pair stands off balance at rest, because its diode-connected side sits at a larger Vsd than the sources that it mirrors into. Sources of 1.6 times the diode's width take up most of it, and a larger ratio costs common-mode margin at ff_hot (see the design notes).
 - The model describes a step from equalised outputs. It has no track-phase acquisition, no charge injection and no mismatch, and its noise is the .noise estimate plus kT/C.
-- Crossings beyond the five corners are recorded in doc/crossings.md.
+- Crossings beyond the five corners are recorded in doc/crossings.md. At ss_cold_lowrc the hold-loop bench's operating point at the 0 V hold level falls into the latched state of the common-mode loop that the frozen hold closes at DC, so that crossing has no hold-loop figure at 0 V. Its +/-1 V points and its transient benches are normal.
