@@ -98,3 +98,5 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A cross-check that voided the loop rows.** hold_loop also printed pm_cm_closed_deg, a common-mode margin estimated from the output common mode's response, which reads low because it takes the averager as flat. When that estimate could not be formed (a trial with Cc drawn at 2 pF a side while the planted faults were chosen), the post failed as a whole and pm_diff went unmeasured. The estimate is gone, and the bench writes only the averager midpoint's response.
 
+
+**Frozen hold latched at ss_cold_lowrc, not mended.** In `make crossings` on commit 5726069 the hold_loop operating point at the 0 V hold level came out with both outputs near 0 V, the top plates at 0.13 V and the tail node at 0 V, and the post refused the run. The frozen-hold bench ties the top plates to the shifted outputs through 1 GOhm, which closes the positive common-mode loop at DC, and gmin stepping reached its latched solution. Nodesets on the tail and the CMFB midpoint and a larger DC iteration limit left it there (scratch runs). The +/-1 V points of that run, and every transient bench at that crossing, are in the normal state. The crossing is listed in doc/crossings.md and the datasheet's limitations.
