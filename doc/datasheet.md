@@ -57,13 +57,13 @@ The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota i
 
 In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is 0.27 to 0.54 mV (`make test` run of commit 5726069, extracted ota).
 
-The linear differential output range is the largest sample whose held value stays within 2 mV of the input, for that amplitude and every smaller one (`make characterise`, extracted ota of an earlier drawing, swept 0.8 to 1.6 V).
+The linear differential output range is the largest sample whose held value stays within 2 mV of the input, for that amplitude and every smaller one (`make characterise` with the circuit and layout of commit 5726069, extracted ota, swept 0.8 to 1.6 V).
 
 | Corner | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|
 | linear output range (V, differential peak) | at least 1.6 | 1.3 | 1.3 | 1.2 | at least 1.6 |
-| held error at that amplitude (mV) | 0.16 | 0.27 | 0.29 | 0.19 | 0.17 |
-| held error one step above (mV) | | 21.1 at 1.4 V | 39.7 at 1.4 V | 3.8 at 1.3 V | |
+| held error at that amplitude (mV) | 0.15 | 0.21 | 0.20 | 0.13 | 0.06 |
+| held error one step above (mV) | | 24.5 at 1.4 V | 38.3 at 1.4 V | 3.2 at 1.3 V | |
 
 Above the range the high output leaves the second-stage PMOS in deep triode at 1.62 V, and the loop gain collapses. The full scale of 1 V has 0.2 to 0.6 V of margin at every corner.
 
@@ -113,12 +113,12 @@ The plot shows the whole driver waking at tt with the extracted ota, with a hub 
 | bottom plates within 1 mV of the input after the track edge (ns) | 20.2 | 32.7 | 30.1 | 22.6 | 16.1 | phases |
 | difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.003 | 11.3 | 1.47 | 0.36 | 0.000005 | track_hold |
 | least track time (ns) | 30 | 50 | 40 | 40 | 25 | track_time, `make characterise` |
-| 1 V step to 0.1% after the least track time (ns) | 58.9 | 92.5 | 84.6 | 53.3 | 35.0 | track_time, `make characterise` |
+| 1 V step to 0.1% after the least track time (ns) | 55.8 | 87.0 | 80.2 | 50.7 | 34.3 | track_time, `make characterise` |
 | 1 V step to 0.1% after the hold edge (ns, at most 200) | 56.0 | 83.6 | 78.4 | 49.2 | 34.9 | track_hold |
 
-All figures are from the extracted ota. Those of wake, phases and track_hold come from the `make test` run of commit 5726069 and block runs on the same tree (`signoff sim`, printed figures), and those of track_time from the characterisation (doc/characterisation.md), which ran on an earlier drawing of the ota.
+All figures are from the extracted ota. Those of wake, phases and track_hold come from the `make test` run of commit 5726069 and block runs on the same tree (`signoff sim`, printed figures), and those of track_time from the characterisation (doc/characterisation.md) on the same circuit and layout.
 
-The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.7 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. After the least track time of 50 ns, the next hold at ss_cold settles in 92.5 ns, against the 120 ns aim. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
+The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.8 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. After the least track time of 50 ns, the next hold at ss_cold settles in 87.0 ns, against the 120 ns aim. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
 
 ## Operating point
 
@@ -209,7 +209,7 @@ Extracted figures are from the `make test` run of commit 5726069 (a whole `signo
 
 The driver's offset without mismatch, with every finger's drawn sa and sb in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and each matched group's own stress figure is below 1e-10 mV (see Layout). The held-value error at tt is a gain about 0.05% high (0.53 mV at 1 V), which the model's finite-gain term (-9 uV) does not explain. The runs do not separate its source.
 
-The energy of one wake at tt is 0.654 nJ: 363 pC from vdd at 1.8 V, from the en edge until the held output is within 1 mV of a full-scale sample, with the hold edge 20 ns after ready (418 ns, wake_energy, `make characterise`, extracted ota of an earlier drawing). Only the vdd supply is counted, not the references or the input source. Asleep, the driver draws 0.351 uA at ff_hot and 2 nA at tt. Of that, 0.344 uA at ff_hot is the second stage's pfet_01v8_lvt leaking with Vgs = 0 into vcm through the output clamps, so vcm must sink it in power-down (power, i_vcm_sink_ua). The judged window is simulated with gear, and the operating point with en low gives 0.350 uA beside it (i_pd_op_ua).
+The energy of one wake at tt is 0.669 nJ: 372 pC from vdd at 1.8 V, from the en edge until the held output is within 1 mV of a full-scale sample, with the hold edge 20 ns after ready (415 ns, wake_energy, `make characterise` with the circuit and layout of commit 5726069, extracted ota). Only the vdd supply is counted, not the references or the input source. Asleep, the driver draws 0.351 uA at ff_hot and 2 nA at tt. Of that, 0.344 uA at ff_hot is the second stage's pfet_01v8_lvt leaking with Vgs = 0 into vcm through the output clamps, so vcm must sink it in power-down (power, i_vcm_sink_ua). The judged window is simulated with gear, and the operating point with en low gives 0.350 uA beside it (i_pd_op_ua).
 
 ![track and hold at tt](track_hold_tt.png)
 
