@@ -99,7 +99,7 @@ Each nfet_01v8_lvt sits in a p-well pocket of its own in deep n-well tied to vdd
 
 ![wake sequence at tt](wake_tt.png)
 
-The plot shows the whole driver waking at tt with the extracted ota, with a hub that drops clk about 20 ns after it sees ready (wake, `make figures`).
+The plot shows the whole driver waking at tt with the extracted ota, with a hub that drops clk about 20 ns after it sees ready (wake at tt on the tree of commit 5726069, drawn by rousehold.plots as `make figures` does).
 
 | Quantity | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Run |
 |---|---|---|---|---|---|---|
@@ -213,7 +213,7 @@ The energy of one wake at tt is 0.669 nJ: 372 pC from vdd at 1.8 V, from the en 
 
 ![track and hold at tt](track_hold_tt.png)
 
-The plot shows the whole driver at tt with the extracted ota, sampling +1 V, -1 V and 0.25 V with the input reversed in each hold (track_hold, `make figures`).
+The plot shows the whole driver at tt with the extracted ota, sampling +1 V, -1 V and 0.25 V with the input reversed in each hold (track_hold at tt on the tree of commit 5726069, drawn by rousehold.plots as `make figures` does).
 
 The function bench (track_hold) reverses the input in every hold, and its -1 V step follows 500 ns of track after the +1 V hold. The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -7.1 to +6.2 mV as 3-sigma about the mean at tt, against 12 mV, with the stress of every finger included. Settling at ss_cold over five mismatch seeds is 81.6 to 87.5 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.27 to 0.54 mV at ss_cold, ss_hot_lowrc and ff_hot.
 
@@ -272,7 +272,7 @@ The SNDR rises 20 dB a decade up to full scale at every corner, so noise sets it
 
 ![ota layout](ota_layout.png)
 
-The picture is drawn by layout/ota.py itself (`make figures`), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 238.9 um (17,723 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 13 ports (signoff/ota.toml, `make test` run of commit 5726069). Antenna and density rules are not run. From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches with the LVT first-stage short in five fingers, so that o1p and o1n each carry three of its diffusions), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
+The picture is drawn by layout/ota.py itself (its --png option, which `make figures` uses), with the Cc square at the top and the NMOS rows at the bottom. layout/ota.py draws the ota cell with klayout.db into build/gds/ota.gds (`make layout`, which CI runs). The cell is 74.2 by 238.9 um (17,723 um2). It has zero errors in the PDK's KLayout deck and in Magic's full rules, and LVS matches 99 devices and 13 ports (signoff/ota.toml, `make test` run of commit 5726069). Antenna and density rules are not run. From the bottom up it holds the NMOS rows (tails with the CMFB and replica tails, the CMFB pair, the input pair with the replica followers, the NMOS cascodes, small switches with the LVT first-stage short in five fingers, so that o1p and o1n each carry three of its diffusions), the nulling resistors, the PMOS rows (small switches with the replica's source, the PMOS cascodes, the second stage, the CMFB-driven sources and the CMFB loads), the second-stage sinks, the averager with the level shift and the bridges, and the Cc square on top.
 
 | Group | Arrangement |
 |---|---|
