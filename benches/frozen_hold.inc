@@ -1,5 +1,12 @@
 * the driver frozen in hold, top plates broken open at the ota inputs
 * blocks as in the top cell, with its wire load
+* range ends as in driver.inc: +1 gives the lowest hold-phase input level, -1 the highest
+.param range_end=0
+.param vin_shift={0.05*range_end}
+.param vcmi_shift={-0.03*range_end}
+.param vcmi_level={vdd/2+0.13+vcmi_shift}
+.param vin_cm={vdd/2+vin_shift}
+
 vdd vdd 0 {vdd}
 xbias vdd 0 en vbn vbpc ready bias
 xota vdd 0 en trk gate_n gate_p outp outn vcm vbn vbpc cmfb_out cmfb_in ota
@@ -19,7 +26,8 @@ ibreakc 0 cmfb_in dc 0 ac 0
 * dc path for the floating top plates, open above about 200 Hz
 * 1 GOhm: the top plates' junctions leak about 1 pA at 85 C, which drops 1 mV here
 * (1 TOhm dropped 0.4 V and moved the hold point at the hot corners)
-.param vcmi_hold={vcmi_level + 0.9 - vdd/2}
+* the plates were charged to vcmi against inputs at vin_cm, then flipped onto outputs at 0.9 V
+.param vcmi_hold={vcmi_level + 0.9 - vin_cm}
 vshiftp outp fbp {0.9 + vdiff/2 - vcmi_hold}
 vshiftn outn fbn {0.9 - vdiff/2 - vcmi_hold}
 rdcp fbp xp 1e9 noisy=0
@@ -32,8 +40,8 @@ rvcmi vcmi_src vcmi 100
 ven en 0 {vdd}
 
 * input held at the sampled value
-binp inp_src 0 v={vdd/2 + vdiff/2}
-binn inn_src 0 v={vdd/2 - vdiff/2}
+binp inp_src 0 v={vin_cm + vdiff/2}
+binn inn_src 0 v={vin_cm - vdiff/2}
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 

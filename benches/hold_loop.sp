@@ -1,5 +1,4 @@
 hold-phase loop gain at 0 and +/-1 V differential
-.param vcmi_level={vdd/2+0.13}
 .param vdiff=0
 .include benches/frozen_hold.inc
 vclk clk 0 0

@@ -1,5 +1,4 @@
 sampled noise estimated from .noise in track and in hold
-.param vcmi_level={vdd/2+0.13}
 .param vdiff=0
 .include benches/frozen_hold.inc
 vclk clk 0 {vdd}

@@ -3,7 +3,7 @@ held output with zero differential input
 
 ven en_src 0 pwl(0 0 20n 0 21n {vdd})
 ren en_src en 100
-vclk clk_src 0 pwl(0 {vdd} 820n {vdd} 821n 0)
+vclk clk_src 0 pwl(0 {vdd} 820n {vdd} 821n 0 1320n 0 1321n {vdd})
 rclk clk_src clk 100
 
 * zero differential input at the bridge common mode
@@ -12,7 +12,7 @@ vinn inn_src 0 {vin_cm}
 
 .control
 save v(outp) v(outn) v(clk) v(inp_src) v(inn_src)
-tran 0.1n 1320n 0 0.5n
+tran 0.1n 1325n 0 0.5n
 let vout = v(outp) - v(outn)
 let clk = v(clk)
 let vin = v(inp_src) - v(inn_src)

@@ -5,8 +5,8 @@ hold of -1 V after a short track phase that follows a +1 V hold
 ven en_src 0 pwl(0 0 20n 0 21n {vdd})
 ren en_src en 100
 
-* clk high again at 1320 ns for track_ns
-vclk clk_src 0 pwl(0 {vdd} 820n {vdd} 821n 0 1320n 0 1321n {vdd} {1.32e-6 + track_ns*1e-9} {vdd} {1.321e-6 + track_ns*1e-9} 0)
+* clk high again at 1320 ns for track_ns, then a 500 ns hold
+vclk clk_src 0 pwl(0 {vdd} 820n {vdd} 821n 0 1320n 0 1321n {vdd} {1.32e-6 + track_ns*1e-9} {vdd} {1.321e-6 + track_ns*1e-9} 0 {1.821e-6 + track_ns*1e-9} 0 {1.822e-6 + track_ns*1e-9} {vdd})
 rclk clk_src clk 100
 
 * input reversed in the first hold, 50 ns before the track phase

@@ -20,22 +20,22 @@ ven en_src 0 pwl(0 0 50n 0 51n {vdd})
 ren en_src en 30
 
 * clk high at en, falls at 700 ns
-vclk_high clk_high_src 0 pwl(0 {vdd} 700n {vdd} 701n 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0)
+vclk_high clk_high_src 0 pwl(0 {vdd} 700n {vdd} 701n 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0 2300n 0 2301n {vdd})
 rclk_high clk_high_src clk_high 100
 
 * clk low at en and while ready rises, high at 680 ns, falls at 700 ns
-vclk_low clk_low_src 0 pwl(0 0 680n 0 681n {vdd} 700n {vdd} 701n 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0)
+vclk_low clk_low_src 0 pwl(0 0 680n 0 681n {vdd} 700n {vdd} 701n 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0 2300n 0 2301n {vdd})
 rclk_low clk_low_src clk_low 100
 
 * clk falls 20 ns after en, before ready, high again at 350 ns
-vclk_early clk_early_src 0 pwl(0 {vdd} 70n {vdd} 71n 0 350n 0 351n {vdd} 700n {vdd} 701n 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0)
+vclk_early clk_early_src 0 pwl(0 {vdd} 70n {vdd} 71n 0 350n 0 351n {vdd} 700n {vdd} 701n 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0 2300n 0 2301n {vdd})
 rclk_early clk_early_src clk_early 100
 
 * hub that drops clk about 20 ns after it sees ready, then samples again at 1800 ns
 rhub ready_prompt ready_seen 20k
 chub ready_seen 0 1p
 bhub clk_hub 0 v={v(ready_seen) > vdd/2 ? 0 : vdd}
-vhub_late clk_late 0 pwl(0 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0)
+vhub_late clk_late 0 pwl(0 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0 2300n 0 2301n {vdd})
 bclk_prompt clk_prompt_src 0 v={max(v(clk_hub), v(clk_late))}
 rclk_prompt clk_prompt_src clk_prompt 100
 cclk_prompt clk_prompt 0 10f
@@ -57,7 +57,7 @@ cloadn_prompt outn_prompt 0 5p
 
 .control
 save v(en) v(clk_high) v(clk_low) v(clk_early) v(outp_high) v(outn_high) v(outp_low) v(outn_low) v(outp_early) v(outn_early) v(clk_prompt) v(outp_prompt) v(outn_prompt) v(ready_high) v(ready_prompt)
-tran 0.1n 2300n 0 0.25n
+tran 0.1n 2305n 0 0.25n
 let en = v(en)
 let clk_high = v(clk_high)
 let clk_low = v(clk_low)

@@ -10,7 +10,7 @@ cready ready 0 10f
 bready ready_seen 0 v={v(ready) > vdd/2 ? vdd : 0}
 rhub ready_seen ready_late 28.85k
 chub ready_late 0 1p
-bhub clk_src 0 v={v(ready_late) > vdd/2 ? 0 : vdd}
+bhub clk_src 0 v={v(ready_late) > vdd/2 && time < 1500n ? 0 : vdd}
 rclk clk_src clk 100
 cclk clk 0 10f
 
@@ -19,7 +19,7 @@ binn inn_src 0 v={vin_cm - 0.5}
 
 .control
 save i(vdd) v(en) v(ready) v(clk) v(outp) v(outn) v(inp_src) v(inn_src)
-tran 0.1n 1500n 0 0.25n
+tran 0.1n 1505n 0 0.25n
 let isupply = -i(vdd)
 let en = v(en)
 let ready = v(ready)

@@ -84,14 +84,13 @@ def track_time(folder, vdd):
     windows = post.hold_windows(times, clock, vdd)
     if len(windows) != 2:
         raise MeasureError(f"expected two hold phases, found {len(windows)}")
-    (first, first_end), (edge, _) = windows
+    (first, first_end), (edge, end) = windows
 
     _, _, previous = post.sampled_hold(times, vout, vin, first, first_end)
     if abs(previous - 1.0) > 0.01:
         raise MeasureError(f"expected a +1 V sample first, found {previous:.4f} V")
-    end = edge + HOLD_LENGTH
-    if times[-1] < end:
-        raise MeasureError(f"record ends {(end - times[-1]) / NS:.0f} ns before the end of the hold")
+    if abs(end - edge - HOLD_LENGTH) > 2 * NS:
+        raise MeasureError(f"the hold after the track phase lasts {(end - edge) / NS:.0f} ns, not {HOLD_LENGTH / NS:.0f}")
     settle, held, sample = post.sampled_hold(times, vout, vin, edge, end)
     if abs(sample + 1.0) > 0.01:
         raise MeasureError(f"expected a -1 V sample after the track phase, found {sample:.4f} V")

@@ -177,7 +177,9 @@ def main():
         values, blocks = parameters(vdd)
         predicted = model.settling(values)
         settle, held_error, step_folder = transistor_step(vdd)
-    except (MeasureError, KeyError, OSError) as error:
+        if settle <= 0:
+            raise MeasureError("step: the output is within the band at the hold edge")
+    except (ValueError, KeyError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     error_pct = 100 * (predicted.total_s - settle) / settle

@@ -41,12 +41,18 @@ def clock_edges(times, clock, vdd, start=0.0):
 
 
 def hold_windows(times, clock, vdd, start=0.0):
-    """(hold edge, end of hold) for every falling clock edge after start."""
+    """(hold edge, end of hold) for every falling clock edge after start.
+
+    Every bench ends each hold with a clock rise, so a hold without one means a record cut short.
+    """
     falls, rises = clock_edges(times, clock, vdd, start)
     windows = []
     for fall in falls:
         later = [rise for rise in rises if rise > fall]
-        windows.append((fall, later[0] if later else times[-1]))
+        if not later:
+            raise MeasureError(f"hold at {fall / NS:.0f} ns has no clock rise before the record ends "
+                               f"at {times[-1] / NS:.0f} ns")
+        windows.append((fall, later[0]))
     return windows
 
 
@@ -87,17 +93,24 @@ def worst(values, key=abs):
 
 
 TRACK_RESET = 100 * NS
+TRACK_SETTLED = (25 * NS, 5 * NS)
 
 
 def track_reset(times, vout, vin, windows):
-    """Differential output left a set time into each track phase that follows a full-scale hold."""
+    """Memory of each full-scale hold: the output difference a set time into the track phase that
+    follows, less the difference at the end of that track phase, where the OTA shows only its own
+    track-phase offset."""
     left = []
-    for edge, end in windows:
+    for (edge, end), (following, _) in zip(windows, windows[1:]):
         sample = measure.value_at(times, vin, edge)
-        if abs(abs(sample) - 1.0) < 0.01 and end + TRACK_RESET <= times[-1]:
-            left.append(measure.value_at(times, vout, end + TRACK_RESET))
+        if abs(abs(sample) - 1.0) >= 0.01:
+            continue
+        if following - end < TRACK_RESET + TRACK_SETTLED[0]:
+            raise MeasureError(f"track phase at {end / NS:.0f} ns is too short to read the hold's memory")
+        settled = measure.mean_over(times, vout, following - TRACK_SETTLED[0], following - TRACK_SETTLED[1])
+        left.append(measure.value_at(times, vout, end + TRACK_RESET) - settled)
     if not left:
-        raise MeasureError("no track phase after a full-scale hold")
+        raise MeasureError("no track phase between a full-scale hold and the next hold")
     return abs(worst(left))
 
 
@@ -125,25 +138,40 @@ def track_hold(folder, vdd):
 
 KICK_SETTLE = 200 * NS
 KICK_DEPTH = 0.25
+KICK_BAND = 1e-3
 
 
 def cm_kick(folder, vdd):
     data = measure.read_table(os.path.join(folder, "cm_kick.dat"))
-    times, vout, vocm = measure.columns_of(data, "time", "vout", "vocm")
+    times, vout, vocm, kick, vcm = measure.columns_of(data, "time", "vout", "vocm", "kick", "vcm")
     edge, end = only_hold(times, measure.column(data, "clk"), vdd)
-    kick = measure.crossing(times, measure.column(data, "kick"), 0.5, edge, rising=True)
-    if kick + KICK_SETTLE > end:
+
+    # the kick's sign is the sign of its pulse: +1 pushes both outputs up, -1 pulls them down
+    peak = max(kick, key=abs)
+    if abs(peak) < 0.5:
+        raise MeasureError("the record holds no kick pulse")
+    sign = 1 if peak > 0 else -1
+    start = measure.crossing(times, kick, 0.5 * sign, edge, rising=sign > 0)
+    after = start + KICK_SETTLE
+    if after > end:
         raise MeasureError("the hold ends before the output is judged after the kick")
-    before = measure.value_at(times, vout, kick - 1 * NS)
-    common = measure.value_at(times, vocm, kick - 1 * NS)
-    lowest = min(v for t, v in zip(times, vocm) if kick <= t <= kick + 50 * NS)
-    if common - lowest < KICK_DEPTH:
-        raise MeasureError(f"the kick lowers the common mode by only {1e3 * (common - lowest):.0f} mV")
-    after = kick + KICK_SETTLE
+
+    before = start - 1 * NS
+    common = measure.value_at(times, vocm, before)
+    difference = measure.value_at(times, vout, before)
+    moved = [sign * (v - common) for t, v in zip(times, vocm) if start <= t <= start + 50 * NS]
+    if max(moved) < KICK_DEPTH:
+        raise MeasureError(f"the kick moves the common mode {'up' if sign > 0 else 'down'} "
+                           f"by only {1e3 * max(moved):.0f} mV")
+    excursion = [abs(v - difference) for t, v in zip(times, vout) if start <= t <= after]
     return {
-        "kick_depth_mv": (common - lowest) * 1e3,
-        "kick_diff_mv": abs(measure.value_at(times, vout, after) - before) * 1e3,
-        "kick_cm_mv": abs(measure.value_at(times, vocm, after) - measure.value_at(times, measure.column(data, "vcm"), after)) * 1e3,
+        "kick_depth_mv": max(moved) * 1e3,
+        "kick_diff_mv": abs(measure.value_at(times, vout, after) - difference) * 1e3,
+        "kick_diff_peak_mv": max(excursion) * 1e3,
+        "kick_recover_ns": measure.settle_time(times, vout, start, difference, KICK_BAND, stop=end - HOLD_TAIL[1]) / NS,
+        "kick_cm_mv": abs(measure.value_at(times, vocm, after) - measure.value_at(times, vcm, after)) * 1e3,
+        "kick_cm_change_mv": abs(measure.value_at(times, vocm, after) - common) * 1e3,
+        "cm_static_mv": (common - measure.value_at(times, vcm, before)) * 1e3,
     }
 
 

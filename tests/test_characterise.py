@@ -38,7 +38,7 @@ def wake_record(tau=20 * NS, current=1e-3, delay=20 * NS, final=1.0, held=1.0):
         record["isupply"].append(current if t >= enable else 1e-9)
         record["en"].append(VDD if t >= enable else 0.0)
         record["ready"].append(VDD if t >= ready else 0.0)
-        record["clk"].append(0.0 if t >= edge else VDD)
+        record["clk"].append(level(t, (edge,), (stop - 5 * NS,)))
         record["vout"].append(held * (1 - math.exp(-(t - edge) / tau)) if t >= edge else 0.0)
         record["vin"].append(final)
     return record, enable, edge
@@ -80,7 +80,7 @@ def test_wake_energy_needs_every_vector(tmp_path, missing):
 
 
 def range_record(amplitude, errors, tau=10 * NS):
-    falls, rises, stop = (820 * NS, 1820 * NS), (1320 * NS,), 2320 * NS
+    falls, rises, stop = (820 * NS, 1820 * NS), (1320 * NS, 2320 * NS), 2325 * NS
     times = grid(stop)
     record = {"time": times, "vout": [], "clk": [], "vin": []}
     for t in times:
@@ -119,13 +119,13 @@ def test_linear_range_rejects_a_one_sided_input(tmp_path):
         characterise.linear_range(str(tmp_path), VDD)
 
 
-def track_record(track, tau=12 * NS, residue=0.1, error=0.0):
+def track_record(track, tau=12 * NS, residue=0.1, error=0.0, hold=500 * NS):
     first, rise = 820 * NS, 1320 * NS
     edge, stop = rise + track, 1930 * NS
     times = grid(stop)
     record = {"time": times, "vout": [], "clk": [], "vin": []}
     for t in times:
-        record["clk"].append(level(t, (first, edge), (rise,)))
+        record["clk"].append(level(t, (first, edge), (rise, edge + hold)))
         record["vin"].append(1.0 if t < 1270 * NS else -1.0)
         if first <= t < rise:
             record["vout"].append(1.0 - math.exp(-(t - first) / tau))
@@ -156,6 +156,12 @@ def test_track_time_rejects_a_hold_cut_short(tmp_path):
     stop = next(index for index, t in enumerate(record["time"]) if t > 1700 * NS)
     write(tmp_path / "track_time.dat", {name: values[:stop] for name, values in record.items()})
     with pytest.raises(MeasureError):
+        characterise.track_time(str(tmp_path), VDD)
+
+
+def test_track_time_needs_a_full_hold(tmp_path):
+    write(tmp_path / "track_time.dat", track_record(20 * NS, hold=480 * NS))
+    with pytest.raises(MeasureError, match="lasts 480 ns"):
         characterise.track_time(str(tmp_path), VDD)
 
 

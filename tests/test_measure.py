@@ -167,6 +167,16 @@ def test_mean_and_crossing():
         measure.crossing(times, values, 5.0, 0.0)
 
 
+def test_crossing_keeps_to_the_sense_asked_for():
+    times = [0.0, 1.0, 2.0, 3.0]
+    with pytest.raises(MeasureError, match="no crossing of 1 after 0"):
+        measure.crossing(times, [2.0, 0.0, 0.0, 0.0], 1.0, 0.0, rising=True)
+    with pytest.raises(MeasureError, match="no crossing of 1 after 0"):
+        measure.crossing(times, [0.0, 2.0, 2.0, 2.0], 1.0, 0.0, rising=False)
+    assert measure.crossing(times, [2.0, 0.0, 0.0, 2.0], 1.0, 0.0, rising=True) == pytest.approx(2.5)
+    assert measure.crossing(times, [2.0, 0.0, 0.0, 2.0], 1.0, 0.0) == pytest.approx(0.5)
+
+
 def test_printed_figures_reads_name_value_lines():
     lines = ["Note: a deck line", "gain_db = 96.5", "  pm_deg = -61.9  ", "gain_db=1"]
     assert measure.printed_figures(lines) == {"gain_db": 96.5, "pm_deg": -61.9}

@@ -191,9 +191,13 @@ def test_slew_rate_must_be_positive(slew):
         model.step_waveform(values, np.array([10e-9]))
 
 
-def write_step(folder, sample=1.0, error=0.5e-3, tau=12e-9):
-    times = np.arange(0.1e-9, 1270e-9, 0.25e-9)
-    clock = np.interp(times, [819.5e-9, 820.5e-9], [1.8, 0.0])
+def write_step(folder, sample=1.0, error=0.5e-3, tau=12e-9, clock_edges=(820e-9, 1270e-9)):
+    times = np.arange(0.1e-9, 1275e-9, 0.25e-9)
+    points, level = [(0.0, 1.8)], 1.8
+    for edge in clock_edges:
+        points += [(edge - 0.5e-9, level), (edge + 0.5e-9, 1.8 - level)]
+        level = 1.8 - level
+    clock = np.interp(times, *zip(*points))
     vout = (sample + error) * (1 - np.exp(-np.clip(times - 820e-9, 0, None) / tau))
     rows = [" time vout clk vin"] + [f" {t:.12e} {v:.12e} {c:.12e} {sample:.12e}" for t, v, c in zip(times, vout, clock)]
     (folder / "step.dat").write_text("\n".join(rows) + "\n")
@@ -212,6 +216,13 @@ def test_transistor_step_needs_a_full_scale_sample(tmp_path, monkeypatch):
     write_step(tmp_path, sample=0.5)
     monkeypatch.setattr(model_bench, "simulate", lambda name, source, params=None: ({}, str(tmp_path)))
     with pytest.raises(MeasureError, match="not a 1 V step"):
+        model_bench.transistor_step(1.8)
+
+
+def test_transistor_step_needs_one_hold(tmp_path, monkeypatch):
+    write_step(tmp_path, clock_edges=(300e-9, 600e-9, 820e-9, 1270e-9))
+    monkeypatch.setattr(model_bench, "simulate", lambda name, source, params=None: ({}, str(tmp_path)))
+    with pytest.raises(MeasureError, match="step: expected one hold phase, found 2"):
         model_bench.transistor_step(1.8)
 
 

@@ -1,6 +1,7 @@
 import cmath
 import math
 
+import numpy as np
 import pytest
 
 from rousehold import post
@@ -20,7 +21,8 @@ def clock_level(t, falls, rises):
     return level
 
 
-def track_hold_record(samples, taus, errors, falls=(820, 1820, 2820), rises=(1320, 2320), stop=3320, reset_tau=None):
+def track_hold_record(samples, taus, errors, falls=(820, 1820, 2820), rises=(1320, 2320, 3320), stop=3325,
+                      reset_taus=None, track_offset=0.0):
     step = 0.1 * NS
     times = [index * step for index in range(int(stop * NS / step) + 1)]
     clock, vout, vin = [], [], []
@@ -36,10 +38,12 @@ def track_hold_record(samples, taus, errors, falls=(820, 1820, 2820), rises=(132
         if hold is not None:
             held = samples[hold] + errors[hold]
             vout.append(held * (1 - math.exp(-(t - falls[hold] * NS) / taus[hold])))
-        elif last is not None and reset_tau:
-            vout.append((samples[last] + errors[last]) * math.exp(-(t - rises[last] * NS) / reset_tau))
+        elif last is not None and reset_taus:
+            held = samples[last] + errors[last]
+            decay = math.exp(-(t - rises[last] * NS) / reset_taus[last])
+            vout.append(track_offset + (held - track_offset) * decay)
         else:
-            vout.append(0.0)
+            vout.append(track_offset)
         current = samples[0]
         for index, fall in enumerate(falls[1:], start=1):
             if t >= (fall - 200) * NS:
@@ -59,26 +63,60 @@ def test_track_hold_picks_slowest_step_and_largest_error(tmp_path, taus):
     assert figures["held_error_signed_mv"] == pytest.approx(-1.5, abs=0.01)
 
 
-def test_track_reset_after_full_scale_holds(tmp_path):
-    write(tmp_path / "track_hold.dat", track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, (0.0, -2e-3, 0.0),
-                                                        reset_tau=20 * NS))
+@pytest.mark.parametrize("sign", [1, -1])
+def test_held_error_of_the_small_sample(tmp_path, sign):
+    errors = (0.3e-3, -0.6e-3, sign * 1.2e-3)
+    write(tmp_path / "track_hold.dat", track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, errors))
     figures = post.track_hold(str(tmp_path), VDD)
-    # 1.002 V left after the -1 V hold, decaying for 100 ns with 20 ns
-    assert figures["track_reset_mv"] == pytest.approx(1002 * math.exp(-5), rel=0.01)
+    assert figures["held_error_mv"] == pytest.approx(1.2, abs=0.01)
+    assert figures["held_error_signed_mv"] == pytest.approx(sign * 1.2, abs=0.01)
+
+
+@pytest.mark.parametrize("reset_taus", [(20 * NS, 30 * NS), (30 * NS, 20 * NS)])
+def test_track_reset_takes_the_slower_memory(tmp_path, reset_taus):
+    record = track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, (0.0,) * 3, reset_taus=(*reset_taus, 5 * NS),
+                               track_offset=15e-3)
+    write(tmp_path / "track_hold.dat", record)
+    figures = post.track_hold(str(tmp_path), VDD)
+    # what each full-scale hold leaves against the track offset 100 ns into the next track phase
+    memories = [(1.0 - 15e-3) * math.exp(-100 * NS / reset_taus[0]), (-1.0 - 15e-3) * math.exp(-100 * NS / reset_taus[1])]
+    assert figures["track_reset_mv"] == pytest.approx(1e3 * max(abs(memory) for memory in memories), rel=0.01)
+
+
+def test_track_reset_leaves_out_the_track_offset(tmp_path):
+    record = track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, (0.0,) * 3, reset_taus=(5 * NS,) * 3,
+                               track_offset=15e-3)
+    write(tmp_path / "track_hold.dat", record)
+    assert post.track_hold(str(tmp_path), VDD)["track_reset_mv"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_track_reset_needs_a_track_phase_after_full_scale(tmp_path):
     record = track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, (0.0,) * 3)
     times = record["time"]
-    with pytest.raises(MeasureError, match="full-scale"):
-        post.track_reset(times, record["vout"], record["vin"], [(2820 * NS, 3320 * NS)])
+    with pytest.raises(MeasureError, match="no track phase"):
+        post.track_reset(times, record["vout"], record["vin"], [(1820 * NS, 2320 * NS), (2820 * NS, 3320 * NS)][1:])
+
+
+def test_track_reset_needs_a_long_track_phase(tmp_path):
+    record = track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, (0.0,) * 3)
+    with pytest.raises(MeasureError, match="too short"):
+        post.track_reset(record["time"], record["vout"], record["vin"], [(820 * NS, 1320 * NS), (1440 * NS, 1900 * NS)])
 
 
 def test_track_hold_rejects_missing_hold(tmp_path):
     record = track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, (0.0,) * 3,
-                               falls=(820, 1820), rises=(1320,), stop=2320)
+                               falls=(820, 1820), rises=(1320, 2320), stop=2325)
     write(tmp_path / "track_hold.dat", record)
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="three hold phases"):
+        post.track_hold(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("stop", [3318, 3290])
+def test_track_hold_rejects_a_record_cut_short(tmp_path, stop):
+    record = track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, (0.0,) * 3)
+    kept = int(stop * NS / (0.1 * NS)) + 1
+    write(tmp_path / "track_hold.dat", {name: values[:kept] for name, values in record.items()})
+    with pytest.raises(MeasureError, match="no clock rise"):
         post.track_hold(str(tmp_path), VDD)
 
 
@@ -86,6 +124,76 @@ def test_track_hold_rejects_garbled_record(tmp_path):
     (tmp_path / "track_hold.dat").write_text(" time vout clk vin\n 0 0 1.8\n")
     with pytest.raises(MeasureError):
         post.track_hold(str(tmp_path), VDD)
+
+
+def kick_record(sign=-1, depth=0.3, static=12e-3, change=0.4e-3, peak=0.02, residue=0.2e-3, tau=10 * NS,
+                stop=1330):
+    """+1 V held from 820 ns, a kick whose pulse crosses half height at 971.5 ns, the common mode and
+    difference recovering from it with tau."""
+    step = 0.1 * NS
+    times = [index * step for index in range(int(stop * NS / step) + 1)]
+    record = {"time": times, "vout": [], "vocm": [], "clk": [], "kick": [], "vcm": []}
+    for t in times:
+        since = t - 971.5 * NS
+        record["clk"].append(clock_level(t, [820 * NS], [1320 * NS]))
+        record["kick"].append(sign * float(np.interp(t / NS, (971, 972, 973, 974), (0, 1, 1, 0))))
+        record["vcm"].append(0.9)
+        if since < 0:
+            record["vocm"].append(0.9 + static)
+            record["vout"].append(1.0)
+        else:
+            decay = math.exp(-since / tau)
+            record["vocm"].append(0.9 + static + change * (1 - decay) + sign * depth * decay)
+            record["vout"].append(1.0 + residue * (1 - decay) + peak * decay)
+    return record
+
+
+@pytest.mark.parametrize("sign, static", [(1, 12e-3), (-1, -12e-3)])
+def test_cm_kick_of_known_record(tmp_path, sign, static):
+    write(tmp_path / "cm_kick.dat", kick_record(sign, static=static, peak=0.02 if sign < 0 else 0.08))
+    figures = post.cm_kick(str(tmp_path), VDD)
+    after = math.exp(-200 / 10)
+    assert figures["kick_depth_mv"] == pytest.approx(300, rel=0.01)
+    assert figures["kick_cm_mv"] == pytest.approx(1e3 * abs(static + 0.4e-3), abs=0.01)
+    assert figures["kick_cm_change_mv"] == pytest.approx(0.4, abs=0.01)
+    assert figures["cm_static_mv"] == pytest.approx(1e3 * static, abs=0.01)
+    assert figures["kick_diff_mv"] == pytest.approx(0.2, abs=0.01)
+    assert after < 1e-8
+    assert figures["kick_diff_peak_mv"] == pytest.approx(20 if sign < 0 else 80, rel=0.01)
+    # the difference returns within 1 mV of its level before the kick after tau ln(peak / 0.8 mV)
+    expected = 10 * math.log((0.02 if sign < 0 else 0.08) / 0.8e-3)
+    assert figures["kick_recover_ns"] == pytest.approx(expected, abs=0.2)
+
+
+def test_cm_kick_judges_200_ns_after_the_kick(tmp_path):
+    write(tmp_path / "cm_kick.dat", kick_record(tau=40 * NS))
+    figures = post.cm_kick(str(tmp_path), VDD)
+    decay = math.exp(-200 / 40)
+    assert figures["kick_cm_change_mv"] == pytest.approx(1e3 * abs(0.4e-3 * (1 - decay) - 0.3 * decay), rel=0.01)
+    assert figures["kick_diff_mv"] == pytest.approx(1e3 * (0.2e-3 * (1 - decay) + 0.02 * decay), rel=0.01)
+
+
+@pytest.mark.parametrize("sign, depth", [(-1, 0.2), (1, 0.2), (1, -0.3), (-1, -0.3)])
+def test_cm_kick_needs_a_deep_kick_its_own_way(tmp_path, sign, depth):
+    write(tmp_path / "cm_kick.dat", kick_record(sign, depth=sign * depth * sign))
+    with pytest.raises(MeasureError, match="moves the common mode"):
+        post.cm_kick(str(tmp_path), VDD)
+
+
+def test_cm_kick_needs_a_pulse(tmp_path):
+    record = kick_record()
+    record["kick"] = [0.0] * len(record["time"])
+    write(tmp_path / "cm_kick.dat", record)
+    with pytest.raises(MeasureError, match="no kick pulse"):
+        post.cm_kick(str(tmp_path), VDD)
+
+
+def test_cm_kick_needs_200_ns_of_hold_after_the_kick(tmp_path):
+    record = kick_record()
+    record["clk"] = [clock_level(t, [820 * NS], [1150 * NS]) for t in record["time"]]
+    write(tmp_path / "cm_kick.dat", record)
+    with pytest.raises(MeasureError, match="hold ends before"):
+        post.cm_kick(str(tmp_path), VDD)
 
 
 def test_worst_in_both_orders():
@@ -174,12 +282,6 @@ def test_hold_loop_rejects_sweeps_that_differ(tmp_path):
     loop = common_mode(35.0, 20e3, 90e6)
     write_complex(tmp_path / "hold_loop_cm_ti_1.dat", other, ti=[(loop(f) * 1.3 + 1) / 0.3 for f in other])
     with pytest.raises(MeasureError, match="differ"):
-        post.hold_loop(str(tmp_path), VDD)
-
-
-def test_hold_loop_rejects_track_state(tmp_path):
-    (tmp_path / "hold_loop_op_0.dat").write_text(" vdd state vout top_error\n 1.8 -1.8 0 0\n")
-    with pytest.raises(MeasureError):
         post.hold_loop(str(tmp_path), VDD)
 
 

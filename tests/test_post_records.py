@@ -41,13 +41,14 @@ CLOCKS = {
 
 
 def wake_record(taus, spurious, clocks=CLOCKS):
-    times = grid(2300)
+    times = grid(2305)
     record = {"time": times, "en": logic(times, False, (50,)), "ready": logic(times, False, (600,))}
     for case, (high, edges) in clocks.items():
         first = edges[-3] if len(edges) >= 3 else edges[0]
-        before = np.where(times >= 50 * NS, spurious[case], 0.0)
+        # the output before the first hold peaks at 300 ns, so the last sample is not the largest
+        before = np.where(times >= 50 * NS, spurious[case] * np.interp(times / NS, (50, 300.1, first - 5), (0.2, 1.0, 0.1)), 0.0)
         vout = np.where(times < first * NS, before, rise(times, first, taus[case]))
-        record[f"clk_{case}"] = logic(times, high, edges)
+        record[f"clk_{case}"] = logic(times, high, (*edges, 2300))
         record[f"vout_{case}"] = np.where(times >= 1200 * NS, rise(times, 1800, 5), vout)
     record["ready_prompt"] = logic(times, False, (610,))
     return record
@@ -134,8 +135,8 @@ def test_power_of_known_record(tmp_path):
 
 # offset
 
-def offset_record(offset_v, input_v=0.4e-3, clock_edges=(820,)):
-    times = grid(1320, 0.5)
+def offset_record(offset_v, input_v=0.4e-3, clock_edges=(820, 1320)):
+    times = grid(1325, 0.5)
     return {"time": times, "vout": rise(times, 820, 10, input_v + offset_v),
             "clk": logic(times, True, clock_edges), "vin": np.full(times.size, input_v)}
 
@@ -148,8 +149,8 @@ def test_offset_is_held_minus_sampled(tmp_path, offset_v):
 
 # long hold
 
-def long_hold_record(clock_edges=(820,)):
-    times = grid(5820, 0.5)
+def long_hold_record(clock_edges=(820, 5820)):
+    times = grid(5825, 0.5)
     since_ns = times / NS
 
     # the held value falls 0.4 mV by 5810 ns, the common mode dips 4 mV and ends 2.5 mV up
@@ -176,9 +177,11 @@ def without(record, name):
     ("power", power_record(stop_ns=12000)),
     ("power", power_record(clock_edges=(820, 1220, 1820, 2220, 2250, 2260))),
     ("power", without(power_record(), "isupply")),
-    ("offset", offset_record(1e-3, clock_edges=(820, 1000, 1100))),
+    ("offset", offset_record(1e-3, clock_edges=(820, 1000, 1100, 1320))),
+    ("offset", offset_record(1e-3, clock_edges=(820,))),
     ("offset", without(offset_record(1e-3), "vin")),
     ("long_hold", long_hold_record(clock_edges=(820, 3000))),
+    ("long_hold", long_hold_record(clock_edges=(820,))),
     ("long_hold", without(long_hold_record(), "vocm")),
 ])
 def test_fails_on_a_broken_record(tmp_path, bench, record):

@@ -110,6 +110,40 @@ def test_gate_short_of_the_diffusion_fails(tmp_path):
         stress.fingers(path)
 
 
+def add_to_block(path, diffusion, gate):
+    """Diffusion boxes and one 'input_pair A' gate added to the block cell of a written GDS."""
+    layout = db.Layout()
+    layout.read(path)
+    block = layout.cell("block")
+    for box in diffusion:
+        block.shapes(layout.layer(*stress.DIFF)).insert(db.DBox(*box))
+    shape = block.shapes(layout.layer(*stress.POLY)).insert(db.DPolygon([db.DPoint(x, y) for x, y in gate]))
+    shape.set_property(stress.GATE_PROPERTY, "input_pair A")
+    layout.write(path)
+
+
+def corners(left, bottom, right, top):
+    return [(left, bottom), (right, bottom), (right, top), (left, top)]
+
+
+@pytest.mark.parametrize("rotate", [False, True])
+@pytest.mark.parametrize("diffusion, gate, message", [
+    ([(0.0, 100.0, 2.0, 108.0)], corners(0.0, 99.87, 0.5, 108.13), "has no diffusion on one side"),
+    ([(0.0, 100.0, 2.0, 108.0)], corners(1.5, 99.87, 2.0, 108.13), "has no diffusion on one side"),
+    ([(0.0, 100.0, 2.0, 108.0), (2.0, 102.0, 4.0, 106.0)], corners(0.5, 99.87, 1.0, 108.13),
+     "sits on a diffusion that changes width along the channel"),
+    ([(0.0, 100.0, 2.0, 104.0), (0.0, 105.0, 2.0, 109.0)], corners(0.5, 99.87, 1.0, 109.13),
+     "crosses 2 diffusion shapes, not one"),
+    ([(0.0, 100.0, 2.0, 108.0)], [(0.5, 99.87), (1.3, 99.87), (1.3, 104.0), (1.0, 104.0), (1.0, 108.13), (0.5, 108.13)],
+     "has a channel that is not a rectangle"),
+])
+def test_malformed_channel_fails(tmp_path, rotate, diffusion, gate, message):
+    path = write(tmp_path / "pair.gds", islands() + others(), rotate)
+    add_to_block(path, diffusion, gate)
+    with pytest.raises(MeasureError, match=f"input_pair A gate at .* {message}"):
+        stress.fingers(path)
+
+
 @pytest.mark.parametrize("group", ["cmfb_pair", "source", "load"])
 def test_missing_group_fails(tmp_path, group):
     path = write(tmp_path / "pair.gds", islands() + others(leave_out=[group]))
@@ -135,6 +169,25 @@ def test_deck_of_a_pfet_group(tmp_path):
                  "let current_input_pair_a = -1*i(vd_input_pair_a)"]:
         assert line in lines
     assert sum(line.startswith("xsource_") for line in lines) == 2
+
+
+@pytest.mark.parametrize("case, model, polarity, vds, current", [
+    ("input_pair", "nfet", 1, "0.3", "6e-05"),
+    ("free", "nfet", 1, "0.3", "6e-05"),
+    ("cmfb_pair", "nfet", 1, "0.52", "4e-05"),
+    ("source", "pfet", -1, "-0.24", "-6e-05"),
+    ("load", "pfet", -1, "-1.06", "-4e-05"),
+])
+def test_deck_carries_the_bias_point_of_each_case(tmp_path, case, model, polarity, vds, current):
+    lines = stress.deck(stress.fingers(write(tmp_path / "pair.gds", islands() + others())), "header.spice").splitlines()
+    for side in "ab":
+        name = f"{case}_{side}"
+        assert f"vd_{name} d_{name} 0 {vds}" in lines
+        assert f"ib_{name} 0 g_{name} {current}" in lines
+        assert f".nodeset v(g_{name})={0.8 * polarity}" in lines
+        assert f"let current_{name} = {-polarity}*i(vd_{name})" in lines
+        devices = [line for line in lines if line.startswith(f"x{name}_")]
+        assert devices and all(f" sky130_fd_pr__{model}_01v8 w=" in line for line in devices)
 
 
 def test_missing_gds_fails(tmp_path):

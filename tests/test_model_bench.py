@@ -1,0 +1,215 @@
+import json
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from rousehold import measure, model, model_bench, post
+from rousehold.measure import MeasureError
+from records import write
+
+NS = 1e-9
+VDD = 1.8
+FREQUENCIES = [10 * 10 ** (index / 20) for index in range(181)]
+
+
+def two_pole(gain, pole1, pole2):
+    return lambda f: gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
+
+
+def common_mode(gain, right_pole, pole):
+    return lambda f: -gain / ((1 - 1j * f / right_pole) * (1 + 1j * f / pole))
+
+
+# the loop differs at each level, so a swap of levels moves a figure
+LOOPS = {"0": two_pole(4e4, 1e3, 30e6), "1": two_pole(1e4, 1e3, 20e6), "-1": two_pole(2e4, 1e3, 25e6)}
+GATES = {"0": (610.0, 615.0), "1": (880.0, 905.0), "-1": (700.0, 690.0)}
+FIGURES = {
+    "ota_step": {"slew_v_per_us": 35.0},
+    "ota_ac": {"gain_db": 92.5, "gain_swing_db": 80.1},
+    "phases": {"hold_delay_ns": 2.5},
+    "capacitor": {"cs_pf": 1.02},
+}
+NETLIST = (".subckt sample_hold xp xn botp botn\n"
+           "xcsn xn botn sky130_fd_pr__cap_mim_m3_1 w=20 l=20\n"
+           "xcsp xp botp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=21.6\n"
+           ".ends sample_hold\n")
+
+
+def write_complex(path, **vectors):
+    lines = [" frequency " + " ".join(f"{name} {name}" for name in vectors)]
+    for index, f in enumerate(FREQUENCIES):
+        values = [vector[index] for vector in vectors.values()]
+        lines.append(f" {f:.12e} " + " ".join(f"{v.real:.12e} {v.imag:.12e}" for v in values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_injections(folder, prefix, level, loop, ratio):
+    forward = [loop(f) * (1 + ratio) for f in FREQUENCIES]
+    write_complex(folder / f"{prefix}_tv_{level}.dat", tv=[t + ratio for t in forward])
+    write_complex(folder / f"{prefix}_ti_{level}.dat", ti=[(t + 1) / ratio for t in forward])
+
+
+def write_hold_loop(folder):
+    folder.mkdir()
+    for level, loop in LOOPS.items():
+        positive, negative = GATES[level]
+        (folder / f"hold_loop_op_{level}.dat").write_text(
+            f" vdd state vout top_error r_hold_p r_hold_n\n 1.8 1.8 {level} 0.002 {positive} {negative}\n")
+        write_injections(folder, "hold_loop", level, loop, 0.15)
+        write_injections(folder, "hold_loop_cm", level, common_mode(50.0, 20e3, 60e6), 0.3)
+
+
+def write_hold(folder, name, sample, output):
+    """One hold from 820 ns to the clock rise at 1270 ns, the output piecewise linear from the edge."""
+    folder.mkdir()
+
+    # samples stay off the whole nanoseconds, where the clock crosses vdd/2, because post tells a
+    # fall from a rise by the first sample after the crossing
+    times = np.arange(0.1, 1275, 0.25) * NS
+    clock = np.interp(times, np.array([0, 819.5, 820.5, 1269.5, 1270.5]) * NS, [VDD, VDD, 0.0, 0.0, VDD])
+    vout = np.interp(times, *zip(*[(t * NS, v) for t, v in output]))
+    write(folder / name, {"time": times, "vout": vout, "clk": clock, "vin": np.full(times.size, sample)})
+
+
+def write_offset(folder):
+    write_hold(folder, "offset.dat", 0.0, [(0, 0.0), (820, 0.0), (830, 0.8e-3)])
+
+
+def write_step(folder):
+    # the output crosses the lower band edge, 1.0005 V - 1 mV, at 920 ns: 100 ns after the edge
+    write_hold(folder, "step.dat", 1.0, [(0, 0.0), (820, 0.0), (916, 0.9955), (921, 1.0005)])
+
+
+@pytest.fixture
+def corner(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    return tmp_path
+
+
+def bench_runs(folder, monkeypatch, failing=None):
+    """Canned block and step runs in place of ngspice; the calls are kept by run name."""
+    write_hold_loop(folder / "hold_loop")
+    write_offset(folder / "offset")
+    write_step(folder / "step")
+    calls = {}
+
+    def simulate(name, source, params=None):
+        calls[name] = (source, params)
+        if name == failing:
+            raise MeasureError(f"{name}: ngspice failed (1): []")
+        return dict(FIGURES.get(name, {})), str(folder / name)
+
+    monkeypatch.setattr(model_bench, "simulate", simulate)
+    return calls
+
+
+def test_parameters_from_the_block_runs(corner, monkeypatch):
+    bench_runs(corner, monkeypatch)
+    values, blocks = model_bench.parameters(VDD)
+    final = [LOOPS["1"](f) for f in FREQUENCIES]
+    assert values.temperature_k == pytest.approx(358.15)
+    assert values.loop_frequency_hz == pytest.approx(FREQUENCIES, rel=1e-9)
+    assert values.loop_gain == pytest.approx(final, rel=1e-6)
+    assert values.loop_gain_zero == pytest.approx(abs(LOOPS["0"](FREQUENCIES[0])), rel=1e-6)
+    assert values.loop_gain_full_scale == pytest.approx(abs(LOOPS["1"](FREQUENCIES[0])), rel=1e-6)
+    assert values.hold_delay_s == pytest.approx(2.5e-9)
+    assert values.hold_gate_ohm == 905.0
+    assert values.slew_rate_v_per_s == pytest.approx(35e6)
+    assert values.sampling_capacitance_f == pytest.approx(1.02e-12)
+    assert values.offset_v == pytest.approx(0.8e-3, rel=1e-6)
+    assert values.amplifier_noise_v == 0.0
+    assert blocks["dc_gain_db"] == 92.5 and blocks["dc_gain_swing_db"] == 80.1
+    loop_figures = post.hold_loop(str(corner / "hold_loop"), VDD)
+    assert blocks["ugf_diff_mhz"] == loop_figures["ugf_diff_mhz"] and blocks["pm_diff_deg"] == loop_figures["pm_diff_deg"]
+
+
+def test_block_runs_take_the_cell_capacitor_and_hold_gate(corner, monkeypatch):
+    calls = bench_runs(corner, monkeypatch)
+    model_bench.parameters(VDD)
+    assert calls == {
+        "hold_loop": ("benches/hold_loop.sp", None),
+        "ota_step": ("benches/ota_step.sp", {"cf_w": 22.4, "cf_l": 21.6, "r_gate": 905.0}),
+        "ota_ac": ("benches/ota_ac.sp", None),
+        "phases": ("benches/phases.sp", None),
+        "capacitor": ("benches/model/capacitor.sp", {"cs_w": 22.4, "cs_l": 21.6}),
+        "offset": ("benches/offset.sp", None),
+    }
+
+
+@pytest.mark.parametrize("predicted_ns, bias_pct", [(110.0, 10.0), (90.0, -10.0)])
+def test_main_compares_model_and_transistor_settling(corner, monkeypatch, capsys, predicted_ns, bias_pct):
+    bench_runs(corner, monkeypatch)
+    prediction = model.Settling(delay_s=2.5e-9, slewing_s=30e-9, linear_s=(predicted_ns - 32.5) * NS,
+                                linear_start_v=0.2)
+    monkeypatch.setattr(model, "settling", lambda values: prediction)
+    assert model_bench.main() == 0
+
+    record = json.loads((corner / "model.json").read_text())
+    figures = record["figures"]
+    assert figures["settle_error_pct"] == pytest.approx(abs(bias_pct), rel=1e-9)
+    assert figures["settle_bias_pct"] == pytest.approx(bias_pct, rel=1e-9)
+    assert figures["t_settle_ns"] == pytest.approx(100.0, rel=1e-9)
+    assert figures["t_settle_model_ns"] == pytest.approx(predicted_ns, rel=1e-9)
+    assert figures["held_error_mv"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["offset_mv"] == pytest.approx(0.8, rel=1e-6)
+    assert figures["loop_gain_zero_db"] == pytest.approx(20 * math.log10(abs(LOOPS["0"](FREQUENCIES[0]))), abs=1e-6)
+    assert figures["loop_gain_full_scale_db"] == pytest.approx(20 * math.log10(abs(LOOPS["1"](FREQUENCIES[0]))), abs=1e-6)
+    assert record["vdd"] == VDD and record["step_record"] == str(corner / "step" / "step.dat")
+
+    printed = measure.printed_figures(capsys.readouterr().out.splitlines())
+    assert set(printed) == set(figures)
+    assert printed["settle_error_pct"] == pytest.approx(abs(bias_pct), rel=1e-5)
+    assert printed["settle_bias_pct"] == pytest.approx(bias_pct, rel=1e-5)
+    assert printed["r_hold_ohm"] == 905.0
+    assert printed["t_delay_ns"] == pytest.approx(2.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("failing", ["hold_loop", "phases", "offset", "step"])
+def test_main_fails_without_figures_when_a_run_fails(corner, monkeypatch, capsys, failing):
+    bench_runs(corner, monkeypatch, failing)
+    assert model_bench.main() != 0
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert f"model: {failing}: ngspice failed" in err
+    assert not (corner / "model.json").exists()
+
+
+def ngspice(log, returncode=0, calls=None):
+    def run(command, cwd, stdout, stderr):
+        if calls is not None:
+            calls.append((command, cwd))
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, returncode)
+    return run
+
+
+def test_simulate_returns_the_printed_figures(corner, monkeypatch):
+    calls = []
+    monkeypatch.setattr(subprocess, "run", ngspice("Note: no compatibility mode selected!\n"
+                                                   "slew_v_per_us = 35.5\novershoot_pct = 4\n", calls=calls))
+    figures, folder = model_bench.simulate("ota_step", "benches/ota_step.sp", {"r_gate": 905.0})
+    assert figures == {"slew_v_per_us": 35.5, "overshoot_pct": 4.0}
+    assert folder == str(corner / "ota_step")
+    deck = corner / "ota_step" / "run.sp"
+    assert calls == [(["ngspice", "-b", str(deck)], folder)]
+    assert ".param r_gate=905.0" in deck.read_text().splitlines()
+
+
+@pytest.mark.parametrize("log, returncode", [
+    ("Error: unknown subckt: xsh sample_hold\nslew_v_per_us = 35.5\n", 0),
+    ("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n", 0),
+    ("Error on line 12 or its substitute:\n", 0),
+    ("slew_v_per_us = 35.5\n", 1),
+])
+def test_simulate_fails_on_an_ngspice_error(corner, monkeypatch, log, returncode):
+    monkeypatch.setattr(subprocess, "run", ngspice(log, returncode))
+    with pytest.raises(MeasureError, match="ota_step: ngspice failed"):
+        model_bench.simulate("ota_step", "benches/ota_step.sp")
