@@ -234,8 +234,8 @@ Nothing was simulated. The numbering continues from the tables above.
        the hold_loop operating point.
        The whole measured T(s) is inverted, which also follows the slow
        tail of the Rz-Cc doublet.
-     - model_agreement (model bench), at most 4.5% at every corner on the
-       extracted ota
+     - model_agreement (model bench, every corner, extracted ota), at
+       most 4.5% (ss_hot) in the make test run of commit b8a2b68
    * - 20
      - The CMFB bridge capacitors had their top plate on the outputs, while
        the layout puts it on mid and LVS compares MIM plates.
@@ -327,7 +327,8 @@ and the chopper are taken up when those modes are built.
      - serious
      - Known-answer tests in both orders where a worst is picked, and
        missing or garbled records that must fail with the module's own
-       error.
+       error. Entry 41 lists the picks and guards that these tests still
+       could not fail for.
      - tests/test_post_records.py, tests/test_model.py,
        tests/test_post.py, tests/test_measure.py
    * - 27
@@ -379,8 +380,8 @@ extracted the drawn cell with each finger's sa and sb added, and ran
 mutations of the measurement code against its tests. The changed plan for the
 layout was then read by one more reviewer, who ran the extraction, the LVS
 match and the planted faults on an annotated netlist in a scratch copy. The
-layout findings are below. The findings on the common-mode rows, the track
-memory and the tests are taken up with those rows.
+layout findings are in the first table, and the findings on the common-mode
+rows, the track memory, the tests and the documents in the second.
 
 .. list-table::
    :header-rows: 1
@@ -453,3 +454,112 @@ memory and the tests are taken up with those rows.
        6.25/0.5, with each side's total width unchanged. The dummies sit on
        the common source (tail, the CMFB tail and vdd), not on dp.
      - DRC and LVS of signoff/ota.toml, tests/test_layout.py
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - The common-mode gain margin was judged at the nominal hold level
+       only, but the tail's headroom sets ``|T(0)|``, and the hold-phase input
+       level sets the headroom. With range_end = 1 the margin fell from
+       30.0 to 23.3 dB at ss_hot_lowrc.
+     - serious
+     - frozen_hold.inc takes range_end as driver.inc does, and the row is
+       judged at range_end -1, 0 and 1. The least figure is 22.3 dB
+       (ss_hot_lowrc, range_end = 1).
+     - cm_gain_margin (hold_loop, extracted ota, every corner, three range
+       settings)
+   * - 37
+     - cm_kick_cm read ``|vocm - vcm|``, and at ss_cold nearly all of it was
+       there before the kick, so a regression that moved the common mode
+       several mV would pass. Only a downward kick was benched. Reversed,
+       the pulse gave 85 mV of differential excursion at ss_cold and lifted
+       outp above vdd. The pulse was 2.5 pC, not the 2 pC stated.
+     - serious
+     - A row on the common-mode change from just before the kick to 200 ns
+       after it (at most 1 mV), the static offset printed, and the kick's
+       sign a parameter with a depth check that follows it. Every kick row
+       is judged at both signs.
+     - cm_kick_diff, cm_kick_cm and cm_kick_change at kick_sign -1 and +1,
+       every corner; tests/test_post.py (cm_kick)
+   * - 38
+     - The datasheet and design notes put the 11 to 15 mV static
+       common-mode offset down to the loop gain, and said that T is
+       negative because the positive loop is stronger than the CMFB loop,
+       which inverts the physics. Track, with no positive loop, already
+       shows most of the offset.
+     - minor
+     - Both documents corrected: T is negative because the inner loop's own
+       gain exceeds one, and ``|T(0)|`` is how much stronger the CMFB path is.
+       The offset is the CMFB pair off balance at rest. It is printed, and
+       the pair was not balanced further, because a larger source ratio
+       cost 8 deg of pm_cm at ff_hot.
+     - cm_static_mv of cm_kick; cm_kick_cm
+   * - 39
+     - track_reset read the output difference against zero, so with
+       mismatch it held the OTA's track-phase offset too, and the five
+       ss_cold seeds read 10.3 to 21.6 mV, one over the row's 20 mV, while
+       the row was judged nominal only.
+     - minor
+     - The row reads the difference 100 ns into track less the difference
+       at the end of the track phase, nominal at every corner and on the
+       five seeds of settle_mismatch at ss_cold (9.6 to 13.8 mV).
+     - track_reset and track_reset_mismatch (track_hold)
+   * - 40
+     - The code behind model_agreement had no test. Scaled by 50 instead of
+       100, without r_gate in the step settings, with a hold delay of zero,
+       T(s) at 0 V, the two loop gains swapped, the offset 1000 times small
+       or the ngspice error check removed, it passed every test.
+     - serious
+     - A test of model_bench.parameters, main and simulate on canned runs
+       and records that checks every model parameter, the settings handed
+       to ota_step and the capacitor run, settle_error_pct for a known
+       pair, and the error check. Each of the seven slips was tried on a
+       copy and fails it.
+     - tests/test_model_bench.py
+   * - 41
+     - Worst-picks and guards whose tests could not fail: track_reset taking
+       the best hold, wake_spurious taking the last sample, held_error
+       ignoring the third hold, cm_kick judged 5 ns after the kick, the
+       hold_loop state and level checks, the band of steady(), the hold
+       length of sampled_hold, the one-hold check of the transistor step,
+       crossing(rising=True) taking a fall, the channel checks and bias
+       points of the stress bench. A track_hold record cut 35 ns short
+       still gave a figure.
+     - serious
+     - Unequal values in both orders and a third hold that is the worst;
+       for each guard a broken record, with its message matched. Every
+       bench ends each hold with a clock rise, and a hold without one fails
+       the run. Each slip was tried on a copy and fails a test.
+     - tests/test_post.py, tests/test_post_records.py,
+       tests/test_post_guards.py, tests/test_measure.py,
+       tests/test_stress.py, tests/test_model.py,
+       tests/test_characterise.py
+   * - 42
+     - This table claimed model_agreement at most 4.5% at every corner and
+       known-answer tests in both orders for every worst-pick, and the
+       datasheet gave figures from an older run than the one it named.
+     - minor
+     - Each figure names the run that made it. Entries 19 and 26 corrected.
+     - this table, doc/datasheet.md
+   * - 43
+     - Replacing the absolute kick row by a change row would ease a bound,
+       since a static offset and a change of 20 mV each would let the
+       common mode reach 40 mV from vcm after a kick.
+     - moderate
+     - cm_kick_cm stays at 20 mV, and the change row is added at 1 mV.
+     - cm_kick_cm and cm_kick_change
+   * - 44
+     - range_end copied into frozen_hold.inc without its hold level moves
+       the top plates by 30 mV instead of 80, because the bench computed
+       the hold level from vdd/2 and held the inputs at vdd/2.
+     - minor
+     - The top plates are held at vcmi_level + 0.9 - vin_cm, and the
+       inputs at vin_cm.
+     - cm_gain_margin at the range ends

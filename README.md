@@ -39,9 +39,9 @@ Figures from a run of `make test` (a whole `signoff run` of every configuration 
 | settling at the slow corners (stretch) | at most 120 ns | 83.6 ns | ss_cold | met, extracted ota |
 | sampled noise, estimate from .noise (stretch) | at most 300 uV | 208.6 uV | ff_hot | met, extracted ota |
 
-The project's own rows are met as well. The driver's offset without mismatch, with the stress of every finger in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and the input pair's own stress figure is below 1e-10 mV (stress_offset). The output difference left 100 ns into track after a full-scale hold is 11.3 mV at ss_cold (track_reset, at most 20 mV). The common-mode loop in hold keeps 29.5 dB of low-frequency gain margin at ss_hot_lowrc (cm_gain_margin, at least 20 dB). A common-mode kick that steers the CMFB pair fully moves the held difference by 0.006 mV at ss_hot_lowrc and leaves the common mode 15.1 mV from vcm at ss_cold after 200 ns (cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV). Settling over five mismatch seeds at ss_cold is 87.5 ns at worst, the held value at the ends of the input common-mode and vcmi ranges is within 0.54 mV, the open-loop gain at +/-1 V output is 76.6 dB against 70, and the least first-stage Vds - Vdsat in hold is 69.9 mV against 50 (schematic sub-blocks). No hold starts before a valid clk fall, common-mode drift and droop over a 5 us hold are met, and so are phase-generator non-overlap and ordering. The four planted circuit and layout faults of this configuration are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, the annotated extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
+The project's own rows are met as well. The driver's offset without mismatch, with the stress of every finger in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and the input pair's own stress figure is below 1e-10 mV (stress_offset). The memory of a full-scale hold 100 ns into track, the output difference there less the difference at the end of a long track, is 11.3 mV at ss_cold, and 9.6 to 13.8 mV over five mismatch seeds there (track_reset and track_reset_mismatch, at most 20 mV). The common-mode loop in hold keeps 22.3 dB of low-frequency gain margin at its weakest point, ss_hot_lowrc with the input common mode at the top of its range and vcmi at the bottom (cm_gain_margin, at least 20 dB, judged nominal and at both range ends). A common-mode kick of either sign that steers the CMFB pair fully moves the held difference by 0.006 mV at ss_hot_lowrc, leaves the common mode 15.1 mV from vcm at ss_cold after 200 ns, of which 15.05 mV stood there before the kick, and moves it by at most 0.057 mV across the kick (cm_kick_diff, cm_kick_cm and cm_kick_change, at most 1, 20 and 1 mV). Settling over five mismatch seeds at ss_cold is 87.5 ns at worst, the held value at the ends of the input common-mode and vcmi ranges is within 0.54 mV, the open-loop gain at +/-1 V output is 76.6 dB against 70, and the least first-stage Vds - Vdsat in hold is 69.9 mV against 50 (schematic sub-blocks). No hold starts before a valid clk fall, common-mode drift and droop over a 5 us hold are met, and so are phase-generator non-overlap and ordering. The four planted circuit and layout faults of this configuration are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, the annotated extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
 
-Every figure above comes from one run, `make test` on commit 5726069, which ended `SIGNOFF PASS` for both configurations. The release run, `signoff run signoff/rousehold.toml --release`, was last made on commit 6e0085d, before the review repairs, and has not been repeated since.
+The figures above come from `make test` on commit 5726069, and the track-memory, gain-margin and kick figures from `make test` on commit b8a2b68, which has the same circuit and drawing and gave the same figure for every row above that both runs judged. Both ended `SIGNOFF PASS` for both configurations. The release run, `signoff run signoff/rousehold.toml --release`, was last made on commit 6e0085d, before the review repairs, and has not been repeated since.
 
 ## Use
 

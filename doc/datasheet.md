@@ -78,9 +78,9 @@ In track the input gates connect inp and inn to the bottom plates of the samplin
 | hold (after the non-overlap gap) | hold gates | outp - outn equals the sampled inp - inn |
 | power-down (en low) | as in track; first-stage outputs and CMFB node pulled to vdd, outputs clamped to vcm, bias off | leakage only |
 
-The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 250 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA, so a hold 18 to 19 ns after ready settles 4.5 to 8.8 ns slower than a later one (see Timing). At the fast crossings at 1.62 V it settles in 56.3 ns against 51.4 ns (ff_hot_lowvdd) and 55.6 ns against 49.1 ns (ff_cold_lowvdd, `make crossings`, extracted ota).
+The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 251 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA, so a hold 18 to 19 ns after ready settles 4.5 to 8.8 ns slower than a later one (see Timing). At the fast crossings at 1.62 V it settles in 56.3 ns against 51.4 ns (ff_hot_lowvdd) and 55.6 ns against 49.1 ns (ff_cold_lowvdd, `make crossings`, extracted ota).
 
-In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). 100 ns into track the difference left is at most 12.6 mV at every corner (track_reset row, at most 20 mV). With mismatch the track-phase output also carries the OTA's own offset, which holds the outputs up to 7.6 mV apart after a long track, so the five mismatch seeds at ss_cold read 10.3 to 21.6 mV (track_hold). The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
+In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). The track_reset row judges the memory of a full-scale hold, that is the output difference 100 ns into track less the difference at the end of the 500 ns track phase, where the outputs show only the OTA's own track-phase offset. Without mismatch the memory is at most 11.3 mV (ss_cold), and over the five mismatch seeds of settle_mismatch at ss_cold it is 9.6 to 13.8 mV (track_reset and track_reset_mismatch rows, at most 20 mV, `make test` run of commit b8a2b68). Read against zero, as the row did before, the seeds gave 10.3 to 21.6 mV, because the track-phase offset holds the outputs up to 7.6 mV apart. The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
 
 ### Switch bodies
 
@@ -168,7 +168,7 @@ Rz is 7% under the value that puts the zero on p2 at tt, because it also sets th
 
 ## Performance
 
-Extracted figures are from the `make test` run of commit 5726069 (a whole `signoff run` of both configurations), with the ota simulated from its annotated extraction (capacitance only, each finger's sa and sb) and bias and sample_hold as schematics. Crossover, step from equalised outputs, current and power-down figures that no row holds come from block runs on the same tree (`signoff sim` of power, and the model bench of `make model`). Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0` on the same tree). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model` on the same tree). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
+Extracted figures are from the `make test` run of commit 5726069 (a whole `signoff run` of both configurations), with the ota simulated from its annotated extraction (capacitance only, each finger's sa and sb) and bias and sample_hold as schematics. The common-mode kick, range-end gain-margin and track-memory figures come from the `make test` run of commit b8a2b68, which has the same circuit and drawing and gave the same figure for every row of this table that both runs judged. Crossover, step from equalised outputs, current and power-down figures that no row holds come from block runs on the same tree (`signoff sim` of power, and the model bench of `make model`). Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0` on the same tree). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model` on the same tree). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -183,6 +183,7 @@ Extracted figures are from the `make test` run of commit 5726069 (a whole `signo
 | hold-loop phase margin, common mode (deg) | at least 45 | extracted | 71.6 | 83.4 | 77.8 | 62.4 | 60.9 |
 | | | schematic | 68.5 | 79.9 | 75.1 | 59.1 | 57.9 |
 | common-mode low-frequency gain margin (dB) | at least 20 | extracted | 33.6 | 34.1 | 32.9 | 29.5 | 31.8 |
+| the same at range_end -1 / +1 (dB) | at least 20 | extracted | 36.2 / 29.0 | 36.3 / 30.0 | 35.6 / 28.0 | 33.6 / 22.3 | 34.9 / 26.2 |
 | | | schematic | 35.1 | 35.7 | 34.2 | 30.3 | 32.9 |
 | 1 V step to 0.1% in the function bench (ns) | at most 200 | extracted | 56.0 | 83.6 | 78.4 | 49.2 | 34.9 |
 | | | schematic | 47.6 | 74.0 | 68.9 | 39.3 | 32.6 |
@@ -191,12 +192,15 @@ Extracted figures are from the `make test` run of commit 5726069 (a whole `signo
 | | | model | 54.5 | 80.0 | 74.9 | 48.7 | 34.8 |
 | model against transistors (%) | at most 15 | extracted | 2.7 | 4.3 | 4.5 | 1.1 | 0.1 |
 | | | schematic | 0.3 | 3.2 | 3.1 | 3.8 | 2.2 |
-| difference left 100 ns into track (mV) | at most 20 | extracted | 0.003 | 11.3 | 1.47 | 0.36 | 0.000005 |
+| memory of a full-scale hold 100 ns into track (mV) | at most 20 | extracted | 0.003 | 11.3 | 1.47 | 0.36 | 0.000005 |
+| the same over five mismatch seeds (mV) | at most 20 | extracted | | 9.6 to 13.8 | | | |
 | held-value error at 1 V (mV) | at most 2 | extracted | 0.53 | 0.31 | 0.30 | 0.35 | 0.51 |
 | | | schematic | 0.55 | 0.30 | 0.28 | 0.32 | 0.51 |
 | of which finite loop gain (uV) | | model | -9 | -19 | -62 | -157 | -26 |
-| held difference moved by a common-mode kick (mV) | at most 1 | extracted | 0.003 | 0.002 | 0.003 | 0.006 | 0.0006 |
-| output common mode from vcm after the kick (mV) | at most 20 | extracted | 11.6 | 15.1 | 9.7 | 10.6 | 9.4 |
+| held difference moved by a common-mode kick, down / up (mV) | at most 1 | extracted | 0.003 / 0.003 | 0.002 / 0.003 | 0.003 / 0.002 | 0.006 / 0.005 | 0.0006 / 0.0006 |
+| output common mode from vcm after the kick, down / up (mV) | at most 20 | extracted | 11.6 / 11.6 | 15.1 / 15.1 | 9.7 / 9.7 | 10.6 / 10.6 | 9.4 / 9.4 |
+| output common-mode change across the kick, down / up (mV) | at most 1 | extracted | 0.041 / 0.035 | 0.049 / 0.019 | 0.057 / 0.049 | 0.012 / 0.010 | 0.015 / 0.013 |
+| output common mode from vcm before the kick (mV) | | extracted | 11.55 | 15.05 | 9.61 | 10.60 | 9.39 |
 | sampled noise, differential (uVrms) | at most 300 (stretch) | extracted, estimate | 181 | 152 | 191 | 206 | 209 |
 | | | model | 183 | 155 | 194 | 210 | 211 |
 | SNDR of a 1 V peak sine (dB) | | model | 71.8 | 73.2 | 71.3 | 70.5 | 70.5 |
@@ -227,16 +231,29 @@ The plot shows the differential loop gain of the whole driver frozen in hold at 
 
 The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within about 1 mV of their hold level against the junction leakage at 85 C (ss_hot). The post rejects a run whose top plates sit more than 10 mV off.
 
-The common-mode loop has two loops inside it. The CMFB loop returns the output common mode to vcm through the averager, the CMFB pair and the first-stage PMOS sources. In hold the output common mode also reaches the OTA inputs through the sampling capacitors, and a falling output common mode lowers the tail node and squeezes the tail. That cuts the first-stage current, raises o1 and lowers the outputs further, a positive loop whose gain the design review put near 1,800, and whose latched state has the outputs low and the pair off. The ota brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, which the top cell joins, and hold_loop breaks the loop between them with voltage and current injection, as it breaks the differential loop. The return ratio T at low frequency is real and negative, because the positive inner loop is stronger than the CMFB loop on its own. Such a loop is stable only while |T| stays above one where T is real and negative, so the post prints that low-frequency gain margin, 20 log |T|, and the cm_gain_margin row holds it at 20 dB or more. The phase margin is read at the unity crossing as the distance of the phase, unwrapped from -180 deg at low frequency, from -180 deg.
+The common-mode loop has two loops inside it. The CMFB loop returns the output common mode to vcm through the averager, the CMFB pair and the first-stage PMOS sources. In hold the output common mode also reaches the OTA inputs through the sampling capacitors, and a falling output common mode lowers the tail node and squeezes the tail. That cuts the first-stage current, raises o1 and lowers the outputs further, a positive loop whose gain the design review put near 1,800, and whose latched state has the outputs low and the pair off. The ota brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, which the top cell joins, and hold_loop breaks the loop between them with voltage and current injection, as it breaks the differential loop. The return ratio T at low frequency is real and negative, because the inner loop's own gain exceeds one. Its size, |T(0)|, is how much stronger the CMFB path is than the positive path into o1, and the second stage cancels out of that ratio. The tail's headroom sets the positive path, so |T(0)| falls as the hold-phase input level falls, that is towards range_end = +1 (input common mode 50 mV up, vcmi 30 mV down, top plates 80 mV lower in hold). Such a loop is stable only while |T| stays above one where T is real and negative, so the post prints that low-frequency gain margin, 20 log |T|, and the cm_gain_margin row holds it at 20 dB or more. The phase margin is read at the unity crossing as the distance of the phase, unwrapped from -180 deg at low frequency, from -180 deg.
 
 | Figure | Limit | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|
 | common-mode T at low frequency | | -47.9 | -50.8 | -44.1 | -29.8 | -38.7 |
 | low-frequency gain margin (dB) | at least 20 | 33.6 | 34.1 | 32.9 | 29.5 | 31.8 |
+| T at low frequency, range_end -1 / +1 | | -64.3 / -28.3 | -65.4 / -31.5 | -60.5 / -25.2 | -47.9 / -13.0 | -55.7 / -20.4 |
+| gain margin, range_end -1 / +1 (dB) | at least 20 | 36.2 / 29.0 | 36.3 / 30.0 | 35.6 / 28.0 | 33.6 / 22.3 | 34.9 / 26.2 |
+| phase margin, range_end -1 / +1 (deg) | at least 45 | 72.1 / 70.4 | 83.9 / 82.3 | 78.4 / 76.3 | 63.5 / 59.6 | 61.5 / 59.4 |
 | phase margin at the unity crossing (deg) | at least 45 | 71.6 | 83.4 | 77.8 | 62.4 | 60.9 |
 | unity crossing (MHz) | | 26.6 | 19.3 | 21.3 | 32.6 | 33.7 |
 
-The figures are the worst of the three hold points, from the extracted ota (hold_loop, `make test` run of commit 5726069). In hold the output common mode sits 9.4 to 15.1 mV from vcm (cm_kick), because the CMFB pair stands off balance at rest (see Limitations). The cm_kick bench pulls 2 pC out of each output 150 ns into a +1 V hold, which drops the output common mode by 297 to 331 mV and steers the CMFB pair fully (in a probed copy of the bench at tt on the schematic, with the earlier sources of 1.5 times the diode, its sense side fell from 46 to 0.3 uA of the 80 uA tail). 200 ns later the held difference has moved by at most 0.006 mV and the common mode is within 15.1 mV of vcm (rows cm_kick_diff and cm_kick_cm, at most 1 mV and 20 mV).
+The figures are the worst of the three hold points, from the extracted ota (hold_loop, `make test` run of commit 5726069 for the nominal level, and of commit b8a2b68 at the range ends, where the nominal figures read the same). The cm_gain_margin row is judged at all three range settings, and its least figure is 22.3 dB, at ss_hot_lowrc with range_end = +1.
+
+In hold the output common mode sits 9.4 to 15.1 mV from vcm before any kick (cm_static_mv of cm_kick). In track, just before the hold edge, the same records give 5.0 to 12.3 mV, with no positive loop closed, so the offset is the CMFB pair standing off balance at rest (see Limitations) and not a shortfall of loop gain. The cm_kick bench drives 1 mA into or out of each output for 2 ns with 0.5 ns edges (2.5 pC a side) 150 ns into a +1 V hold. Pulled down, the output common mode falls by 297 to 331 mV, and pushed up it rises by 307 to 351 mV, which in either direction steers the CMFB pair fully (in a probed copy of the bench at tt on the schematic, with the earlier sources of 1.5 times the diode, the downward kick took its sense side from 46 to 0.3 uA of the 80 uA tail). The upward kick is the harsher one, because the loop can pull the outputs down only through the fixed second-stage sinks, and an output lifted above vdd runs its second-stage PMOS in reverse, which turns common mode into differential. It moves the held difference by up to 95 mV at ss_cold (18 mV downward), and the difference comes back within 1 mV of its level before the kick after 61 ns (28 ns downward).
+
+| Kick figure, down / up | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
+|---|---|---|---|---|---|
+| common-mode excursion (mV) | 323 / 351 | 323 / 349 | 331 / 338 | 297 / 307 | 311 / 340 |
+| largest differential excursion (mV) | 3.4 / 47.3 | 17.6 / 95.3 | 35.7 / 87.9 | 49.1 / 84.6 | 6.1 / 24.6 |
+| back within 1 mV (ns) | 22.6 / 42.2 | 28.4 / 60.7 | 40.3 / 51.7 | 34.2 / 31.4 | 22.4 / 28.7 |
+
+The figures are from cm_kick in the `make test` run of commit b8a2b68, extracted ota. 200 ns after a kick of either sign the held difference has moved by at most 0.006 mV, the common mode is within 15.1 mV of vcm, and it has moved by at most 0.057 mV from where it stood just before the kick (rows cm_kick_diff, cm_kick_cm and cm_kick_change, at most 1, 20 and 1 mV).
 
 ## Settling model
 
@@ -344,9 +361,9 @@ Every bench is a plain ngspice deck in benches/, run by `signoff` at the five co
 | ota_op | OTA built from its sub-blocks on the schematic, so that device probes exist | stack_margin_mv and each group's margin in hold and track, p2_mhz, z_mhz |
 | ota_step | OTA in a capacitive feedback configuration, 1 V step, with the feedback capacitor and hold-gate resistance as parameters | t_settle_ns, slew_v_per_us (no row; the model runs it with the cell's capacitor and hold_loop's gate resistance) |
 | phases | sample_hold alone with a stand-in for the OTA output | gap_ns, spurious_holds, hold_delay_ns, tie delays, junction voltages |
-| hold_loop | whole driver frozen in hold at 0 and +/-1 V, differential loop broken at the OTA inputs, common-mode loop broken between cmfb_out and cmfb_in | pm_diff_deg, pm_cm_deg, gm_cm_low_db, r_hold_ohm |
-| track_hold | whole driver, samples of +1 V, -1 V and 0.25 V, the input reversed during each hold; also at the ends of the input and vcmi ranges | t_settle_ns, held_error_mv, track_reset_mv |
-| cm_kick | whole driver, 2 pC pulled out of each output 150 ns into a +1 V hold | kick_diff_mv, kick_cm_mv, kick_depth_mv |
+| hold_loop | whole driver frozen in hold at 0 and +/-1 V, differential loop broken at the OTA inputs, common-mode loop broken between cmfb_out and cmfb_in; also at the ends of the input and vcmi ranges | pm_diff_deg, pm_cm_deg, gm_cm_low_db, r_hold_ohm |
+| track_hold | whole driver, samples of +1 V, -1 V and 0.25 V, the input reversed during each hold; also at the ends of the input and vcmi ranges, and over five mismatch seeds at ss_cold | t_settle_ns, held_error_mv, track_reset_mv |
+| cm_kick | whole driver, 2.5 pC driven into or out of each output (kick_sign +1 or -1) 150 ns into a +1 V hold | kick_diff_mv, kick_cm_mv, kick_cm_change_mv, cm_static_mv, kick_depth_mv, kick_diff_peak_mv, kick_recover_ns |
 | wake | whole driver from power-down, four cases of en, clk and ready | t_wake_ns, spurious_hold_mv, first_hold_settle_ns, later_hold_settle_ns |
 | power | an operating point with en low, then one clock period awake and 10 us asleep with a full-scale input, gear integration | i_active_ma, i_pd_ua, i_pd_op_ua, i_vcm_sink_ua |
 | offset | zero input, held output, 40 mismatch seeds | offset_mv |
@@ -379,6 +396,6 @@ Five planted faults check that the sign-off catches a designer's slips. Each is 
 - The open-loop gain at +/-1 V is 76.6 dB at ss_hot_lowrc against a design target of 78 dB (the limit is 70 dB).
 - The input-referred offset is -7.1 to +6.2 mV at 3 sigma, over the 5 mV design target (the limit is 12 mV). Forty seeds leave the 3-sigma figure uncertain by about a fifth, and a change of the device list alone moves it by as much (see the design notes).
 - The extraction exceeds its design targets on o1 and the outputs (see Layout).
-- In hold the output common mode sits 9.4 to 15.1 mV from vcm (cm_kick). The CMFB pair stands off balance at rest, because its diode-connected side sits at a larger Vsd than the sources that it mirrors into. Sources of 1.6 times the diode's width take up most of it, and a larger ratio costs common-mode margin at ff_hot (see the design notes).
+- In hold the output common mode sits 9.4 to 15.1 mV from vcm (cm_static_mv of cm_kick, `make test` run of commit b8a2b68). It is not a shortfall of loop gain, since track, where no positive loop is closed, already shows 5.0 to 12.3 mV. The CMFB pair stands off balance at rest, probably because its diode-connected side sits at a larger Vsd than the sources that it mirrors into. Sources of 1.6 times the diode's width take up most of it, and a larger ratio costs common-mode margin at ff_hot (see the design notes). It was not balanced further.
 - The model describes a step from equalised outputs. It has no track-phase acquisition, no charge injection and no mismatch, and its noise is the .noise estimate plus kT/C.
-- Crossings beyond the five corners are recorded in doc/crossings.md. At ss_cold_lowrc the hold-loop bench's operating point at the 0 V hold level falls into the latched state of the common-mode loop that the frozen hold closes at DC, so that crossing has no hold-loop figure at 0 V. Its +/-1 V points and its transient benches are normal.
+- Crossings beyond the five corners are recorded in doc/crossings.md. At ss_cold_lowrc the hold-loop bench's operating point at the 0 V hold level falls into the latched state of the common-mode loop that the frozen hold closes at DC, so that crossing has no hold-loop figure at 0 V. The same happened at ff_cold_lowvdd with range_end = +1. The +/-1 V points of both and the transient benches at both crossings are normal. Over the other crossings and range settings the common-mode gain margin is at least 24.6 dB (tt_hot_lowvdd_lowrc, range_end = +1).

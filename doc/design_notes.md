@@ -78,7 +78,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Hold state lost at ss_cold.** After the second-stage and vcmi changes, the hold_loop operating point came out in track at +/-1 V at ss_cold, with arm at 0.66 V against its 100 kOhm pull-up. A 10 kOhm pull-up was enough on the schematic but not with the extracted ota. The latch is now pulled on both sides through 10 kOhm (arm up, arm_b down), which carries no current once the latch agrees.
 
-**Common-mode loop through the sampling capacitors.** In hold the output common mode reaches the OTA inputs through the sampling capacitors. A falling output common mode lowers the tail node and squeezes the tail, which cuts the first-stage current, raises o1 and lowers the outputs further. This positive loop, of gain near 1,800, is the latched state (outputs low, pair off) met in the open-loop benches. An earlier note put the loop down to a bench artefact. The artefact was the 1 TOhm hold level (next note), which starved the pair and inflated K, but the loop itself is real. No reading at the CMFB pair's inputs can show its sign, because the pair's output follows the common mode of its two inputs by about 3.4%, as much as the differential error when the net loop gain is near 40. The ota now brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, joined in the top cell, and hold_loop breaks the loop there with voltage and current injection. The return ratio at low frequency is real and negative, -33 at ss_hot_lowrc to -57 at ss_cold (hold_loop, schematic), so the loop is stable only while |T| stays above one there. That low-frequency gain margin is 30 to 35 dB, and the cm_gain_margin row holds it at 20 dB or more. The net loop gain of 33 to 57 also leaves the output common mode 14 to 17 mV above vcm in hold (cm_kick, schematic).
+**Common-mode loop through the sampling capacitors.** In hold the output common mode reaches the OTA inputs through the sampling capacitors. A falling output common mode lowers the tail node and squeezes the tail, which cuts the first-stage current, raises o1 and lowers the outputs further. This positive loop, of gain near 1,800, is the latched state (outputs low, pair off) met in the open-loop benches. An earlier note put the loop down to a bench artefact. The artefact was the 1 TOhm hold level (next note), which starved the pair and inflated K, but the loop itself is real. No reading at the CMFB pair's inputs can show its sign, because the pair's output follows the common mode of its two inputs by about 3.4%, as much as the differential error when the net loop gain is near 40. The ota now brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, joined in the top cell, and hold_loop breaks the loop there with voltage and current injection. The return ratio at low frequency is real and negative, -33 at ss_hot_lowrc to -57 at ss_cold (hold_loop, schematic), because the inner loop's own gain exceeds one. |T(0)| is how much stronger the CMFB path is than the positive path into o1, and the loop is stable only while |T| stays above one there. That low-frequency gain margin was 30 to 35 dB at the nominal hold level, and the cm_gain_margin row holds it at 20 dB or more. An earlier version of this note put the 14 to 17 mV by which the output common mode sits above vcm in hold down to the net loop gain. Track, where the positive loop is open, already shows most of it, and the cause is the CMFB pair standing off balance at rest (see the note on the output common mode moved by the finger width).
 
 **Top plates pulled off their hold level in the frozen-hold benches.** hold_loop and noise hold the floating top plates at their hold level through 1 TOhm from the shifted outputs. The plates' switch junctions leak about 1 pA at 85 C, and 1 TOhm turned that into a 0.4 V drop: at ss_hot the top plates sat at 0.64 V instead of 1.04 V, and the output common mode at 0.82 V. The differential loop gain read 12 dB low (crossover 13 to 16 MHz instead of 38 to 58 MHz) and the common-mode reference gain 2.4. The path is now 1 GOhm (1 mV drop, open above about 200 Hz), and both benches write the top plates' distance from the DC path's level, which the post rejects beyond 10 mV. Found while the model's transistor step at ss_hot settled like a 45 MHz loop, not a 13 MHz one.
 
@@ -98,5 +98,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A cross-check that voided the loop rows.** hold_loop also printed pm_cm_closed_deg, a common-mode margin estimated from the output common mode's response, which reads low because it takes the averager as flat. When that estimate could not be formed (a trial with Cc drawn at 2 pF a side while the planted faults were chosen), the post failed as a whole and pm_diff went unmeasured. The estimate is gone, and the bench writes only the averager midpoint's response.
 
+
+**Common-mode gain margin judged at its best point.** cm_gain_margin was judged at the nominal hold level only, but the tail's headroom sets the positive path and so |T(0)|, and the hold-phase input level sets the tail's headroom. frozen_hold.inc had no range ends. It now takes range_end as driver.inc does, with the held inputs at vin_cm and the top plates at vcmi_level + 0.9 - vin_cm, because copying the parameter block alone moves the hold level by 30 mV instead of 80. At range_end = +1 the margin falls from 29.5 to 22.3 dB at ss_hot_lowrc and from 31.8 to 26.2 dB at ff_hot, and range_end = -1 raises it (hold_loop, `make test` run of commit b8a2b68, extracted ota). The row is judged at all three settings.
+
+**Kick rows that read the static offset, and a kick of one sign.** cm_kick_cm reads |vocm - vcm| 200 ns after the kick, and at ss_cold 15.05 of its 15.10 mV were there before the kick, so a regression that left the common mode several mV further off would have passed. Only a downward kick was benched, while an upward one is harsher: the outputs can be pulled down only through the fixed second-stage sinks, and outp lifted above vdd runs its second-stage PMOS in reverse. cm_kick_cm stays as it was, a row on the change from just before the kick to 200 ns after it (at most 1 mV) sits beside it, the static offset is printed, and kick_sign sets the sign, with every kick row judged at both. The upward kick gives up to 95 mV of differential excursion at ss_cold against 18 mV downward, and 61 ns against 28 ns to come back within 1 mV. 200 ns after it every row is met (cm_kick, `make test` run of commit b8a2b68, extracted ota). The bench's pulse is 2.5 pC, not the 2 pC that its comment and the datasheet gave.
+
+**Track memory read with the track-phase offset.** track_reset read the output difference 100 ns into track against zero, so with mismatch it also held the OTA's own track-phase offset, and one of the five ss_cold seeds of settle_mismatch read 21.6 mV against the row's 20. The row now takes the difference at the end of the 500 ns track phase away, and is judged on those five seeds as well as nominal: 9.6 to 13.8 mV on the seeds and 11.3 mV nominal at ss_cold (track_hold, `make test` run of commit b8a2b68, extracted ota).
+
+**A record cut short still gave a figure.** hold_windows took the record's end as the end of a hold with no clock rise after it, so a track_hold record cut short by up to about 35 ns still gave every figure. Every bench now ends each hold with a clock rise inside the record, and a hold without one fails the run.
 
 **Frozen hold latched at ss_cold_lowrc, not mended.** In `make crossings` on commit 5726069 the hold_loop operating point at the 0 V hold level came out with both outputs near 0 V, the top plates at 0.13 V and the tail node at 0 V, and the post refused the run. The frozen-hold bench ties the top plates to the shifted outputs through 1 GOhm, which closes the positive common-mode loop at DC, and gmin stepping reached its latched solution. Nodesets on the tail and the CMFB midpoint and a larger DC iteration limit left it there (scratch runs). The +/-1 V points of that run, and every transient bench at that crossing, are in the normal state. The crossing is listed in doc/crossings.md and the datasheet's limitations.
