@@ -107,4 +107,4 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A record cut short still gave a figure.** hold_windows took the record's end as the end of a hold with no clock rise after it, so a track_hold record cut short by up to about 35 ns still gave every figure. Every bench now ends each hold with a clock rise inside the record, and a hold without one fails the run.
 
-**Frozen hold latched at ss_cold_lowrc, not mended.** In `make crossings` on commit 5726069 the hold_loop operating point at the 0 V hold level came out with both outputs near 0 V, the top plates at 0.13 V and the tail node at 0 V, and the post refused the run. The frozen-hold bench ties the top plates to the shifted outputs through 1 GOhm, which closes the positive common-mode loop at DC, and gmin stepping reached its latched solution. Nodesets on the tail and the CMFB midpoint and a larger DC iteration limit left it there (scratch runs). The +/-1 V points of that run, and every transient bench at that crossing, are in the normal state. The crossing is listed in doc/crossings.md and the datasheet's limitations.
+**Frozen hold latched at ss_cold_lowrc, not mended.** In `make crossings` on commit 5726069 the hold_loop operating point at the 0 V hold level came out with both outputs near 0 V, the top plates at 0.13 V and the tail node at 0 V, and the post refused the run. The frozen-hold bench ties the top plates to the shifted outputs through 1 GOhm, which closes the positive common-mode loop at DC, and gmin stepping reached its latched solution. Nodesets on the tail and the CMFB midpoint and a larger DC iteration limit left it there (scratch runs). The +/-1 V points of that run, and every transient bench at that crossing, are in the normal state. The crossing is listed in doc/crossings.md and the datasheet's limitations. Once hold_loop took the range ends, the 0 V point at ff_cold_lowvdd with range_end = +1 solved in the same latched state (hold_loop alone at the crossings, benches of commit b8a2b68), and is listed in the same places.
