@@ -7,19 +7,11 @@ import pytest
 
 from rousehold import measure, model, model_bench, post
 from rousehold.measure import MeasureError
-from records import write
+from records import common_mode, two_pole, write, write_injections
 
 NS = 1e-9
 VDD = 1.8
 FREQUENCIES = [10 * 10 ** (index / 20) for index in range(181)]
-
-
-def two_pole(gain, pole1, pole2):
-    return lambda f: gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
-
-
-def common_mode(gain, right_pole, pole):
-    return lambda f: -gain / ((1 - 1j * f / right_pole) * (1 + 1j * f / pole))
 
 
 # the loop differs at each level, so a swap of levels moves a figure
@@ -37,28 +29,14 @@ NETLIST = (".subckt sample_hold xp xn botp botn\n"
            ".ends sample_hold\n")
 
 
-def write_complex(path, **vectors):
-    lines = [" frequency " + " ".join(f"{name} {name}" for name in vectors)]
-    for index, f in enumerate(FREQUENCIES):
-        values = [vector[index] for vector in vectors.values()]
-        lines.append(f" {f:.12e} " + " ".join(f"{v.real:.12e} {v.imag:.12e}" for v in values))
-    path.write_text("\n".join(lines) + "\n")
-
-
-def write_injections(folder, prefix, level, loop, ratio):
-    forward = [loop(f) * (1 + ratio) for f in FREQUENCIES]
-    write_complex(folder / f"{prefix}_tv_{level}.dat", tv=[t + ratio for t in forward])
-    write_complex(folder / f"{prefix}_ti_{level}.dat", ti=[(t + 1) / ratio for t in forward])
-
-
 def write_hold_loop(folder):
     folder.mkdir()
     for level, loop in LOOPS.items():
         positive, negative = GATES[level]
         (folder / f"hold_loop_op_{level}.dat").write_text(
             f" vdd state vout top_error r_hold_p r_hold_n\n 1.8 1.8 {level} 0.002 {positive} {negative}\n")
-        write_injections(folder, "hold_loop", level, loop, 0.15)
-        write_injections(folder, "hold_loop_cm", level, common_mode(50.0, 20e3, 60e6), 0.3)
+        write_injections(folder, "hold_loop", level, FREQUENCIES, loop, 0.15)
+        write_injections(folder, "hold_loop_cm", level, FREQUENCIES, common_mode(50.0, 20e3, 60e6), 0.3)
 
 
 def write_hold(folder, name, sample, output):

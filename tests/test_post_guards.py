@@ -3,7 +3,7 @@ import pytest
 
 from rousehold import post
 from rousehold.measure import MeasureError
-from records import write
+from records import write, write_hold_loop
 
 NS = 1e-9
 VDD = 1.8
@@ -11,18 +11,6 @@ LEVELS = ("0", "1", "-1")
 
 
 # hold loop
-
-def write_complex(path, frequencies, name, values):
-    lines = [f" frequency {name} {name}"]
-    lines += [f" {f:.12e} {v.real:.12e} {v.imag:.12e}" for f, v in zip(frequencies, values)]
-    path.write_text("\n".join(lines) + "\n")
-
-
-def write_injections(folder, prefix, level, frequencies, loop, ratio):
-    forward = loop * (1 + ratio)
-    write_complex(folder / f"{prefix}_tv_{level}.dat", frequencies, "tv", forward + ratio)
-    write_complex(folder / f"{prefix}_ti_{level}.dat", frequencies, "ti", (forward + 1) / ratio)
-
 
 def write_operating_point(folder, level, state=VDD, vout=None):
     vout = float(level) if vout is None else vout
@@ -32,13 +20,9 @@ def write_operating_point(folder, level, state=VDD, vout=None):
 
 def hold_loop_records(folder):
     """Operating points and injections of a stable hold loop at every level."""
-    frequencies = 10 * 10 ** (np.arange(181) / 20)
-    differential = 3e4 / ((1 + 1j * frequencies / 1e3) * (1 + 1j * frequencies / 30e6))
-    common = -50 / ((1 - 1j * frequencies / 20e3) * (1 + 1j * frequencies / 90e6))
+    write_hold_loop(folder, (10e6, 30e6, 60e6))
     for level in LEVELS:
         write_operating_point(folder, level)
-        write_injections(folder, "hold_loop", level, frequencies, differential, 0.15)
-        write_injections(folder, "hold_loop_cm", level, frequencies, common, 0.3)
 
 
 @pytest.mark.parametrize("level", LEVELS)
