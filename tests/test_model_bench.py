@@ -191,3 +191,13 @@ def test_simulate_fails_on_an_ngspice_error(corner, monkeypatch, log, returncode
     monkeypatch.setattr(subprocess, "run", ngspice(log, returncode))
     with pytest.raises(MeasureError, match="ota_step: ngspice failed"):
         model_bench.simulate("ota_step", "benches/ota_step.sp")
+
+
+def test_main_fails_on_a_step_settled_at_the_hold_edge(corner, monkeypatch, capsys):
+    bench_runs(corner, monkeypatch)
+    (corner / "step" / "step.dat").unlink()
+    (corner / "step").rmdir()
+    write_hold(corner / "step", "step.dat", 1.0, [(0, 1.0005), (1275, 1.0005)])
+    assert model_bench.main() != 0
+    out, err = capsys.readouterr()
+    assert out == "" and "within the band at the hold edge" in err
