@@ -1,11 +1,6 @@
 * the driver frozen in hold, top plates broken open at the ota inputs
 * blocks as in the top cell, with its wire load
-* range ends as in driver.inc: +1 gives the lowest hold-phase input level, -1 the highest
-.param range_end=0
-.param vin_shift={0.05*range_end}
-.param vcmi_shift={-0.03*range_end}
-.param vcmi_level={vdd/2+0.13+vcmi_shift}
-.param vin_cm={vdd/2+vin_shift}
+.include benches/levels.inc
 
 vdd vdd 0 {vdd}
 xbias vdd 0 en vbn vbpc ready bias

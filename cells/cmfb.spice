@@ -23,6 +23,7 @@ xref2 dref vcm tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 as=5.8 ad=5.8 ps=40.5
 
 * diode loads, 2 x 30/0.5 (was 25/1); the sense side is the output
 * drawn as 8 fingers of 7.5/0.5 a side, two-finger units mirrored about the row's centre
+* 7.5 um fingers keep the loads in the pfet model's width bin of the 8 um source fingers that they mirror
 xdis1 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xdis2 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58
 xdir1 dref dref vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 as=8.7 ad=8.7 ps=60.58 pd=60.58

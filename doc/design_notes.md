@@ -99,7 +99,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A cross-check that voided the loop rows.** hold_loop also printed pm_cm_closed_deg, a common-mode margin estimated from the output common mode's response, which reads low because it takes the averager as flat. When that estimate could not be formed (a trial with Cc drawn at 2 pF a side while the planted faults were chosen), the post failed as a whole and pm_diff went unmeasured. The estimate is gone, and the bench writes only the averager midpoint's response.
 
 
-**Common-mode gain margin judged at its best point.** cm_gain_margin was judged at the nominal hold level only, but the tail's headroom sets the positive path and so |T(0)|, and the hold-phase input level sets the tail's headroom. frozen_hold.inc had no range ends. It now takes range_end as driver.inc does, with the held inputs at vin_cm and the top plates at vcmi_level + 0.9 - vin_cm, because copying the parameter block alone moves the hold level by 30 mV instead of 80. At range_end = +1 the margin falls from 29.5 to 22.3 dB at ss_hot_lowrc and from 31.8 to 26.2 dB at ff_hot, and range_end = -1 raises it (hold_loop, `make test` run of commit b8a2b68, extracted ota). The row is judged at all three settings.
+**Common-mode gain margin judged at its best point.** cm_gain_margin was judged at the nominal hold level only, but the tail's headroom sets the positive path and so |T(0)|, and the hold-phase input level sets the tail's headroom. frozen_hold.inc had no range ends. It now takes range_end from benches/levels.inc, as driver.inc does, with the held inputs at vin_cm and the top plates at vcmi_level + 0.9 - vin_cm, because copying the parameter block alone moves the hold level by 30 mV instead of 80. At range_end = +1 the margin falls from 29.5 to 22.3 dB at ss_hot_lowrc and from 31.8 to 26.2 dB at ff_hot, and range_end = -1 raises it (hold_loop, `make test` run of commit b8a2b68, extracted ota). The row is judged at all three settings.
 
 **Kick rows that read the static offset, and a kick of one sign.** cm_kick_cm reads |vocm - vcm| 200 ns after the kick, and at ss_cold 15.05 of its 15.10 mV were there before the kick, so a regression that left the common mode several mV further off would have passed. Only a downward kick was benched, while an upward one is harsher: the outputs can be pulled down only through the fixed second-stage sinks, and outp lifted above vdd runs its second-stage PMOS in reverse. cm_kick_cm stays as it was, a row on the change from just before the kick to 200 ns after it (at most 1 mV) sits beside it, the static offset is printed, and kick_sign sets the sign, with every kick row judged at both. The upward kick gives up to 95 mV of differential excursion at ss_cold against 18 mV downward, and 61 ns against 28 ns to come back within 1 mV. 200 ns after it every row is met (cm_kick, `make test` run of commit b8a2b68, extracted ota). The bench's pulse is 2.5 pC, not the 2 pC that its comment and the datasheet gave.
 
