@@ -54,7 +54,7 @@ figures: sample
 CORNERS := tt,ss_cold,ss_hot,ss_hot_lowrc,ff_hot
 
 model: extracted
-	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml model noise --corner $(CORNERS) --samples 0 --out build/model
+	PATH=$(abspath $(BIN)):$$PATH signoff sim signoff/rousehold.toml model noise --corner $(CORNERS) --at code=0,1,2 --samples 0 --out build/model
 	$(BIN)/python -m rousehold.model_records build/model doc
 
 CROSSINGS := ss_cold_lowrc,ss_cold_highvdd,ff_hot_lowvdd,ff_hot_highrc,ff_cold_lowvdd,tt_hot_lowvdd_lowrc

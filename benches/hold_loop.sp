@@ -14,9 +14,18 @@ foreach level 0 1 -1
   let state = v(xsh.phi_hold) - v(xsh.phi_track)
   let vout = v(outp) - v(outn)
   let top_error = (v(xp) + v(xn) - v(fbp) - v(fbn)) / 2
-  let r_hold_p = 1 / (@m.xsh.xhold_p.xn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xhold_p.xp.msky130_fd_pr__pfet_01v8_lvt[gds])
-  let r_hold_n = 1 / (@m.xsh.xhold_n.xn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xhold_n.xp.msky130_fd_pr__pfet_01v8_lvt[gds])
-  wrdata hold_loop_op_{$level}.dat state vout top_error r_hold_p r_hold_n
+  * hold gates of every part, the open ones adding almost nothing
+  let g_hold_p = 0
+  let g_hold_n = 0
+  foreach part a b c
+    let g_hold_p = g_hold_p + @m.xsh.xhold_{$part}_p.xn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xhold_{$part}_p.xp.msky130_fd_pr__pfet_01v8_lvt[gds]
+    let g_hold_n = g_hold_n + @m.xsh.xhold_{$part}_n.xn.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xsh.xhold_{$part}_n.xp.msky130_fd_pr__pfet_01v8_lvt[gds]
+  end
+  let r_hold_p = 1 / g_hold_p
+  let r_hold_n = 1 / g_hold_n
+  let code0 = v(gain0)
+  let code1 = v(gain1)
+  wrdata hold_loop_op_{$level}.dat state vout top_error r_hold_p r_hold_n code0 code1
 
   * differential, voltage injection
   alter @vbreakp[acmag] = 1

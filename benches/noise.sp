@@ -7,12 +7,12 @@ vclk clk 0 {vdd}
 set wr_singlescale
 set wr_vecnames
 
-* track: kT/C left on one sampling capacitor
+* track: kT/C left on one side's sampling capacitors, the charge-weighted mean of its bottom plates
 op
 let state = v(xsh.phi_track) - v(xsh.phi_hold)
 let vout = v(outp) - v(outn)
 wrdata noise_op_track.dat state vout
-noise v(xsh.botp, xp) vvcm dec 20 1k 100g
+noise v(bottomp, xp) vvcm dec 20 1k 100g
 setplot noise2
 let track_side = onoise_total
 setplot const
@@ -23,7 +23,9 @@ op
 let state = v(xsh.phi_hold) - v(xsh.phi_track)
 let vout = v(outp) - v(outn)
 let top_error = (v(xp) + v(xn) - v(fbp) - v(fbn)) / 2
-wrdata noise_op_hold.dat state vout top_error
+let code0 = v(gain0)
+let code1 = v(gain1)
+wrdata noise_op_hold.dat state vout top_error code0 code1
 noise v(outp, outn) vvcm dec 20 1k 100g
 setplot noise4
 let hold_total = onoise_total

@@ -27,16 +27,48 @@ cparn inn 0 0.1p
 
 * flip-around capacitors, each output to the opposite input.
 * the series step stands for the sampled charge: it jumps at the hold edge, 10 ns after trk falls,
-* and r_gate stands for the hold gate. The model bench sets cf_w, cf_l and r_gate from the
-* sample_hold cell and the hold_loop run. Run alone, the deck takes the cell's capacitor and a
-* hold gate near its resistance at the slow corners.
-.param cf_w=22.4 cf_l=22.4 r_gate=150
+* and r_gate stands for the hold gates of the feedback parts. The model bench sets cf_w, cf_l and
+* r_gate from the sample_hold cell and the hold_loop run. Run alone, the deck takes one 1 pF
+* capacitor and a hold gate near its resistance at the slow corners.
+* At a gain, cf_units capacitors of cf_w by cf_l feed back (1 to 4) and cr_units more of the same
+* size (0 to 3) go from each input to ground, as the parts on the cross nodes do for the difference.
+* The step stays 0.5 V a side: on Cf alone it moves the inputs as the whole sample on Cf + Cr does
+* at the gain, and it takes the output to 1 V whatever Cr is.
+.param cf_w=22.4 cf_l=22.4 r_gate=150 cf_units=1 cr_units=0
 vstepp stp outp pwl(0 0 110n 0 111n 0.5)
 vstepn stn outn pwl(0 0 110n 0 111n -0.5)
 rgatep stp stp1 {r_gate}
 rgaten stn stn1 {r_gate}
 xcfp stp1 inn sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
 xcfn stn1 inp sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+
+* more units, each its own instance because the kit's MIM takes its capacitance from w and l alone.
+* A unit is in the circuit through 1 mohm and out of it through 1 Tohm, which leaves its bottom plate
+* floating for far longer than the run.
+xcfp2 cfp2 inn sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcfn2 cfn2 inp sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcfp3 cfp3 inn sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcfn3 cfn3 inp sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcfp4 cfp4 inn sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcfn4 cfn4 inp sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+rcfp2 stp1 cfp2 {cf_units >= 2 ? 1e-3 : 1e12}
+rcfn2 stn1 cfn2 {cf_units >= 2 ? 1e-3 : 1e12}
+rcfp3 stp1 cfp3 {cf_units >= 3 ? 1e-3 : 1e12}
+rcfn3 stn1 cfn3 {cf_units >= 3 ? 1e-3 : 1e12}
+rcfp4 stp1 cfp4 {cf_units >= 4 ? 1e-3 : 1e12}
+rcfn4 stn1 cfn4 {cf_units >= 4 ? 1e-3 : 1e12}
+xcrp1 crp1 inn sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcrn1 crn1 inp sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcrp2 crp2 inn sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcrn2 crn2 inp sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcrp3 crp3 inn sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+xcrn3 crn3 inp sky130_fd_pr__cap_mim_m3_1 w={cf_w} l={cf_l}
+rcrp1 crp1 0 {cr_units >= 1 ? 1e-3 : 1e12}
+rcrn1 crn1 0 {cr_units >= 1 ? 1e-3 : 1e12}
+rcrp2 crp2 0 {cr_units >= 2 ? 1e-3 : 1e12}
+rcrn2 crn2 0 {cr_units >= 2 ? 1e-3 : 1e12}
+rcrp3 crp3 0 {cr_units >= 3 ? 1e-3 : 1e12}
+rcrn3 crn3 0 {cr_units >= 3 ? 1e-3 : 1e12}
 
 * 5 pF load and 0.2 pF wiring
 cloadp outp 0 5.2p

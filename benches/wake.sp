@@ -1,15 +1,16 @@
 wake from power-down with clk high, with clk low, with a clk fall 20 ns after en and with the first clk fall right after ready
 .include cells/rousehold.spice
-.param vcmi_level={vdd/2+0.13}
-.param vin_cm={vdd/2}
+.include benches/levels.inc
 
 vdd vdd 0 {vdd}
-xhigh vdd 0 en clk_high ready_high inp inn vcm vcmi outp_high outn_high rousehold
-xlow vdd 0 en clk_low ready_low inp inn vcm vcmi outp_low outn_low rousehold
-xearly vdd 0 en clk_early ready_early inp inn vcm vcmi outp_early outn_early rousehold
-xprompt vdd 0 en clk_prompt ready_prompt inp inn vcm vcmi outp_prompt outn_prompt rousehold
+xhigh vdd 0 en clk_high ready_high inp inn vcm vcmi outp_high outn_high gain0 gain1 rousehold
+xlow vdd 0 en clk_low ready_low inp inn vcm vcmi outp_low outn_low gain0 gain1 rousehold
+xearly vdd 0 en clk_early ready_early inp inn vcm vcmi outp_early outn_early gain0 gain1 rousehold
+xprompt vdd 0 en clk_prompt ready_prompt inp inn vcm vcmi outp_prompt outn_prompt gain0 gain1 rousehold
 
-* references, shared
+* gain pins and references, shared
+vgain0 gain0 0 {code_bit0(code)}
+vgain1 gain1 0 {code_bit1(code)}
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 30
 vvcmi vcmi_src 0 {vcmi_level}
@@ -40,9 +41,9 @@ bclk_prompt clk_prompt_src 0 v={max(v(clk_hub), v(clk_late))}
 rclk_prompt clk_prompt_src clk_prompt 100
 cclk_prompt clk_prompt 0 10f
 
-* full-scale input, shared through 1 kohm per side
-binp inp_src 0 v={vin_cm + 0.5}
-binn inn_src 0 v={vin_cm - 0.5}
+* input giving a 1 V output, shared through 1 kohm per side
+binp inp_src 0 v={vin_cm + 0.5/gain}
+binn inn_src 0 v={vin_cm - 0.5/gain}
 rinp inp_src inp 1k
 rinn inn_src inn 1k
 

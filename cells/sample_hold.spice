@@ -33,21 +33,38 @@ xnwell_tie nwell lateb a nwell sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 as=0.122 a
 xnwell_rail nwell late vdd vdd sky130_fd_pr__pfet_01v8 w={2*wrail} l=0.25 as={0.58*wrail} ad={0.58*wrail} ps={2*(2*wrail+0.29)} pd={2*(2*wrail+0.29)} $ own vdd n-well, l = 0.25 for leakage
 .ends switched_body_gate
 
-.subckt sample_hold vdd vss en ready clk inp inn vcmi xp xn outp outn trk
-xphases vdd vss en ready clk phi_early phi_earlyb phi_track phi_trackb phi_hold phi_holdb
-+ late_track late_trackb late_hold late_holdb trk clock_phases
+.subckt sample_hold vdd vss en ready clk inp inn vcmi xp xn outp outn trk gain0 gain1
+xphases vdd vss en ready clk gain0 gain1 phi_early phi_earlyb phi_track phi_trackb
++ late_track late_trackb late_input late_inputb trk phi_hold phi_holdb late_hold late_holdb
++ phi_b_out phi_b_outb late_b_out late_b_outb phi_b_cross phi_b_crossb
++ phi_c_out phi_c_outb late_c_out late_c_outb phi_c_cross phi_c_crossb clock_phases
 
-* sampling capacitors, top plate (c0) on the ota input
-* 1 pF a side keeps the differential kT/C near 100 uV at 85 C.
-xcsp xp botp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcsn xn botn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* sampling capacitors, four units a side with the top plate (c0) on the ota input
+* 1 pF a side keeps the differential kT/C near 100 uV at 85 C. The unit of 11.1 um is a quarter of
+* it with the kit's perimeter term, and part c is two units on one bottom plate.
+xunit_a_p xp bot_a_p sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xunit_b_p xp bot_b_p sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xunit_c1_p xp bot_c_p sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xunit_c2_p xp bot_c_p sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xunit_a_n xn bot_a_n sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xunit_b_n xn bot_b_n sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xunit_c1_n xn bot_c_n sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+xunit_c2_n xn bot_c_n sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
 
-* input gates, bodies on the input side
-* about 1.3 kohm at ss_cold, so the bottom plate settles to 0.1% in 40 ns
-xinput_p inp botp phi_track phi_trackb late_track late_trackb vdd vss switched_body_gate
-+ wn=3 wp=8 wrail=2
-xinput_n inn botn phi_track phi_trackb late_track late_trackb vdd vss switched_body_gate
-+ wn=3 wp=8 wrail=2
+* input gates, bodies on the input side until the top plates open, each part's share of 3 / 8 um
+* about 1.3 kohm a pF at ss_cold, so every bottom plate settles to 0.1% in 40 ns
+xinput_a_p inp bot_a_p phi_track phi_trackb late_input late_inputb vdd vss switched_body_gate
++ wn=0.75 wp=2 wrail=0.5
+xinput_b_p inp bot_b_p phi_track phi_trackb late_input late_inputb vdd vss switched_body_gate
++ wn=0.75 wp=2 wrail=0.5
+xinput_c_p inp bot_c_p phi_track phi_trackb late_input late_inputb vdd vss switched_body_gate
++ wn=1.5 wp=4 wrail=1
+xinput_a_n inn bot_a_n phi_track phi_trackb late_input late_inputb vdd vss switched_body_gate
++ wn=0.75 wp=2 wrail=0.5
+xinput_b_n inn bot_b_n phi_track phi_trackb late_input late_inputb vdd vss switched_body_gate
++ wn=0.75 wp=2 wrail=0.5
+xinput_c_n inn bot_c_n phi_track phi_trackb late_input late_inputb vdd vss switched_body_gate
++ wn=1.5 wp=4 wrail=1
 
 * top-plate gates, bodies on vcmi, small because their charge reaches the caps
 xtop_p vcmi xp phi_early phi_earlyb late_track late_trackb vdd vss switched_body_gate
@@ -55,11 +72,31 @@ xtop_p vcmi xp phi_early phi_earlyb late_track late_trackb vdd vss switched_body
 xtop_n vcmi xn phi_early phi_earlyb late_track late_trackb vdd vss switched_body_gate
 + wn=2 wp=6 wrail=1
 
-* hold gates, bodies on the bottom plates, under 200 ohm at ss_cold over the output swing
-xhold_p botp outp phi_hold phi_holdb late_hold late_holdb vdd vss switched_body_gate
-+ wn=20 wp=60 wrail=4
-xhold_n botn outn phi_hold phi_holdb late_hold late_holdb vdd vss switched_body_gate
-+ wn=20 wp=60 wrail=4
+* hold gates, bodies on the bottom plates, each part's share of 20 / 60 um
+* under 200 ohm a pF at ss_cold over the output swing
+xhold_a_p bot_a_p outp phi_hold phi_holdb late_hold late_holdb vdd vss switched_body_gate
++ wn=5 wp=15 wrail=1
+xhold_b_p bot_b_p outp phi_b_out phi_b_outb late_b_out late_b_outb vdd vss switched_body_gate
++ wn=5 wp=15 wrail=1
+xhold_c_p bot_c_p outp phi_c_out phi_c_outb late_c_out late_c_outb vdd vss switched_body_gate
++ wn=10 wp=30 wrail=2
+xhold_a_n bot_a_n outn phi_hold phi_holdb late_hold late_holdb vdd vss switched_body_gate
++ wn=5 wp=15 wrail=1
+xhold_b_n bot_b_n outn phi_b_out phi_b_outb late_b_out late_b_outb vdd vss switched_body_gate
++ wn=5 wp=15 wrail=1
+xhold_c_n bot_c_n outn phi_c_out phi_c_outb late_c_out late_c_outb vdd vss switched_body_gate
++ wn=10 wp=30 wrail=2
+
+* cross gates, one a part, joining its two bottom plates at gains 2 and 4
+* The cross node floats, so whatever charge the gate takes from it moves the top plates. The
+* bodies stay at the rails, because a body tied in hold charges its wells from that node, and the
+* pmos is cut to about the nmos's gate area so that their channel charges nearly cancel. A pmos of
+* three times the nmos width lowered the top plates by 35 mV at gain 4 at ss_hot.
+* They carry common mode alone, so a few hundred ohms is plenty.
+xcross_b bot_b_p bot_b_n phi_b_cross phi_b_crossb vss vdd vdd vss switched_body_gate
++ wn=5 wp=2 wrail=1
+xcross_c bot_c_p bot_c_n phi_c_cross phi_c_crossb vss vdd vdd vss switched_body_gate
++ wn=10 wp=4 wrail=2
 
 * output equaliser, bodies on the rails
 xequal_n outp phi_track outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 $ in the substrate, about 1.2 kohm with the pmos at ss_cold

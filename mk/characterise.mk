@@ -4,7 +4,7 @@ CHARACTERISE_AMPLITUDES := 0.8,1.0,1.1,1.2,1.3,1.4,1.5,1.6
 CHARACTERISE_TRACKS := 15,20,25,30,40,50,100
 CHARACTERISE_SIM = PATH=$(abspath $(BIN)):$$PATH signoff sim sweeps/characterise.toml --samples 0 -j 4
 
-.PHONY: characterise
+.PHONY: characterise gain_spread
 
 # signoff sim empties its --out folder, so each bench has a folder of its own.
 # A failed run is kept in the record, and the summary then fails.
@@ -18,3 +18,8 @@ characterise: extracted
 		--out $(CHARACTERISE)/track_time 2>&1 | tee $(CHARACTERISE)/track_time.log
 	$(BIN)/python -m rousehold.characterise summary $(CHARACTERISE) --corners $(CHARACTERISE_CORNERS) \
 		--amplitudes $(CHARACTERISE_AMPLITUDES) --tracks $(CHARACTERISE_TRACKS)
+
+# gain error and offset from 20 mismatch seeds at gains 2 and 4, tt
+gain_spread: extracted
+	PATH=$(abspath $(BIN)):$$PATH signoff sim sweeps/characterise.toml gain_spread --corner tt --samples 20 \
+		--out build/gain_spread 2>&1 | tee build/gain_spread.log

@@ -21,8 +21,29 @@ class Parameters:
     hold_gate_ohm: float
     slew_rate_v_per_s: float
     sampling_capacitance_f: float
+    gain: float
     offset_v: float = 0.0
     amplifier_noise_v: float = 0.0
+
+
+# Levels, steps and errors are output voltages. In hold the sampling capacitance Cs of a side
+# (its four units) splits into the feedback capacitance Cf = Cs / gain, from the output to the top
+# plates, and the rest, which goes to the cross nodes, a ground for the difference. The sampled
+# charge therefore reaches the output multiplied by the gain. The feedback factor, Cf over all the
+# capacitance on the top plates and so a little under 1 / gain, is inside the loop gain T that
+# hold_loop measures at the gain's code.
+
+
+def feedback_factor(parameters):
+    """Share of the sampling capacitance that feeds back in hold, parasitics left out."""
+    if not parameters.gain >= 1:
+        raise MeasureError(f"a flip-around gain is at least 1, not {parameters.gain}")
+    return 1 / parameters.gain
+
+
+def feedback_capacitance(parameters):
+    """Cf of one side in hold, F."""
+    return feedback_factor(parameters) * parameters.sampling_capacitance_f
 
 
 @dataclass
@@ -132,11 +153,11 @@ def step_waveform(parameters, times, steps_v=FULL_SCALE_V):
 
 
 def gate_time_constant(parameters):
-    """Hold gate against its sampling capacitor, s.
+    """Hold gates of the feedback parts against the feedback capacitance that they carry, s.
 
-    The gate is inside the measured T(s) already, so this is a check that it adds no term of its own.
+    The gates are inside the measured T(s) already, so this is a check that they add no term of their own.
     """
-    return parameters.hold_gate_ohm * parameters.sampling_capacitance_f
+    return parameters.hold_gate_ohm * feedback_capacitance(parameters)
 
 
 def loop_gain_at(parameters, level_v):
@@ -147,7 +168,11 @@ def loop_gain_at(parameters, level_v):
 
 
 def gain_error(parameters, level_v):
-    """Held value minus sample, from the finite loop gain at that level."""
+    """Held value minus the ideal output level_v (gain times the sampled input), from the finite loop gain.
+
+    The held output is level_v T / (1 + T), where T = A beta is the loop gain at this gain's feedback
+    factor beta: hold_loop measures T at the code, so beta is not applied a second time here.
+    """
     return -level_v / (1 + loop_gain_at(parameters, level_v))
 
 
@@ -157,9 +182,14 @@ def sampled_noise(capacitance_f, temperature_k):
 
 
 def differential_noise(parameters):
-    """Sampled noise of the differential output: kT/C on both sampling capacitors and the amplifier's."""
+    """Sampled noise of the differential output: kT/C on both sides and the amplifier's.
+
+    The charge noise sqrt(kT Cs) of each side's sampling capacitance reaches the output through Cf,
+    as gain times the kT/C of Cs. The amplifier's noise is at the output already.
+    """
     kt_c = sampled_noise(parameters.sampling_capacitance_f, parameters.temperature_k)
-    return math.sqrt(2 * kt_c ** 2 + parameters.amplifier_noise_v ** 2)
+    charge_noise = kt_c / feedback_factor(parameters)
+    return math.sqrt(2 * charge_noise ** 2 + parameters.amplifier_noise_v ** 2)
 
 
 def coherent_cycles(samples, fraction=0.25):
@@ -171,9 +201,10 @@ def coherent_cycles(samples, fraction=0.25):
 
 
 def held_record(parameters, amplitude_v, samples=4096, hold_s=200e-9, seed=1):
-    """Held outputs of a sampled sine: finite gain, offset, incomplete settling and noise.
+    """Held outputs of a sampled sine of output amplitude amplitude_v (gain times the input's):
+    finite loop gain, offset, incomplete settling and noise.
 
-    Each hold starts from the equalised output, so its step is the sample itself.
+    Each hold starts from the equalised output, so its step is the ideal output itself.
     """
     cycles = coherent_cycles(samples)
     phase = 2 * math.pi * cycles * np.arange(samples) / samples

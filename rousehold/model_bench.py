@@ -25,12 +25,32 @@ BLOCK_RUNS = {
 }
 STEP_RUN = "benches/model/step.sp"
 
+# gain of each code on gain1 and gain0, as benches/levels.inc sets it
+GAINS = {0: 1, 1: 2, 2: 4, 3: 4}
+# sampling capacitor units a side in the sample_hold cell; gain g feeds back UNITS / g of them
+UNITS = 4
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
 
 def environment(name):
     value = os.environ.get(name)
     if not value:
         raise MeasureError(f"{name} is not set")
     return value
+
+
+def gain_code():
+    """The run's gain code, from SIGNOFF_CODE: 0 where the row sets none, else 0 to 3."""
+    text = os.environ.get("SIGNOFF_CODE")
+    if text is None:
+        return 0
+    try:
+        code = float(text)
+    except ValueError:
+        code = None
+    if code not in GAINS:
+        raise MeasureError(f"SIGNOFF_CODE is {text!r}, not a gain code from 0 to 3")
+    return int(code)
 
 
 def extracted_cells(netlist):
@@ -107,33 +127,67 @@ def loop_gain(folder, level):
     return np.array(frequencies), np.array(loop)
 
 
-def sampling_capacitor(netlist):
-    """Width and length of the sampling capacitor xcsp in the sample_hold cell.
-
-    The same MIM is the feedback capacitor in hold.
-    """
+def subcircuit_lines(netlist, name):
+    """Lines of one subcircuit of a netlist, continuations joined and inline comments left out."""
     with open(netlist) as handle:
-        for line in handle:
-            if line.lower().startswith("xcsp "):
-                sizes = dict(re.findall(r"(\w+)=([\d.]+)", line))
-                if "w" in sizes and "l" in sizes:
-                    return float(sizes["w"]), float(sizes["l"])
-    raise MeasureError("no sampling capacitor xcsp in the netlist")
+        text = re.sub(r"\n\+", " ", handle.read())
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+        elif inside and words and words[0].lower() == ".ends":
+            return lines
+        elif inside:
+            lines.append(re.split(r"\s\$", line)[0])
+    raise MeasureError(f"no complete {name} subcircuit in the netlist")
 
 
-def parameters(vdd):
-    """Block runs at this corner, and the model's parameters from them."""
-    _, loop_folder = simulate("hold_loop", BLOCK_RUNS["hold_loop"])
+def sampling_units(netlist):
+    """Width and length of the sampling capacitor units of the sample_hold cell.
+
+    They are the cell's MIMs with the top plate on xp or xn, UNITS a side and all of one size, because
+    the hold circuit at each gain is counted in units: the feedback parts' units carry the output.
+    """
+    sides = {"xp": [], "xn": []}
+    for line in subcircuit_lines(netlist, "sample_hold"):
+        words = line.split()
+        if len(words) > 3 and words[0][:1].lower() == "x" and words[3].lower() == MIM and words[1].lower() in sides:
+            sizes = {name.lower(): value for name, value in re.findall(r"\b([wl])=(\d+(?:\.\d*)?)(?=\s|$)", line, re.I)}
+            if set(sizes) != {"w", "l"}:
+                raise MeasureError(f"sampling unit {words[0]} has no plain w and l: {line.strip()}")
+            sides[words[1].lower()].append((float(sizes["w"]), float(sizes["l"])))
+    for top, units in sides.items():
+        if len(units) != UNITS:
+            raise MeasureError(f"the sample_hold cell has {len(units)} sampling units on {top}, not {UNITS}")
+    sizes = set(sides["xp"] + sides["xn"])
+    if len(sizes) != 1:
+        raise MeasureError(f"the sampling units differ in size: {sorted(sizes)}")
+    return sizes.pop()
+
+
+def parameters(vdd, code):
+    """Block runs at this corner and gain code, and the model's parameters from them."""
+    gain = GAINS[code]
+    _, loop_folder = simulate("hold_loop", BLOCK_RUNS["hold_loop"], {"code": code})
     loop_figures = post.hold_loop(loop_folder, vdd)
-    width, length = sampling_capacitor(environment("SIGNOFF_NETLIST"))
+    if loop_figures["gain"] != gain:
+        raise MeasureError(f"hold_loop: the gain pins give a gain of {loop_figures['gain']:g}, not the {gain} of code {code}")
+    width, length = sampling_units(environment("SIGNOFF_NETLIST"))
 
-    # the step run loads the ota with the cell's own capacitor and hold gate
-    step_settings = {"cf_w": width, "cf_l": length, "r_gate": loop_figures["r_hold_ohm"]}
+    # the step run loads the ota as the cell does in hold at this gain: the feedback units from each
+    # output to the opposite input through the feedback parts' hold gates, the other units to ground
+    feedback_units = UNITS // gain
+    step_settings = {"cf_w": width, "cf_l": length, "cf_units": feedback_units,
+                     "cr_units": UNITS - feedback_units, "r_gate": loop_figures["r_hold_ohm"]}
     ota_step, _ = simulate("ota_step", BLOCK_RUNS["ota_step"], step_settings)
     ota_ac, _ = simulate("ota_ac", BLOCK_RUNS["ota_ac"])
-    phases, _ = simulate("phases", BLOCK_RUNS["phases"])
+    phases, _ = simulate("phases", BLOCK_RUNS["phases"], {"code": code})
     capacitor, _ = simulate("capacitor", BLOCK_RUNS["capacitor"], {"cs_w": width, "cs_l": length})
-    _, offset_folder = simulate("offset", BLOCK_RUNS["offset"])
+    _, offset_folder = simulate("offset", BLOCK_RUNS["offset"], {"code": code})
+    offset = post.offset(offset_folder, vdd)
+    if figure(offset, "gain", "offset") != gain:
+        raise MeasureError(f"offset: the gain pins give a gain of {offset['gain']:g}, not the {gain} of code {code}")
 
     frequency, final_loop = loop_gain(loop_folder, "1")
     _, zero_loop = loop_gain(loop_folder, "0")
@@ -147,7 +201,8 @@ def parameters(vdd):
         hold_gate_ohm=loop_figures["r_hold_ohm"],
         slew_rate_v_per_s=figure(ota_step, "slew_v_per_us", "ota_step") * 1e6,
         sampling_capacitance_f=figure(capacitor, "cs_pf", "capacitor") * 1e-12,
-        offset_v=figure(post.offset(offset_folder, vdd), "offset_mv", "offset") * 1e-3,
+        offset_v=figure(offset, "offset_mv", "offset") * 1e-3,
+        gain=gain,
     )
     blocks = {
         "dc_gain_db": figure(ota_ac, "gain_db", "ota_ac"),
@@ -158,25 +213,30 @@ def parameters(vdd):
     return values, blocks
 
 
-def transistor_step(vdd):
-    """Settling of the whole driver's first hold after wake, with a 1 V sample."""
-    _, folder = simulate("step", STEP_RUN)
+def transistor_step(vdd, code):
+    """Settling of the whole driver's first hold after wake, with a 1 V output step at the code's gain."""
+    _, folder = simulate("step", STEP_RUN, {"code": code})
     data = measure.read_table(os.path.join(folder, "step.dat"))
+    gain = post.record_gain(data, vdd)
+    if gain != GAINS[code]:
+        raise MeasureError(f"step: the gain pins give a gain of {gain}, not the {GAINS[code]} of code {code}")
     windows = post.hold_windows(data["time"], data["clk"], vdd)
     if len(windows) != 1:
         raise MeasureError(f"step: expected one hold phase, found {len(windows)}")
-    settle, held, sample = post.sampled_hold(data["time"], data["vout"], data["vin"], *windows[0])
+    output_sample = [gain * value for value in data["vin"]]
+    settle, held, sample = post.sampled_hold(data["time"], data["vout"], output_sample, *windows[0])
     if abs(sample - model.FULL_SCALE_V) > 0.01:
-        raise MeasureError(f"step: sampled {sample:.3f} V, not a 1 V step")
+        raise MeasureError(f"step: the sample times the gain is {sample:.3f} V, not a 1 V step")
     return settle, held - sample, folder
 
 
 def main():
     try:
         vdd = float(environment("SIGNOFF_VDD"))
-        values, blocks = parameters(vdd)
+        code = gain_code()
+        values, blocks = parameters(vdd, code)
         predicted = model.settling(values)
-        settle, held_error, step_folder = transistor_step(vdd)
+        settle, held_error, step_folder = transistor_step(vdd, code)
         if settle <= 0:
             raise MeasureError("step: the output is within the band at the hold edge")
     except (ValueError, KeyError, OSError) as error:
@@ -184,6 +244,8 @@ def main():
         return 1
     error_pct = 100 * (predicted.total_s - settle) / settle
     figures = {
+        "code": code,
+        "gain": values.gain,
         "settle_error_pct": abs(error_pct),
         "settle_bias_pct": error_pct,
         "t_settle_model_ns": predicted.total_s * 1e9,
@@ -196,6 +258,7 @@ def main():
         "r_hold_ohm": values.hold_gate_ohm,
         "gate_tau_ns": model.gate_time_constant(values) * 1e9,
         "cs_pf": values.sampling_capacitance_f * 1e12,
+        "cf_pf": model.feedback_capacitance(values) * 1e12,
         "loop_gain_zero_db": 20 * np.log10(values.loop_gain_zero),
         "loop_gain_full_scale_db": 20 * np.log10(values.loop_gain_full_scale),
         "gain_error_model_uv": model.gain_error(values, model.FULL_SCALE_V) * 1e6,
@@ -206,6 +269,7 @@ def main():
     }
     record = {
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "code": code,
         "vdd": vdd,
         "figures": figures,
         "parameters": {name: value for name, value in vars(values).items() if not isinstance(value, np.ndarray)},

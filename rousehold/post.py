@@ -114,25 +114,114 @@ def track_reset(times, vout, vin, windows):
     return abs(worst(left))
 
 
+def gain_of(code0, code1, vdd):
+    """Gain of the code on the gain pins: 00 gives 1, 01 gives 2, 10 and 11 give 4."""
+    for level in (code0, code1):
+        if 0.1 * vdd < level < 0.9 * vdd:
+            raise MeasureError(f"a gain pin sits at {level:.3f} V, between the logic levels")
+    if code1 > vdd / 2:
+        return 4
+    return 2 if code0 > vdd / 2 else 1
+
+
+def record_gain(data, vdd):
+    """The gain of a record whose gain pins stay at one code throughout."""
+    gains = {gain_of(code0, code1, vdd) for code0, code1 in zip(*measure.columns_of(data, "code0", "code1"))}
+    if len(gains) != 1:
+        raise MeasureError(f"the gain pins move through gains {sorted(gains)} in the record")
+    return gains.pop()
+
+
 def track_hold(folder, vdd):
     data = measure.read_table(os.path.join(folder, "track_hold.dat"))
-    times, vout, clock, vin = measure.columns_of(data, "time", "vout", "clk", "vin")
+    times, vout, clock = measure.columns_of(data, "time", "vout", "clk")
+    gain = record_gain(data, vdd)
+    vin = [gain * value for value in measure.column(data, "vin")]
     windows = hold_windows(times, clock, vdd)
     if len(windows) != 3:
         raise MeasureError(f"expected three hold phases, found {len(windows)}")
-    settles, errors = [], []
+    settles, errors, full_scale = [], [], {}
     for edge, end in windows:
         settle, held, sample = sampled_hold(times, vout, vin, edge, end)
         errors.append(held - sample)
         if abs(abs(sample) - 1.0) < 0.01:
             settles.append(settle)
-    if len(settles) != 2:
+            full_scale[sample > 0] = (held, sample)
+    if len(settles) != 2 or len(full_scale) != 2:
         raise MeasureError("expected a +1 V and a -1 V sample")
+
+    # gain error and offset from the two full-scale holds, each free of the other
+    (held_high, sample_high), (held_low, sample_low) = full_scale[True], full_scale[False]
     return {
+        "gain": gain,
+        "gain_error_pct": ((held_high - held_low) / (sample_high - sample_low) - 1) * 100,
+        "offset_input_mv": ((held_high + held_low) - (sample_high + sample_low)) / 2 / gain * 1e3,
         "t_settle_ns": worst(settles) / NS,
         "track_reset_mv": track_reset(times, vout, vin, windows) * 1e3,
         "held_error_mv": abs(worst(errors)) * 1e3,
         "held_error_signed_mv": worst(errors) * 1e3,
+    }
+
+
+MOVE_MARGIN = 100 * NS
+
+
+def pin_moves(times, code0, code1, vdd):
+    """Times at which either gain pin crosses vdd/2, in time order."""
+    moves = []
+    for pin in (code0, code1):
+        falls, rises = clock_edges(times, pin, vdd)
+        moves += falls + rises
+    return sorted(moves)
+
+
+def gain_at(times, code0, code1, vdd, when):
+    return gain_of(measure.value_at(times, code0, when), measure.value_at(times, code1, when), vdd)
+
+
+def gain_change(folder, vdd):
+    data = measure.read_table(os.path.join(folder, "gain_change.dat"))
+    times, vout, clock, vin, code0, code1 = measure.columns_of(data, "time", "vout", "clk", "vin", "code0", "code1")
+    windows = hold_windows(times, clock, vdd)
+    if len(windows) != 2:
+        raise MeasureError(f"expected two hold phases, found {len(windows)}")
+    (edge, end), (second_edge, second_end) = windows
+    moves = pin_moves(times, code0, code1, vdd)
+
+    # code moved inside the first hold
+    inside = [move for move in moves if edge < move < end]
+    if not inside:
+        raise MeasureError(f"no gain pin moves inside the hold at {edge / NS:.0f} ns")
+    if inside[0] - edge < MOVE_MARGIN or end - inside[-1] < MOVE_MARGIN:
+        raise MeasureError(f"the gain pins move within {MOVE_MARGIN / NS:.0f} ns of an end of the hold "
+                           f"at {edge / NS:.0f} ns")
+    first = gain_at(times, code0, code1, vdd, edge)
+    moved = gain_at(times, code0, code1, vdd, end)
+    if moved == first:
+        raise MeasureError(f"the gain pins move inside the hold at {edge / NS:.0f} ns but keep the gain at {first}")
+    before = measure.mean_over(times, vout, inside[0] - HOLD_TAIL[0], inside[0] - HOLD_TAIL[1])
+    held = measure.mean_over(times, vout, end - HOLD_TAIL[0], end - HOLD_TAIL[1])
+
+    # code moved in the track phase just before the second hold
+    setup = [move for move in moves if end < move < second_edge]
+    if not setup:
+        raise MeasureError(f"no gain pin moves in the track phase before the hold at {second_edge / NS:.0f} ns")
+    gain = gain_at(times, code0, code1, vdd, second_edge)
+    if gain == moved:
+        raise MeasureError(f"the gain pins move before the hold at {second_edge / NS:.0f} ns "
+                           f"but keep the gain at {gain}")
+    scaled = [gain * value for value in vin]
+    settle, second_held, sample = sampled_hold(times, vout, scaled, second_edge, second_end)
+    return {
+        "hold_change_mv": abs(held - before) * 1e3,
+        "hold_change_signed_mv": (held - before) * 1e3,
+        "first_gain": first,
+        "moved_gain": moved,
+        "setup_gain": gain,
+        "setup_lead_ns": (second_edge - setup[-1]) / NS,
+        "setup_settle_ns": settle / NS,
+        "setup_error_mv": abs(second_held - sample) * 1e3,
+        "setup_error_signed_mv": (second_held - sample) * 1e3,
     }
 
 
@@ -227,11 +316,14 @@ def power(folder, vdd):
 
 
 def offset(folder, vdd):
+    """Held output against the sampled input, and the same referred to the input."""
     data = measure.read_table(os.path.join(folder, "offset.dat"))
     times = measure.column(data, "time")
+    gain = record_gain(data, vdd)
     window = only_hold(times, measure.column(data, "clk"), vdd)
     _, held, sample = sampled_hold(times, measure.column(data, "vout"), measure.column(data, "vin"), *window)
-    return {"offset_mv": (held - sample) * 1e3}
+    error = held - gain * sample
+    return {"gain": gain, "offset_mv": error * 1e3, "offset_input_mv": error / gain * 1e3}
 
 
 def long_hold(folder, vdd):
@@ -276,7 +368,7 @@ def loop_gain(folder, level, loop="diff"):
 
 def hold_loop(folder, vdd):
     margins = {"diff": [], "cm": []}
-    gain_margins, low_gains, gates = [], [], []
+    gain_margins, low_gains, gates, gains = [], [], [], set()
     figures = {}
     for level in ("0", "1", "-1"):
         point = measure.read_table(os.path.join(folder, f"hold_loop_op_{level}.dat"), rows=1)
@@ -285,6 +377,7 @@ def hold_loop(folder, vdd):
         if abs(measure.column(point, "vout")[0] - float(level)) > 0.05:
             raise MeasureError(f"at {level} V the operating point holds {measure.column(point, 'vout')[0]:.3f} V")
         top_plates(point, f"at {level} V")
+        gains.add(record_gain(point, vdd))
         gates += [measure.column(point, "r_hold_p")[0], measure.column(point, "r_hold_n")[0]]
 
         frequencies, differential = loop_gain(folder, level)
@@ -299,6 +392,9 @@ def hold_loop(folder, vdd):
         margin, unity = worst(pairs, key=lambda pair: -pair[0])
         figures[f"pm_{mode}_deg"] = margin
         figures[f"ugf_{mode}_mhz"] = unity / 1e6
+    if len(gains) != 1:
+        raise MeasureError(f"the hold points ran at gains {sorted(gains)}")
+    figures["gain"] = gains.pop()
     figures["gm_cm_low_db"] = min(gain_margins)
     figures["t_cm_low"] = worst(low_gains, key=lambda gain: -abs(gain))
     figures["r_hold_ohm"] = max(gates)
@@ -312,18 +408,24 @@ def noise(folder, vdd):
             raise MeasureError(f"the phase generator is not in {phase}")
         if phase == "hold":
             top_plates(point, "in hold")
+    gain = record_gain(point, vdd)
     totals = measure.read_table(os.path.join(folder, "noise.dat"), rows=1)
     track_side, hold = measure.column(totals, "track_side")[0], measure.column(totals, "hold_total")[0]
     if track_side <= 0 or hold <= 0:
         raise MeasureError("integrated noise is not positive")
+
+    # the sampled charge reaches the output multiplied by the gain, the amplifier's noise does not
+    output = math.sqrt(2 * (gain * track_side) ** 2 + hold ** 2)
     return {
-        "vn_track_uv": math.sqrt(2) * track_side * 1e6,
+        "gain": gain,
+        "vn_track_uv": math.sqrt(2) * gain * track_side * 1e6,
         "vn_hold_uv": hold * 1e6,
-        "vn_diff_uv": math.sqrt(2 * track_side ** 2 + hold ** 2) * 1e6,
+        "vn_diff_uv": output * 1e6,
+        "vn_input_uv": output / gain * 1e6,
     }
 
 
-BENCHES = {"cm_kick": cm_kick, "noise": noise, "hold_loop": hold_loop, "track_hold": track_hold, "wake": wake, "power": power, "offset": offset, "long_hold": long_hold}
+BENCHES = {"cm_kick": cm_kick, "noise": noise, "hold_loop": hold_loop, "track_hold": track_hold, "wake": wake, "power": power, "offset": offset, "long_hold": long_hold, "gain_change": gain_change}
 
 
 def report(name, measurement):

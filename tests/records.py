@@ -34,7 +34,7 @@ def write_hold_loop(path, order, cm_gains=(50.0, 35.0, 60.0)):
     for level, second_pole, cm_gain in zip(("0", "1", "-1"), order, cm_gains):
         gate = {10e6: 900, 30e6: 400, 60e6: 650}[second_pole]
         (path / f"hold_loop_op_{level}.dat").write_text(
-            f" vdd state vout top_error r_hold_p r_hold_n\n 1.8 1.8 {level} 0.002 {gate} {gate + 5}\n")
+            f" vdd state vout top_error r_hold_p r_hold_n code0 code1\n 1.8 1.8 {level} 0.002 {gate} {gate + 5} 0 0\n")
         write_injections(path, "hold_loop", level, frequencies, two_pole(3e4, 1e3, second_pole), 0.15)
         write_injections(path, "hold_loop_cm", level, frequencies, common_mode(cm_gain, 20e3, 3 * second_pole), 0.3)
     return frequencies

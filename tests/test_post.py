@@ -22,7 +22,7 @@ def clock_level(t, falls, rises):
 
 
 def track_hold_record(samples, taus, errors, falls=(820, 1820, 2820), rises=(1320, 2320, 3320), stop=3325,
-                      reset_taus=None, track_offset=0.0):
+                      reset_taus=None, track_offset=0.0, code=(0.0, 0.0)):
     step = 0.1 * NS
     times = [index * step for index in range(int(stop * NS / step) + 1)]
     clock, vout, vin = [], [], []
@@ -49,7 +49,20 @@ def track_hold_record(samples, taus, errors, falls=(820, 1820, 2820), rises=(132
             if t >= (fall - 200) * NS:
                 current = samples[index]
         vin.append(current)
-    return {"time": times, "vout": vout, "vocm": [0.0] * len(times), "clk": clock, "vin": vin}
+    gain = 4 if code[1] else (2 if code[0] else 1)
+    return {"time": times, "vout": vout, "vocm": [0.0] * len(times), "clk": clock, "vin": [v / gain for v in vin],
+            "code0": [code[0]] * len(times), "code1": [code[1]] * len(times)}
+
+
+@pytest.mark.parametrize("code, gain", [((0.0, 0.0), 1), ((VDD, 0.0), 2), ((0.0, VDD), 4), ((VDD, VDD), 4)])
+def test_track_hold_judges_the_output_against_the_gain_of_the_pins(tmp_path, code, gain):
+    errors = (0.6e-3, -0.2e-3, 0.1e-3)
+    write(tmp_path / "track_hold.dat", track_hold_record((1.0, -1.0, 0.25), (10 * NS,) * 3, errors, code=code))
+    figures = post.track_hold(str(tmp_path), VDD)
+    assert figures["gain"] == gain
+    assert figures["held_error_signed_mv"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["gain_error_pct"] == pytest.approx(0.04, abs=1e-4)
+    assert figures["offset_input_mv"] == pytest.approx(0.2 / gain, abs=1e-6)
 
 
 @pytest.mark.parametrize("taus", [(10 * NS, 14 * NS, 5 * NS), (14 * NS, 10 * NS, 5 * NS)])
@@ -261,4 +274,59 @@ def test_hold_loop_rejects_top_plates_off_the_hold_level(tmp_path, error):
 def test_hold_loop_needs_the_top_plate_level(tmp_path):
     (tmp_path / "hold_loop_op_0.dat").write_text(" vdd state vout\n 1.8 1.8 0\n")
     with pytest.raises(MeasureError, match="top_error"):
+        post.hold_loop(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("code0, code1, gain", [
+    (0.0, 0.0, 1), (VDD, 0.0, 2), (0.0, VDD, 4), (VDD, VDD, 4), (0.15, 1.65, 4), (1.65, 0.15, 2),
+])
+def test_gain_of_each_code(code0, code1, gain):
+    assert post.gain_of(code0, code1, VDD) == gain
+
+
+@pytest.mark.parametrize("code0, code1", [(0.9, 0.0), (0.0, 1.0), (VDD, 0.2), (1.6, VDD)])
+def test_gain_of_rejects_a_pin_between_logic_levels(code0, code1):
+    with pytest.raises(MeasureError, match="between the logic levels"):
+        post.gain_of(code0, code1, VDD)
+
+
+def gain_pins(code0, code1, rows=5):
+    return {"code0": [code0] * rows, "code1": [code1] * rows}
+
+
+@pytest.mark.parametrize("code0, code1, gain", [(0.0, 0.0, 1), (VDD, 0.0, 2), (0.0, VDD, 4), (VDD, VDD, 4)])
+def test_record_gain_of_a_steady_code(code0, code1, gain):
+    assert post.record_gain(gain_pins(code0, code1), VDD) == gain
+
+
+def test_record_gain_rejects_pins_that_move():
+    pins = gain_pins(0.0, 0.0)
+    pins["code1"][3] = VDD
+    with pytest.raises(MeasureError, match=r"move through gains \[1, 4\]"):
+        post.record_gain(pins, VDD)
+
+
+def test_record_gain_takes_a_move_between_codes_of_one_gain():
+    pins = gain_pins(0.0, VDD)
+    pins["code0"][3] = VDD
+    assert post.record_gain(pins, VDD) == 4
+
+
+def test_record_gain_rejects_a_pin_between_logic_levels():
+    pins = gain_pins(VDD, 0.0)
+    pins["code0"][2] = 0.9
+    with pytest.raises(MeasureError, match="between the logic levels"):
+        post.record_gain(pins, VDD)
+
+
+def test_record_gain_needs_both_pins():
+    with pytest.raises(MeasureError, match="no vector code1"):
+        post.record_gain({"code0": [0.0] * 5}, VDD)
+
+
+def test_hold_loop_refuses_points_at_different_gains(tmp_path):
+    write_hold_loop(tmp_path, (30e6, 30e6, 30e6))
+    point = tmp_path / "hold_loop_op_1.dat"
+    point.write_text(point.read_text().replace(" 0 0\n", " 0 1.8\n"))
+    with pytest.raises(MeasureError, match=r"the hold points ran at gains \[1, 4\]"):
         post.hold_loop(str(tmp_path), VDD)

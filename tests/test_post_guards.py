@@ -15,7 +15,8 @@ LEVELS = ("0", "1", "-1")
 def write_operating_point(folder, level, state=VDD, vout=None):
     vout = float(level) if vout is None else vout
     write(folder / f"hold_loop_op_{level}.dat", {"vdd": [VDD], "state": [state], "vout": [vout],
-                                                "top_error": [0.002], "r_hold_p": [500.0], "r_hold_n": [505.0]})
+                                                "top_error": [0.002], "r_hold_p": [500.0], "r_hold_n": [505.0],
+                                                "code0": [0.0], "code1": [0.0]})
 
 
 def hold_loop_records(folder):
@@ -76,7 +77,8 @@ def offset_record(hold_ns):
     times = np.arange(0.1, 1400, 0.5) * NS
     vout = 0.4e-3 * (1 - np.exp(-np.clip(times - 820 * NS, 0, None) / (10 * NS)))
     clock = np.interp(times, np.array([819.5, 820.5, 819.5 + hold_ns, 820.5 + hold_ns]) * NS, [VDD, 0.0, 0.0, VDD])
-    return {"time": times, "vout": vout, "clk": clock, "vin": np.full(times.size, 0.4e-3)}
+    return {"time": times, "vout": vout, "clk": clock, "vin": np.full(times.size, 0.4e-3),
+            "code0": np.zeros(times.size), "code1": np.zeros(times.size)}
 
 
 def test_sampled_hold_rejects_a_hold_too_short_to_judge_settling(tmp_path):

@@ -135,16 +135,25 @@ def test_power_of_known_record(tmp_path):
 
 # offset
 
-def offset_record(offset_v, input_v=0.4e-3, clock_edges=(820, 1320)):
+def offset_record(offset_v, input_v=0.4e-3, clock_edges=(820, 1320), code1=0.0):
     times = grid(1325, 0.5)
-    return {"time": times, "vout": rise(times, 820, 10, input_v + offset_v),
-            "clk": logic(times, True, clock_edges), "vin": np.full(times.size, input_v)}
+    gain = 4 if code1 else 1
+    return {"time": times, "vout": rise(times, 820, 10, gain * input_v + offset_v),
+            "clk": logic(times, True, clock_edges), "vin": np.full(times.size, input_v),
+            "code0": np.zeros(times.size), "code1": np.full(times.size, code1)}
 
 
 @pytest.mark.parametrize("offset_v", [3.2e-3, -2.5e-3])
 def test_offset_is_held_minus_sampled(tmp_path, offset_v):
     write(tmp_path / "offset.dat", offset_record(offset_v))
     assert post.offset(str(tmp_path), VDD)["offset_mv"] == pytest.approx(offset_v * 1e3, abs=1e-6)
+
+
+def test_offset_at_gain_4_is_referred_to_the_input(tmp_path):
+    write(tmp_path / "offset.dat", offset_record(8e-3, code1=VDD))
+    figures = post.offset(str(tmp_path), VDD)
+    assert figures["offset_mv"] == pytest.approx(8.0, abs=1e-6)
+    assert figures["offset_input_mv"] == pytest.approx(2.0, abs=1e-6)
 
 
 # long hold
@@ -192,9 +201,9 @@ def test_fails_on_a_broken_record(tmp_path, bench, record):
 
 # noise
 
-def noise_records(folder, track_state=VDD, top_error=0.002, totals="track_side hold_total\n 50e-6 80e-6"):
+def noise_records(folder, track_state=VDD, top_error=0.002, totals="track_side hold_total\n 50e-6 80e-6", code1=0.0):
     (folder / "noise_op_track.dat").write_text(f" state vout\n {track_state} 0.0\n")
-    (folder / "noise_op_hold.dat").write_text(f" state vout top_error\n {VDD} 0.001 {top_error}\n")
+    (folder / "noise_op_hold.dat").write_text(f" state vout top_error code0 code1\n {VDD} 0.001 {top_error} 0 {code1}\n")
     (folder / "noise.dat").write_text(f" {totals}\n")
 
 
@@ -204,6 +213,14 @@ def test_noise_of_known_totals(tmp_path):
     assert figures["vn_track_uv"] == pytest.approx(70.7107, abs=1e-3)
     assert figures["vn_hold_uv"] == pytest.approx(80.0, abs=1e-9)
     assert figures["vn_diff_uv"] == pytest.approx(106.7708, abs=1e-3)
+
+
+def test_noise_at_gain_4_multiplies_the_sampled_charge_alone(tmp_path):
+    noise_records(tmp_path, code1=VDD)
+    figures = post.noise(str(tmp_path), VDD)
+    assert figures["vn_track_uv"] == pytest.approx(282.8427, abs=1e-3)
+    assert figures["vn_diff_uv"] == pytest.approx(293.9388, abs=1e-3)
+    assert figures["vn_input_uv"] == pytest.approx(73.4847, abs=1e-3)
 
 
 @pytest.mark.parametrize("damage", [
@@ -224,3 +241,68 @@ def test_noise_fails_without_its_totals(tmp_path):
     (tmp_path / "noise.dat").unlink()
     with pytest.raises(MeasureError):
         post.noise(str(tmp_path), VDD)
+
+
+# gain change
+
+def gain_change_record(change=0.06e-3, error=-0.7e-3, clock_edges=(820, 1320, 1820, 2320), code0_edges=(1815,),
+                       code1_edges=(1070, 1815), stop=2325):
+    """0.2 V in, held at gain 1 from 820 ns with the code moved to 2 at 1070 ns, then held at gain 2
+    from 1820 ns with the code moved to 1 at 1815 ns."""
+    times = grid(stop)
+    since_ns = times / NS
+
+    # the move kicks the held value by 2 mV, which decays in 5 ns and leaves the change
+    kick = np.where(since_ns >= 1070, 2e-3 * np.exp(-np.clip(since_ns - 1070, 0, None) / 5), 0.0)
+    first = rise(times, 820, 10, 0.2) + kick + np.where(since_ns >= 1070, change, 0.0)
+    second = rise(times, 1820, 10, 0.4 + error)
+    vout = np.where((since_ns >= 820) & (since_ns < 1320), first, 0.0)
+    vout = np.where((since_ns >= 1820) & (since_ns < 2320), second, vout)
+    return {"time": times, "vout": vout, "clk": logic(times, True, clock_edges), "vin": np.full(times.size, 0.2),
+            "code0": logic(times, False, code0_edges), "code1": logic(times, False, code1_edges)}
+
+
+@pytest.mark.parametrize("change, error", [(0.06e-3, -0.7e-3), (-0.08e-3, 1.2e-3)])
+def test_gain_change_of_known_record(tmp_path, change, error):
+    write(tmp_path / "gain_change.dat", gain_change_record(change, error))
+    figures = post.BENCHES["gain_change"](str(tmp_path), VDD)
+    assert figures["hold_change_mv"] == pytest.approx(abs(change) * 1e3, abs=1e-4)
+    assert figures["hold_change_signed_mv"] == pytest.approx(change * 1e3, abs=1e-4)
+    assert figures["setup_error_mv"] == pytest.approx(abs(error) * 1e3, abs=1e-4)
+    assert figures["setup_error_signed_mv"] == pytest.approx(error * 1e3, abs=1e-4)
+    assert (figures["first_gain"], figures["moved_gain"], figures["setup_gain"]) == (1, 4, 2)
+    assert figures["setup_lead_ns"] == pytest.approx(5.0, abs=1e-6)
+    # the second hold steps 0 to 0.4 V with a 10 ns time constant and settles into the 1 mV band
+    assert figures["setup_settle_ns"] == pytest.approx(10 * np.log((0.4 + error) / 1e-3), abs=0.01)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ({"code1_edges": (1400, 1815)}, "no gain pin moves inside the hold at 820 ns"),
+    ({"code1_edges": (850, 1815)}, "within 100 ns of an end of the hold"),
+    ({"code1_edges": (1250, 1815)}, "within 100 ns of an end of the hold"),
+    ({"code1_edges": (1070,), "code0_edges": ()}, "no gain pin moves in the track phase"),
+    ({"code1_edges": (10, 1815), "code0_edges": (1070,)}, "move inside the hold at 820 ns but keep the gain at 4"),
+    ({"code1_edges": (1070,), "code0_edges": (1815,)}, "move before the hold at 1820 ns but keep the gain at 4"),
+    ({"clock_edges": (820, 1320)}, "expected two hold phases, found 1"),
+    ({"stop": 2318}, "no clock rise"),
+])
+def test_gain_change_fails_on_a_record_without_what_it_judges(tmp_path, damage, message):
+    write(tmp_path / "gain_change.dat", gain_change_record(**damage))
+    with pytest.raises(MeasureError, match=message):
+        post.gain_change(str(tmp_path), VDD)
+
+
+@pytest.mark.parametrize("pin", ["code0", "code1"])
+def test_gain_change_rejects_a_pin_between_logic_levels(tmp_path, pin):
+    record = gain_change_record()
+    since_ns = record["time"] / NS
+    record[pin] = np.where(since_ns >= 1815, 0.8, record[pin])
+    write(tmp_path / "gain_change.dat", record)
+    with pytest.raises(MeasureError, match="between the logic levels"):
+        post.gain_change(str(tmp_path), VDD)
+
+
+def test_gain_change_needs_the_gain_pins(tmp_path):
+    write(tmp_path / "gain_change.dat", without(gain_change_record(), "code1"))
+    with pytest.raises(MeasureError, match="no vector code1"):
+        post.gain_change(str(tmp_path), VDD)
