@@ -1,28 +1,9 @@
 wake from power-down with clk high, with clk low, with a clk fall 20 ns after en and with the first clk fall right after ready
-.include cells/rousehold.spice
-.include benches/levels.inc
+.include benches/wake_high.inc
 
-vdd vdd 0 {vdd}
-xhigh vdd 0 en clk_high ready_high inp inn vcm vcmi outp_high outn_high gain0 gain1 rousehold
 xlow vdd 0 en clk_low ready_low inp inn vcm vcmi outp_low outn_low gain0 gain1 rousehold
 xearly vdd 0 en clk_early ready_early inp inn vcm vcmi outp_early outn_early gain0 gain1 rousehold
 xprompt vdd 0 en clk_prompt ready_prompt inp inn vcm vcmi outp_prompt outn_prompt gain0 gain1 rousehold
-
-* gain pins and references, shared
-vgain0 gain0 0 {code_bit0(code)}
-vgain1 gain1 0 {code_bit1(code)}
-vvcm vcm_src 0 0.9
-rvcm vcm_src vcm 30
-vvcmi vcmi_src 0 {vcmi_level}
-rvcmi vcmi_src vcmi 30
-
-* en at 50 ns, first valid hold edge 650 ns later, reference sample at 1800 ns
-ven en_src 0 pwl(0 0 50n 0 51n {vdd})
-ren en_src en 30
-
-* clk high at en, falls at 700 ns
-vclk_high clk_high_src 0 pwl(0 {vdd} 700n {vdd} 701n 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0 2300n 0 2301n {vdd})
-rclk_high clk_high_src clk_high 100
 
 * clk low at en and while ready rises, high at 680 ns, falls at 700 ns
 vclk_low clk_low_src 0 pwl(0 0 680n 0 681n {vdd} 700n {vdd} 701n 0 1200n 0 1201n {vdd} 1800n {vdd} 1801n 0 2300n 0 2301n {vdd})
@@ -41,14 +22,6 @@ bclk_prompt clk_prompt_src 0 v={max(v(clk_hub), v(clk_late))}
 rclk_prompt clk_prompt_src clk_prompt 100
 cclk_prompt clk_prompt 0 10f
 
-* input giving a 1 V output, shared through 1 kohm per side
-binp inp_src 0 v={vin_cm + 0.5/gain}
-binn inn_src 0 v={vin_cm - 0.5/gain}
-rinp inp_src inp 1k
-rinn inn_src inn 1k
-
-cloadp_high outp_high 0 5p
-cloadn_high outn_high 0 5p
 cloadp_low outp_low 0 5p
 cloadn_low outn_low 0 5p
 cloadp_early outp_early 0 5p

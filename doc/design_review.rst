@@ -563,3 +563,78 @@ rows, the track memory, the tests and the documents in the second.
      - The top plates are held at vcmi_level + 0.9 - vin_cm, and the
        inputs at vin_cm.
      - cm_gain_margin at the range ends
+
+Review of the programmable gain
+-------------------------------
+
+The plan for the gain of 1, 2 and 4 was reviewed with the rest of the modes
+(its findings are entries 22 and 25 of the shared review). The plan for
+building it, the unit capacitors with their gates, the gain latches and
+decode, and the benches and rows, was then read by one reviewer who saw only
+the specification and that plan, and who ran single inverters and gates in
+ngspice on the PDK. Entries 45 and 46 are the shared findings, 47 to 50 the
+reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - The unit mismatch of cap_mim_m3_1 in the PDK's older ngspice model
+       (2.8% / sqrt(W L), 0.25% for an 11.1 um unit) gives a gain error of
+       about 0.47% at 3 sigma at gain 4 and 0.27% at gain 2, 4.7 and 2.7 mV
+       at a 1 V output, against the 2 mV held-value limit. Meeting it would
+       take about 240 times the area.
+     - serious
+     - The held value at gains 2 and 4 is judged without mismatch, the
+       3-sigma gain error is printed from 20 seeds (``make gain_spread``),
+       and the datasheet states that the hub calibrates gain with the
+       bridge. The combined models that signoff runs give the unit 0.04%,
+       and the printed figure is -0.10% to +0.08% at gain 4.
+     - gain_error, gain_mismatch (printed by ``make gain_spread``)
+   * - 46
+     - Halving Cc at gains 2 and 4 with Rz kept moves the zero off p2 and
+       takes the margin to about 42 deg at gain 2 at ff_hot.
+     - serious
+     - The compensation stays as it is at every gain.
+     - gain_settle and gain_pm_diff at every corner
+   * - 47
+     - Gate drivers scaled from today's hold driver in proportion to the
+       width each part drives come out at 0.125 to 0.375 um, below the
+       smallest model bin (0.36 um nfet_01v8, 0.42 um pfet_01v8), and
+       every bench would stop with no valid model.
+     - serious
+     - Every driver device is at least 0.42 um wide, and every part's
+       drivers give at least part a's drive per um of gate, so no part's
+       gates open after part a's, which the track side waits for.
+     - phase_gap at codes 0 and 2, which between them move every drive
+   * - 48
+     - Codes 10 and 11 both give gain 4, and a bench at one of them can
+       miss a decode slip that breaks only the other (part c's cross select
+       taken from one bit leaves part c floating at code 10, a gain of 2).
+     - minor
+     - gain_settle and gain_error run codes 01, 10 and 11. The planted
+       fault is that slip.
+     - gain_error, fault cross_select_one_bit
+   * - 49
+     - A 1 GOhm DC path from a fixed level to the cross nodes in the frozen
+       hold grounds them below about 150 Hz, where the real cross node
+       follows the top plates, and changes the low-frequency common-mode
+       loop that the gain-margin row reads.
+     - minor
+     - Each top plate's DC path starts from the charge-weighted mean of its
+       units' bottom plates and each cross node's from the top plates'
+       common mode, so that at every frequency the paths follow what the
+       capacitors hold. At gain 1 the bench is as before.
+     - gain_cm_margin, gain_pm_cm
+   * - 50
+     - The wake row runs at gain 1 only, while gain 4 settles 90 to 100 ns
+       slower at the slow corners.
+     - minor
+     - A wake row at gain 4 at ss_cold and ss_hot.
+     - gain_wake

@@ -264,13 +264,16 @@ def cm_kick(folder, vdd):
     }
 
 
-def wake(folder, vdd):
+WAKE_CASES = ("high", "low", "early", "prompt")
+
+
+def wake(folder, vdd, cases=WAKE_CASES):
     data = measure.read_table(os.path.join(folder, "wake.dat"))
     times = measure.column(data, "time")
     enable = measure.crossing(times, measure.column(data, "en"), vdd / 2, 0.0, rising=True)
     figures = {"ready_ns": (measure.crossing(times, measure.column(data, "ready"), vdd / 2, enable, rising=True) - enable) / NS}
     wakes, spurious = [], []
-    for case in ("high", "low", "early", "prompt"):
+    for case in cases:
         vout = measure.column(data, f"vout_{case}")
         windows = hold_windows(times, measure.column(data, f"clk_{case}"), vdd, enable)
         if len(windows) < 2:
@@ -425,7 +428,12 @@ def noise(folder, vdd):
     }
 
 
-BENCHES = {"cm_kick": cm_kick, "noise": noise, "hold_loop": hold_loop, "track_hold": track_hold, "wake": wake, "power": power, "offset": offset, "long_hold": long_hold, "gain_change": gain_change}
+def wake_gain(folder, vdd):
+    """The wake of one driver with clk high, as wake_gain.sp runs it for the gain rows."""
+    return wake(folder, vdd, cases=("high",))
+
+
+BENCHES = {"cm_kick": cm_kick, "wake_gain": wake_gain, "noise": noise, "hold_loop": hold_loop, "track_hold": track_hold, "wake": wake, "power": power, "offset": offset, "long_hold": long_hold, "gain_change": gain_change}
 
 
 def report(name, measurement):

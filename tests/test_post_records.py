@@ -306,3 +306,15 @@ def test_gain_change_needs_the_gain_pins(tmp_path):
     write(tmp_path / "gain_change.dat", without(gain_change_record(), "code1"))
     with pytest.raises(MeasureError, match="no vector code1"):
         post.gain_change(str(tmp_path), VDD)
+
+
+def test_wake_gain_takes_the_case_with_clk_high_alone(tmp_path):
+    taus = {"high": 8, "low": 30, "early": 12, "prompt": 30}
+    record = wake_record(taus, QUIET)
+    write(tmp_path / "wake.dat", {name: values for name, values in record.items()
+                                  if not any(name.endswith(case) for case in ("low", "early", "prompt"))})
+    figures = post.wake_gain(str(tmp_path), VDD)
+    assert figures["t_wake_ns"] == pytest.approx(705.262, abs=0.01)
+    assert "t_wake_low_ns" not in figures
+    with pytest.raises(MeasureError):
+        post.wake(str(tmp_path), VDD)

@@ -1,6 +1,6 @@
 # Rousehold
 
-Rousehold is a fully differential flip-around sample-and-hold driver on the SKY130 PDK (sky130A) for a duty-cycled bridge-sensor hub. It wakes from power-down, settles a 1 V differential sample to 0.1% within 200 ns into 5 pF on each output, and sleeps again. Its bias, common-mode loop and compensation recover within the hub's short awake time, and a ready flag tells the hub when the first sample can be taken. The design is transistor-level SPICE on the PDK's own devices, described in the [datasheet](doc/datasheet.md).
+Rousehold is a fully differential flip-around sample-and-hold driver on the SKY130 PDK (sky130A) for a duty-cycled bridge-sensor hub. It wakes from power-down, settles a differential sample taken at a gain of 1, 2 or 4 to 0.1% within 200 ns into 5 pF on each output, with a 1 V output full scale at every gain, and sleeps again. Its bias, common-mode loop and compensation recover within the hub's short awake time, and a ready flag tells the hub when the first sample can be taken. The design is transistor-level SPICE on the PDK's own devices, described in the [datasheet](doc/datasheet.md).
 
 ```
               en ──────────────┐
@@ -14,34 +14,51 @@ Rousehold is a fully differential flip-around sample-and-hold driver on the SKY1
                  │ ready                        xp -> inn, xn -> inp ^    ^ trk                 │
                  v                                                   │    │                     │
   clk ──> ┌────────────────────────────────────────────────────────────────────────────┐        │
- inp,inn >│ sample_hold: 1 pF MIM per side, LVT gates with switched bodies, output      │<───────┘
-  vcmi ──>│ equaliser, phase generator with the arm latch                               │
+ inp,inn >│ sample_hold: four 0.25 pF MIM units per side, LVT gates with switched       │<───────┘
+  vcmi ──>│ bodies, output equaliser, phase generator with the arm and gain latches     │
+ gain0,1 >│                                                                             │
           └────────────────────────────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-Figures from a run of `make test` (a whole `signoff run` of every configuration in signoff/) on commit 5726069, with the ota simulated from its extracted layout, each transistor finger carrying its drawn diffusion lengths (sa, sb), and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C).
+Figures from a run of `make test` (a whole `signoff run` of every configuration in signoff/) on commit 5c573fb, with the ota simulated from its extracted layout, each transistor finger carrying its drawn diffusion lengths (sa, sb), and bias and sample_hold from their schematics (junction areas and an estimated wire load). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), ss_hot_lowrc (1.62 V, 85 C, low resistors and capacitors), ff_hot (1.98 V, 85 C). The specification's rows are judged at gain 1.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | open-loop differential DC gain | at least 70 dB | 94.7 dB | ff_hot | met, extracted ota |
 | hold-loop phase margin, differential | at least 55 deg | 60.5 deg | ff_hot | met, extracted ota |
-| hold-loop phase margin, common mode | at least 45 deg | 60.9 deg | ff_hot | met, extracted ota |
+| hold-loop phase margin, common mode | at least 45 deg | 60.8 deg | ff_hot | met, extracted ota |
 | 1 V step to 0.1% after the hold edge | at most 200 ns | 83.6 ns | ss_cold | met, extracted ota |
-| wake, en to held output within 0.1% | at most 1000 ns | 733.9 ns | ss_cold | met, extracted ota |
+| wake, en to held output within 0.1% | at most 1000 ns | 733.6 ns | ss_cold | met, extracted ota |
 | active supply current | at most 1.4 mA | 0.857 mA | tt | met, extracted ota |
-| power-down supply current | at most 1 uA | 0.351 uA | ff_hot | met, extracted ota |
+| power-down supply current | at most 1 uA | 0.361 uA | ff_hot | met, extracted ota |
 | input-referred offset, 3-sigma | within 12 mV | -7.1 mV | tt, 40 seeds | met, extracted ota |
-| held output against the sampled input | at most 2 mV | 0.53 mV | tt | met, extracted ota |
+| held output against the sampled input | at most 2 mV | 0.099 mV | ss_hot_lowrc | met, extracted ota |
 | bias start-up | at most 500 ns | 232.9 ns | ss_hot | met |
-| model against transistors, 0.1% settling | at most 15% | 4.5% | ss_hot | met, model against the extracted ota |
+| model against transistors, 0.1% settling | at most 15% | 3.8% | ss_hot | met, model against the extracted ota |
 | settling at the slow corners (stretch) | at most 120 ns | 83.6 ns | ss_cold | met, extracted ota |
 | sampled noise, estimate from .noise (stretch) | at most 300 uV | 208.6 uV | ff_hot | met, extracted ota |
 
-The project's own rows are met as well. The driver's offset without mismatch, with the stress of every finger in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and the input pair's own stress figure is below 1e-10 mV (stress_offset). The memory of a full-scale hold 100 ns into track, the output difference there less the difference at the end of a long track, is 11.3 mV at ss_cold, and 9.6 to 13.8 mV over five mismatch seeds there (track_reset and track_reset_mismatch, at most 20 mV). The common-mode loop in hold keeps 22.3 dB of low-frequency gain margin at its weakest point, ss_hot_lowrc with the input common mode at the top of its range and vcmi at the bottom (cm_gain_margin, at least 20 dB, judged nominal and at both range ends). A common-mode kick of either sign that steers the CMFB pair fully moves the held difference by 0.006 mV at ss_hot_lowrc, leaves the common mode 15.1 mV from vcm at ss_cold after 200 ns, of which 15.05 mV stood there before the kick, and moves it by at most 0.057 mV across the kick (cm_kick_diff, cm_kick_cm and cm_kick_change, at most 1, 20 and 1 mV). Settling over five mismatch seeds at ss_cold is 87.5 ns at worst, the held value at the ends of the input common-mode and vcmi ranges is within 0.54 mV, the open-loop gain at +/-1 V output is 76.6 dB against 70, and the least first-stage Vds - Vdsat in hold is 69.9 mV against 50 (schematic sub-blocks). No hold starts before a valid clk fall, common-mode drift and droop over a 5 us hold are met, and so are phase-generator non-overlap and ordering. The four planted circuit and layout faults of this configuration are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, the annotated extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
+The driver has a programmable gain of 1, 2 and 4 (gain1 gain0: 00, 01, and 10 or 11), with a 1 V output full scale at every gain. The project's rows judge it at gains 2 and 4 at every corner:
 
-The figures above come from `make test` on commit 5726069, and the track-memory, gain-margin and kick figures from `make test` on commit b8a2b68, which has the same circuit and drawing and gave the same figure for every row above that both runs judged. Both ended `SIGNOFF PASS` for both configurations. The release run, `signoff run signoff/rousehold.toml --release`, was last made on commit 6e0085d, before the review repairs, and has not been repeated since.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| gain_settle, 1 V output step to 0.1% | at most 200 ns | 180.4 ns | ss_hot, gain 4 |
+| gain_error, held output against gain times input | at most 2 mV | 0.39 mV | ss_hot_lowrc, gain 4 |
+| gain_code_11, the same at code 11 | at most 2 mV | 0.10 mV | tt |
+| gain_pm_diff, nominal and at the range ends | at least 55 deg | 81.1 deg | ff_hot, gain 2 |
+| gain_pm_cm, nominal and at the range ends | at least 45 deg | 60.1 deg | ff_hot, gain 2, range_end +1 |
+| gain_cm_margin, nominal and at the range ends | at least 20 dB | 20.2 dB | ss_hot_lowrc, gain 4, range_end +1 |
+| gain_change, held value moved by a code change in hold | at most 0.1 mV | 0.0006 mV | ss_cold |
+| gain_setup, code set 5 ns before the clk fall | at most 2 mV | 0.28 mV | ss_hot_lowrc |
+| gain_phase_gap, non-overlap with every cross drive | at least 0.5 ns | 1.61 ns | ff_hot |
+| gain_wake, wake at gain 4 | at most 1000 ns | 830 ns | ss_hot |
+| gain_model, model against transistors at gain 4 | at most 15% | 10.7% | ss_hot_lowrc |
+
+The project's own rows of the first release are met as well. The driver's offset without mismatch, with the stress of every finger in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and the input pair's own stress figure is below 1e-10 mV (stress_offset). The memory of a full-scale hold 100 ns into track, the output difference there less the difference at the end of a long track, is 11.9 mV at ss_cold, and 9.5 to 14.3 mV over five mismatch seeds there (track_reset and track_reset_mismatch, at most 20 mV). The common-mode loop in hold keeps 22.3 dB of low-frequency gain margin at its weakest point at gain 1, ss_hot_lowrc with the input common mode at the top of its range and vcmi at the bottom (cm_gain_margin, at least 20 dB, judged nominal and at both range ends). A common-mode kick of either sign that steers the CMFB pair fully moves the held difference by 0.005 mV at ss_hot_lowrc, leaves the common mode 15.1 mV from vcm at ss_cold after 200 ns, of which 15.05 mV stood there before the kick, and moves it by at most 0.057 mV across the kick (cm_kick_diff, cm_kick_cm and cm_kick_change, at most 1, 20 and 1 mV). Settling over five mismatch seeds at ss_cold is 87.5 ns at worst, the held value at the ends of the input common-mode and vcmi ranges is within 0.15 mV, the open-loop gain at +/-1 V output is 76.6 dB against 70, and the least first-stage Vds - Vdsat in hold is 69.9 mV against 50 (schematic sub-blocks). No hold starts before a valid clk fall, common-mode drift and droop over a 5 us hold are met, and so are phase-generator non-overlap and ordering. The five planted circuit and layout faults of this configuration are each caught by their row. The drawn ota passes its own configuration, signoff/ota.toml (DRC, LVS, the annotated extraction, its gain row and its planted layout fault). The pending list, [signoff/pending](signoff/pending), which CI prints, is empty.
+
+Both configurations ended `SIGNOFF PASS` in that run. The gain_wake row has since moved to a bench of one driver (wake_gain) to shorten CI. Its figure above is from the four-driver wake bench at gain 4 in that run, and the one-driver bench gave 829.9 ns at ss_hot (`signoff sim` of wake_gain). The release run, `signoff run signoff/rousehold.toml --release`, was last made on commit 6e0085d, before the review repairs, and has not been repeated since.
 
 ## Use
 
@@ -75,8 +92,9 @@ Runs outside CI, each recorded in doc/:
 
 | Command | What it runs | Record |
 |---|---|---|
-| `make model` | the model bench and the noise bench at the five corners, then the model's long records: SNDR against amplitude, settling beside the transistors, the hold-loop Bode plot | doc/model_*.png, doc/hold_loop_bode.png, build/model/summary.md, [datasheet](doc/datasheet.md) |
+| `make model` | the model bench and the noise bench at the five corners and at gains 1, 2 and 4, then the model's long records: SNDR against amplitude at each gain, settling beside the transistors and the hold-loop Bode plot at gain 1 | doc/model_*.png, doc/hold_loop_bode.png, build/model/summary.md |
 | `make characterise` | energy of one wake, linear output range and least track time (sweeps/characterise.toml) | [doc/characterisation.md](doc/characterisation.md) |
+| `make gain_spread` | the gain error and input-referred offset over 20 mismatch seeds at gains 2 and 4, tt (the gain_spread rows of sweeps/characterise.toml) | the datasheet's Programmable gain section |
 | `make crossings` | the block benches at crossings beyond the signed-off corners | [doc/crossings.md](doc/crossings.md) |
 | `make figures` | track and hold and wake at tt, and the layout picture | doc/track_hold_tt.png, doc/wake_tt.png, doc/ota_layout.png |
 

@@ -1,6 +1,6 @@
 # Rousehold datasheet
 
-Rousehold is a fully differential flip-around sample-and-hold driver on the SKY130 PDK (sky130A). It wakes from power-down, takes a 1 V differential sample from a bridge sensor, drives it onto 5 pF on each output and settles to 0.1% within 200 ns of the hold edge, then sleeps again. The hub that uses it is almost always asleep, so the driver's wake-up and settling set the hub's awake time.
+Rousehold is a fully differential flip-around sample-and-hold driver on the SKY130 PDK (sky130A). It wakes from power-down, takes a differential sample from a bridge sensor at a gain of 1, 2 or 4, drives it onto 5 pF on each output with a full scale of 1 V and settles to 0.1% within 200 ns of the hold edge, then sleeps again. The hub that uses it is almost always asleep, so the driver's wake-up and settling set the hub's awake time.
 
 ## Block diagram
 
@@ -16,8 +16,9 @@ Rousehold is a fully differential flip-around sample-and-hold driver on the SKY1
                  │ ready                        xp -> inn, xn -> inp ^    ^ trk                 │
                  v                                                   │    │                     │
   clk ──> ┌────────────────────────────────────────────────────────────────────────────┐        │
- inp,inn >│ sample_hold: 1 pF MIM per side, LVT gates with switched bodies, output      │<───────┘
-  vcmi ──>│ equaliser, phase generator with the arm latch                               │
+ inp,inn >│ sample_hold: four 0.25 pF MIM units per side, LVT gates with switched       │<───────┘
+  vcmi ──>│ bodies, output equaliser, phase generator with the arm and gain latches     │
+ gain0,1 >│                                                                             │
           └────────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -25,7 +26,7 @@ Rousehold is a fully differential flip-around sample-and-hold driver on the SKY1
 |---|---|---|
 | bias | cells/bias.spice | constant-gm core on a res_high_po resistor, start-up, diode-connected mirrors for vbn and vbpc, power-down switches, ready flag |
 | ota | cells/ota.spice, ota_stage1.spice, ota_stage2.spice, cmfb.spice, drawn by layout/ota.py | telescopic-cascode first stage with its own vbnc replica, PMOS common-source second stage with Miller Cc and nulling Rz, continuous-time CMFB, first-stage short in track, power-down clamps |
-| sample_hold | cells/sample_hold.spice, clock_phases.spice | 1 pF sampling capacitors, LVT transmission gates with switched bodies, output equaliser, phase generator with the arm latch |
+| sample_hold | cells/sample_hold.spice, clock_phases.spice | sampling capacitors of four 0.25 pF units a side in three parts, LVT transmission gates with switched bodies, output equaliser, phase generator with the arm latch, gain latches and decode |
 
 The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota is drawn and is simulated from its extracted layout, while bias and sample_hold are schematics with junction areas and an estimated wire load on ready. The flip-around capacitor returned to outp sits on the OTA's inverting input, so xp drives the OTA's inn and xn its inp.
 
@@ -38,10 +39,11 @@ The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota i
 | en | input | high wakes the driver, low is power-down |
 | clk | input | high tracks; a falling edge that follows clk high with ready high samples and starts the hold |
 | ready | output | high once the bias has started and its timer has run (see Operation) |
-| inp, inn | input | differential input, 1 V differential full scale, common mode vdd/2 +/- 50 mV; may move over its whole range at any time, also during hold |
+| inp, inn | input | differential input, full scale 1 V at gain 1, 0.5 V at gain 2 and 0.25 V at gain 4, common mode vdd/2 +/- 50 mV; may move over its whole range at any time, also during hold |
 | vcm | input | 0.9 V output common-mode reference |
 | vcmi | input | OTA input common-mode level in track, vdd/2 + 0.13 V +/- 30 mV |
-| outp, outn | output | held differential output, 5 pF on each |
+| outp, outn | output | held differential output, 1 V full scale at every gain, 5 pF on each |
+| gain0, gain1 | input | gain code, latched at each sample: 00 gives 1, 01 gives 2, 10 and 11 give 4 (gain1 is the high bit) |
 
 ## Operating conditions
 
@@ -53,9 +55,9 @@ The top cell rousehold (cells/rousehold.spice) joins the three blocks. The ota i
 | vcmi | vdd/2 + 0.13 V +/- 30 mV, through at most 100 Ohm |
 | vcm | 0.9 V, through at most 100 Ohm, and able to sink the second stage's leakage in power-down (0.34 uA at ff_hot) |
 | load | 5 pF on each output |
-| differential input | +/-1 V full scale, linear to the figures below |
+| differential input | +/-1 V divided by the gain, linear to the figures below |
 
-In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is 0.27 to 0.54 mV (`make test` run of commit 5726069, extracted ota).
+In hold the OTA's input common mode is vcmi + vcm - (inp + inn)/2, 1.03 V at the nominal levels and at every supply. The ends of both ranges, the lowest hold-phase level (input common mode + 50 mV with vcmi - 30 mV) and the highest (- 50 mV with + 30 mV), are judged by the function_range row at ss_cold, ss_hot_lowrc and ff_hot, where the held-value error is 0.02 to 0.15 mV (`make test` run of commit 5c573fb, extracted ota).
 
 The linear differential output range is the largest sample whose held value stays within 2 mV of the input, for that amplitude and every smaller one (`make characterise` with the circuit and layout of commit 5726069, extracted ota, swept 0.8 to 1.6 V).
 
@@ -75,10 +77,10 @@ In track the input gates connect inp and inn to the bottom plates of the samplin
 |---|---|---|
 | track (clk high, or arm low) | input gates, top-plate gates, output equaliser, first-stage short | capacitors follow the input; outputs pulled together |
 | sample (clk falls with arm set) | early phase opens the top-plate gates, then the input gates open | |
-| hold (after the non-overlap gap) | hold gates | outp - outn equals the sampled inp - inn |
+| hold (after the non-overlap gap) | each part's hold gate to its output, or its cross gate (see Programmable gain) | outp - outn equals the gain times the sampled inp - inn |
 | power-down (en low) | as in track; first-stage outputs and CMFB node pulled to vdd, outputs clamped to vcm, bias off | leakage only |
 
-The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 251 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA, so a hold 18 to 19 ns after ready settles 4.5 to 8.8 ns slower than a later one (see Timing). At the fast crossings at 1.62 V it settles in 56.3 ns against 51.4 ns (ff_hot_lowvdd) and 55.6 ns against 49.1 ns (ff_cold_lowvdd, `make crossings`, extracted ota).
+The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 251 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA. A hold 18 to 19 ns after ready settles within 0.7 ns of a later one at the five corners (wake, `make test` run of commit 5c573fb). In the first release it settled 4.5 to 8.8 ns slower, and at the fast crossings at 1.62 V in 56.3 ns against 51.4 ns (ff_hot_lowvdd) and 55.6 ns against 49.1 ns (ff_cold_lowvdd, `make crossings` on commit 5726069), which were not run again.
 
 In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). The track_reset row judges the memory of a full-scale hold, that is the output difference 100 ns into track less the difference at the end of the 500 ns track phase, where the outputs show only the OTA's own track-phase offset. Without mismatch the memory is at most 11.3 mV (ss_cold), and over the five mismatch seeds of settle_mismatch at ss_cold it is 9.6 to 13.8 mV (track_reset and track_reset_mismatch rows, at most 20 mV, `make test` run of commit b8a2b68). Read against zero, as the row did before, the seeds gave 10.3 to 21.6 mV, because the track-phase offset holds the outputs up to 7.6 mV apart. The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
 
@@ -86,14 +88,63 @@ In track the first-stage short and the output equaliser bring the outputs togeth
 
 Every sampling gate is an nfet_01v8_lvt in deep n-well in parallel with a pfet_01v8_lvt. A switched body goes to its terminal only about 16 to 28 ns after its gate closes, through a delayed copy of the phase, and returns to its rail the moment the gate opens. Until the plate has followed its new terminal, a body already tied to that terminal would forward-bias its junction. Body-to-rail devices sit in rail-tied wells of their own, and body-to-terminal devices in the switched well.
 
-Each nfet_01v8_lvt sits in a p-well pocket of its own in deep n-well tied to vdd, sized for the device, its p-well tie and a tap (2.76 um by wn + 0.8 um). The pocket junction is in the netlist as a stand-in diode (see Limitations). It stays reverse-biased by at least 0.29 V, at the input gate's sampling edge at ss_hot_lowrc.
+Each nfet_01v8_lvt sits in a p-well pocket of its own in deep n-well tied to vdd, sized for the device, its p-well tie and a tap (2.76 um by wn + 0.8 um). The pocket junction is in the netlist as a stand-in diode (see Limitations). It stays reverse-biased by at least 0.29 V, at the input gate's sampling edge at ss_hot_lowrc. During the gate edges a switched well swings past its rail by up to 155 mV (phases, jn_rail_mv, at ff_hot), against 73 mV in the first release, and past either of its gate's terminals by up to 16 mV at gain 1 and 75 mV at gain 4 (jn_terminal_mv, at ss_hot_lowrc, `make test` run of commit 5c573fb). The runs do not name the well of the gain-4 figure.
 
 | Switch | Size, nfet / pfet (um) | Body while closed | Body while open |
 |---|---|---|---|
-| input gates | 3/0.15, 8/0.35 | input side, after the delay | rails |
+| input gates, parts a and b | 0.75/0.15, 2/0.35 | input side, after the delay | rails, from the lagged track phase |
+| input gate, part c | 1.5/0.15, 4/0.35 | input side, after the delay | rails, from the lagged track phase |
 | top-plate gates | 2/0.15, 6/0.35 | vcmi, after the delay | rails |
-| hold gates | 20/0.15, 60/0.35 | bottom plate, after the delay | rails |
+| hold gates, parts a and b | 5/0.15, 15/0.35 | bottom plate, after the delay | rails |
+| hold gate, part c | 10/0.15, 30/0.35 | bottom plate, after the delay | rails |
+| cross gate, part b | 5/0.15, 2/0.35 | rails | rails |
+| cross gate, part c | 10/0.15, 4/0.35 | rails | rails |
 | output equaliser | 4/0.15, 8/0.35 | rails | rails |
+
+Each part's gates are its share of the single 1 pF gates of the first release (input 3/8, hold 20/60), so the bottom plates keep their time constants. The input gates' bodies leave the input only with the lagged track phase, after the top plates have opened, so the charge of the body swing lands on bottom plates whose charge no longer counts. The cross gates carry common mode alone, and their pmos is cut to about the nmos's gate area, because the cross node floats and whatever channel charge the gate takes from it moves the top plates (see the design notes).
+
+## Programmable gain
+
+Each side's sampling capacitance is four units of 0.25 pF (11.1 um MIM) in three parts: a (one unit), b (one) and c (two). Every part samples the input in track through its own input gate, so the input load and the sampled kT/C are those of 1 pF at every gain. In hold each part goes either to its output through its hold gate (feedback) or, for parts b and c, through its cross gate to the same part of the other side (reference). A cross node carries common mode only, so it sets a differential zero without drawing charge from any port. With k feedback units the held difference is (4/k) times the sampled one.
+
+| gain1 gain0 | Gain | Feedback parts | Reference parts | Feedback factor, parasitics left out | Input full scale |
+|---|---|---|---|---|---|
+| 00 | 1 | a, b, c | none | 1 | 1 V |
+| 01 | 2 | a, b | c | 1/2 | 0.5 V |
+| 10, 11 | 4 | a | b, c | 1/4 | 0.25 V |
+
+At gain 1 the circuit is that of the first release split in parallel. The compensation is the same at every gain. The loop's crossover falls with the feedback factor and the margins rise, so linear settling slows while slewing stays the same.
+
+Two latches hold the code. They are transparent while the early phase is high, that is in track and in power-down, and close when it falls, 0.6 to 1.3 ns after the clk fall (phases). The decode then drives each part's hold or cross gate from the hold phase, and each hold gate's body tie from the delayed hold phase, so the non-overlap and the body delay are the same for every part. The code must be set at least 5 ns before the clk fall (gain_setup) and must not change until 5 ns after it. A change at any other time, in hold, in power-down or during wake, takes effect at the next sample, and a change in the middle of a hold leaves the held value alone (gain_change).
+
+| Figure | Limit | Gain | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
+|---|---|---|---|---|---|---|---|
+| 1 V output step to 0.1% after the hold edge (ns) | at most 200 | 2 | 75.8 | 112.9 | 109.3 | 68.6 | 51.4 |
+| | | 4 | 122.5 | 176.9 | 180.4 | 117.5 | 88.1 |
+| held output against gain times sampled input at 1 V (mV) | at most 2 | 2 | 0.04 | 0.09 | 0.12 | 0.20 | 0.08 |
+| | | 4 | 0.10 | 0.18 | 0.24 | 0.39 | 0.11 |
+| the same at code 11 (mV) | at most 2 | 4 | 0.10 | | | | |
+| hold-loop phase margin, differential (deg) | at least 55 | 2 | 89.0 | 99.7 | 94.6 | 85.1 | 81.1 |
+| | | 4 | 91.5 | 96.6 | 93.8 | 89.4 | 87.6 |
+| hold-loop crossover at the least margin (MHz) | | 2 | 23.3 | 18.5 | 18.1 | 26.6 | 28.9 |
+| | | 4 | 10.4 | 7.7 | 6.9 | 12.4 | 13.4 |
+| hold-loop phase margin, common mode (deg) | at least 45 | 2 | 70.9 | 82.6 | 76.7 | 60.2 | 60.1 |
+| | | 4 | 71.5 | 83.0 | 77.3 | 61.0 | 61.0 |
+| common-mode low-frequency gain margin, range_end -1 / 0 / +1 (dB) | at least 20 | 2 | 36.0 / 33.4 / 28.6 | 36.2 / 33.9 / 29.6 | 35.5 / 32.6 / 27.5 | 33.4 / 29.1 / 21.6 | 34.9 / 31.8 / 26.2 |
+| | | 4 | 35.8 / 33.0 / 27.8 | 36.0 / 33.5 / 28.8 | 35.1 / 32.1 / 26.5 | 32.9 / 28.2 / 20.2 | 35.0 / 31.8 / 26.2 |
+| model against transistors (%) | at most 15 | 4 | 2.0 | 0.2 | 4.8 | 10.7 | 3.8 |
+| input-referred offset without mismatch (mV) | | 4 | -0.014 | -0.023 | -0.028 | -0.036 | 0.002 |
+| sampled noise referred to the output (uVrms) | | 4 | 452 | 375 | 457 | 511 | 525 |
+| sampled noise referred to the input (uVrms) | | 4 | 113 | 94 | 114 | 128 | 131 |
+| en to held output within 0.1%, first hold at 650 ns (ns) | at most 1000 | 4 | | 827 | 830 | | |
+| held value moved by a code change in the middle of a hold (mV) | at most 0.1 | 1 to 2 | 1.0e-06 | 5.8e-04 | 2.3e-05 | 4.4e-07 | 2.7e-08 |
+| held output against 4 times the input, code set 5 ns before the clk fall (mV) | at most 2 | 4 | 0.09 | 0.16 | 0.19 | 0.28 | 0.07 |
+
+The figures are from the `make test` run of commit 5c573fb, extracted ota, without mismatch. The phase margins and crossovers are the worst of the three hold points and the three range settings, and the gain margins the worst of the three hold points at each range setting. The model figure is that of the model bench at code 10 (gain_model row).
+
+The step at gain 4 takes up to 180.4 ns, against 120 to 140 ns in the plan. The plan took the crossover at gain 4 to be a quarter of gain 1's. It is about a seventh of it (6.9 MHz against 47.9 MHz at ss_hot), because the zero of Rz and Cc sits below p2 at the resistor-high corners and flattens |T| between them. The 200 ns limit is met at every corner with 19.6 ns to spare.
+
+The capacitor units match closely. Over 20 mismatch seeds at tt the gain error is -0.046% to +0.048% at 3 sigma at gain 2 and -0.10% to +0.08% at gain 4, and the input-referred offset -7.1 to +6.4 mV at both gains, as at gain 1 (`make gain_spread` on commit 5c573fb, extracted ota). These come from the MIM mismatch of the PDK's combined models that signoff runs (0.47% um / sqrt(W L), 0.04% for one unit). The PDK's older ngspice model of the same device gives 2.8% um / sqrt(W L), six times more, for which the plan expected 0.27% and 0.47%. The hub calibrates gain with the bridge, whose own sensitivity varies far more, so no row holds the mismatch gain error, and the held value is judged without mismatch.
 
 ## Timing
 
@@ -104,19 +155,20 @@ The plot shows the whole driver waking at tt with the extracted ota, with a hub 
 | Quantity | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot | Run |
 |---|---|---|---|---|---|---|
 | ready after en (ns) | 339 | 471 | 431 | 251 | 268 | wake |
-| en to held output within 0.1%, hold edge 20 ns after ready (ns) | 423 | 589 | 541 | 329 | 322 | wake |
-| settling of that first hold (ns) | 62.7 | 87.6 | 83.8 | 53.6 | 35.3 | wake |
-| settling of a later hold (ns) | 55.9 | 83.4 | 78.3 | 49.1 | 34.8 | wake |
-| en to held output within 0.1%, first hold at 650 ns (ns, limit 1000) | 706 | 734 | 729 | 700 | 685 | wake |
-| clk edge to hold gates (ns) | 4.00 | 5.71 | 5.74 | 5.74 | 3.15 | phases |
-| non-overlap gap (ns, at least 0.5) | 1.93 | 2.64 | 2.86 | 2.86 | 1.58 | phases |
-| bottom plates within 1 mV of the input after the track edge (ns) | 20.2 | 32.7 | 30.1 | 22.6 | 16.1 | phases |
-| difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.003 | 11.3 | 1.47 | 0.36 | 0.000005 | track_hold |
+| en to held output within 0.1%, hold edge 20 ns after ready (ns) | 416 | 585 | 536 | 325 | 321 | wake |
+| settling of that first hold (ns) | 55.6 | 83.2 | 77.9 | 48.7 | 34.6 | wake |
+| settling of a later hold (ns) | 56.2 | 83.9 | 78.5 | 49.3 | 35.0 | wake |
+| en to held output within 0.1%, first hold at 650 ns (ns, limit 1000) | 706 | 734 | 728 | 699 | 685 | wake |
+| clk edge to hold gates (ns) | 4.32 | 6.14 | 6.20 | 6.20 | 3.40 | phases |
+| non-overlap gap at gain 1 (ns, at least 0.5) | 1.90 | 2.63 | 2.85 | 2.87 | 1.55 | phases |
+| non-overlap gap at gain 4 (ns, at least 0.5) | 1.99 | 2.78 | 2.98 | 2.99 | 1.61 | phases |
+| every part's bottom plate within 1 mV of the input after the track edge (ns) | 22.1 | 34.4 | 31.9 | 23.6 | 18.0 | phases |
+| difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.003 | 11.9 | 1.55 | 0.38 | 0.00003 | track_hold |
 | least track time (ns) | 30 | 50 | 40 | 40 | 25 | track_time, `make characterise` |
 | 1 V step to 0.1% after the least track time (ns) | 55.8 | 87.0 | 80.2 | 50.7 | 34.3 | track_time, `make characterise` |
-| 1 V step to 0.1% after the hold edge (ns, at most 200) | 56.0 | 83.6 | 78.4 | 49.2 | 34.9 | track_hold |
+| 1 V step to 0.1% after the hold edge (ns, at most 200) | 56.0 | 83.6 | 78.2 | 49.0 | 34.9 | track_hold |
 
-All figures are from the extracted ota. Those of wake, phases and track_hold come from the `make test` run of commit 5726069 and block runs on the same tree (`signoff sim`, printed figures), and those of track_time from the characterisation (doc/characterisation.md) on the same circuit and layout.
+All figures are from the extracted ota at gain 1 except where a gain is named. Those of wake, phases and track_hold come from the `make test` run of commit 5c573fb (printed figures beside the rows), and those of track_time from the characterisation (doc/characterisation.md) on the circuit of commit 5726069, before the capacitor split. Since the input gates' body ties moved, a hold right after ready settles no slower than a later one, where the first release's was 4.5 to 8.8 ns slower.
 
 The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.8 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. After the least track time of 50 ns, the next hold at ss_cold settles in 87.0 ns, against the 120 ns aim. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
 
@@ -168,7 +220,7 @@ Rz is 7% under the value that puts the zero on p2 at tt, because it also sets th
 
 ## Performance
 
-Extracted figures are from the `make test` run of commit 5726069 (a whole `signoff run` of both configurations), with the ota simulated from its annotated extraction (capacitance only, each finger's sa and sb) and bias and sample_hold as schematics. The common-mode kick, range-end gain-margin and track-memory figures come from the `make test` run of commit b8a2b68, which has the same circuit and drawing and gave the same figure for every row of this table that both runs judged. Crossover, step from equalised outputs, current and power-down figures that no row holds come from block runs on the same tree (`signoff sim` of power, and the model bench of `make model`). Schematic figures are the same benches with the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0` on the same tree). Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model` on the same tree). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
+The figures below are at gain 1. Extracted figures are from the `make test` run of commit 5c573fb (a whole `signoff run` of both configurations), with the ota simulated from its annotated extraction (capacitance only, each finger's sa and sb) and bias and sample_hold as schematics. Crossover, step from equalised outputs and current figures that no row holds are printed by the same run's benches. Schematic figures are from commit 5726069, the circuit before the capacitor split, with the same benches and the ota's schematic (`signoff sim signoff/rousehold.toml ota_ac hold_loop track_hold model --schematic --samples 0`), and were not run again. Model figures are from the Python model (rousehold/model.py) with its parameters taken from block runs on the extracted ota at the same corner (`make model` on commit 5c573fb). Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ss_hot (1.62 V, 85 C, high), ss_hot_lowrc (1.62 V, 85 C, low) and ff_hot (1.98 V, 85 C, low).
 
 | Figure | Limit | Source | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -176,50 +228,50 @@ Extracted figures are from the `make test` run of commit 5726069 (a whole `signo
 | | | schematic | 102.4 | 100.1 | 98.2 | 94.5 | 98.2 |
 | open-loop DC gain at +/-1 V out (dB) | at least 70 | extracted | 101.4 | 95.1 | 84.5 | 76.6 | 91.9 |
 | | | schematic | 99.4 | 91.7 | 82.9 | 75.1 | 95.7 |
-| hold-loop phase margin, differential (deg) | at least 55 | extracted | 68.0 | 77.2 | 72.6 | 65.0 | 60.5 |
+| hold-loop phase margin, differential (deg) | at least 55 | extracted | 68.0 | 77.2 | 72.5 | 65.0 | 60.5 |
 | | | schematic | 69.0 | 79.0 | 74.1 | 64.1 | 60.8 |
-| hold-loop crossover at +1 V (MHz) | | extracted | 56.7 | 52.7 | 48.1 | 59.7 | 62.1 |
+| hold-loop crossover at +1 V (MHz) | | extracted | 56.5 | 52.4 | 47.9 | 59.2 | 61.8 |
 | | | schematic | 55.4 | 51.2 | 47.3 | 60.6 | 61.4 |
-| hold-loop phase margin, common mode (deg) | at least 45 | extracted | 71.6 | 83.4 | 77.8 | 62.4 | 60.9 |
+| hold-loop phase margin, common mode (deg) | at least 45 | extracted | 71.5 | 83.3 | 77.6 | 62.3 | 60.8 |
 | | | schematic | 68.5 | 79.9 | 75.1 | 59.1 | 57.9 |
 | common-mode low-frequency gain margin (dB) | at least 20 | extracted | 33.6 | 34.1 | 32.9 | 29.5 | 31.8 |
 | the same at range_end -1 / +1 (dB) | at least 20 | extracted | 36.2 / 29.0 | 36.3 / 30.0 | 35.6 / 28.0 | 33.6 / 22.3 | 34.9 / 26.2 |
 | | | schematic | 35.1 | 35.7 | 34.2 | 30.3 | 32.9 |
-| 1 V step to 0.1% in the function bench (ns) | at most 200 | extracted | 56.0 | 83.6 | 78.4 | 49.2 | 34.9 |
+| 1 V step to 0.1% in the function bench (ns) | at most 200 | extracted | 56.0 | 83.6 | 78.2 | 49.0 | 34.9 |
 | | | schematic | 47.6 | 74.0 | 68.9 | 39.3 | 32.6 |
-| 1 V step from equalised outputs to 0.1% (ns) | | extracted | 56.0 | 83.5 | 78.4 | 49.2 | 34.9 |
+| 1 V step from equalised outputs to 0.1% (ns) | | extracted | 56.0 | 83.5 | 78.2 | 49.0 | 34.9 |
 | | | schematic | 47.6 | 74.0 | 68.8 | 39.3 | 32.6 |
-| | | model | 54.5 | 80.0 | 74.9 | 48.7 | 34.8 |
-| model against transistors (%) | at most 15 | extracted | 2.7 | 4.3 | 4.5 | 1.1 | 0.1 |
+| | | model | 54.8 | 80.4 | 75.3 | 49.2 | 35.1 |
+| model against transistors (%) | at most 15 | extracted | 2.1 | 3.8 | 3.8 | 0.3 | 0.7 |
 | | | schematic | 0.3 | 3.2 | 3.1 | 3.8 | 2.2 |
-| memory of a full-scale hold 100 ns into track (mV) | at most 20 | extracted | 0.003 | 11.3 | 1.47 | 0.36 | 0.000005 |
-| the same over five mismatch seeds (mV) | at most 20 | extracted | | 9.6 to 13.8 | | | |
-| held-value error at 1 V (mV) | at most 2 | extracted | 0.53 | 0.31 | 0.30 | 0.35 | 0.51 |
+| memory of a full-scale hold 100 ns into track (mV) | at most 20 | extracted | 0.003 | 11.9 | 1.55 | 0.38 | 0.00003 |
+| the same over five mismatch seeds (mV) | at most 20 | extracted |  | 9.5 to 14.3 |  |  |  |
+| held-value error at 1 V (mV) | at most 2 | extracted | 0.021 | 0.041 | 0.061 | 0.099 | 0.053 |
 | | | schematic | 0.55 | 0.30 | 0.28 | 0.32 | 0.51 |
 | of which finite loop gain (uV) | | model | -9 | -19 | -62 | -157 | -26 |
-| held difference moved by a common-mode kick, down / up (mV) | at most 1 | extracted | 0.003 / 0.003 | 0.002 / 0.003 | 0.003 / 0.002 | 0.006 / 0.005 | 0.0006 / 0.0006 |
+| held difference moved by a common-mode kick, down / up (mV) | at most 1 | extracted | 0.002 / 0.002 | 0.002 / 0.002 | 0.001 / 0.001 | 0.005 / 0.004 | 0.00003 / 0.00003 |
 | output common mode from vcm after the kick, down / up (mV) | at most 20 | extracted | 11.6 / 11.6 | 15.1 / 15.1 | 9.7 / 9.7 | 10.6 / 10.6 | 9.4 / 9.4 |
-| output common-mode change across the kick, down / up (mV) | at most 1 | extracted | 0.041 / 0.035 | 0.049 / 0.019 | 0.057 / 0.049 | 0.012 / 0.010 | 0.015 / 0.013 |
-| output common mode from vcm before the kick (mV) | | extracted | 11.55 | 15.05 | 9.61 | 10.60 | 9.39 |
-| sampled noise, differential (uVrms) | at most 300 (stretch) | extracted, estimate | 181 | 152 | 191 | 206 | 209 |
+| output common-mode change across the kick, down / up (mV) | at most 1 | extracted | 0.041 / 0.035 | 0.049 / 0.020 | 0.057 / 0.049 | 0.012 / 0.010 | 0.015 / 0.013 |
+| output common mode from vcm before the kick (mV) | | extracted | 11.55 | 15.05 | 9.61 | 10.59 | 9.38 |
+| sampled noise, differential (uVrms) | at most 300 (stretch) | extracted, estimate | 180 | 152 | 190 | 206 | 209 |
 | | | model | 183 | 155 | 194 | 210 | 211 |
 | SNDR of a 1 V peak sine (dB) | | model | 71.8 | 73.2 | 71.3 | 70.5 | 70.5 |
 | least first-stage Vds - Vdsat in hold (mV) | at least 50 | schematic sub-blocks | 135 | 78 | 140 | 89 | 70 |
 | bias start-up (ns) | at most 500 | schematic | 178 | 226 | 233 | 204 | 147 |
 | active supply current (mA) | at most 1.4 at tt | extracted | 0.857 | | | | 1.206 |
-| power-down supply current (uA) | at most 1 at ff_hot | extracted | 0.002 | | | | 0.351 |
-| output common-mode drift over 5 us (mV) | at most 20 | extracted | 0.0005 | 0.0031 | 0.0004 | 0.0002 | 0.0003 |
-| held-value droop over 5 us, input reversed (mV) | at most 1 | extracted | 0.0006 | 0.0006 | 0.0013 | 0.0012 | 0.00002 |
+| power-down supply current (uA) | at most 1 at ff_hot | extracted | 0.003 | | | | 0.361 |
+| output common-mode drift over 5 us (mV) | at most 20 | extracted | 0.0002 | 0.0032 | 0.0004 | 0.0004 | 0.0001 |
+| held-value droop over 5 us, input reversed (mV) | at most 1 | extracted | 0.0004 | 0.0003 | 0.0007 | 0.0010 | 0.00002 |
 
-The driver's offset without mismatch, with every finger's drawn sa and sb in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and each matched group's own stress figure is below 1e-10 mV (see Layout). The held-value error at tt is a gain about 0.05% high (0.53 mV at 1 V), which the model's finite-gain term (-9 uV) does not explain. The runs do not separate its source.
+The driver's offset without mismatch, with every finger's drawn sa and sb in the extracted ota, is -0.005 mV at tt (offset_systematic, within 1 mV), and each matched group's own stress figure is below 1e-10 mV (see Layout). The first release held a gain about 0.05% high at tt (0.53 mV at 1 V), which the model's finite-gain term (-9 uV) did not explain. It came from the input gates' bodies leaving the input ahead of the top-plate gates, so that the charge of the body swing reached bottom plates whose charge still counted. Their ties now follow the lagged track phase, and the held error at tt is 0.021 mV (see the design notes).
 
-The energy of one wake at tt is 0.669 nJ: 372 pC from vdd at 1.8 V, from the en edge until the held output is within 1 mV of a full-scale sample, with the hold edge 20 ns after ready (415 ns, wake_energy, `make characterise` with the circuit and layout of commit 5726069, extracted ota). Only the vdd supply is counted, not the references or the input source. Asleep, the driver draws 0.351 uA at ff_hot and 2 nA at tt. Of that, 0.344 uA at ff_hot is the second stage's pfet_01v8_lvt leaking with Vgs = 0 into vcm through the output clamps, so vcm must sink it in power-down (power, i_vcm_sink_ua). The judged window is simulated with gear, and the operating point with en low gives 0.350 uA beside it (i_pd_op_ua).
+The energy of one wake at tt is 0.669 nJ: 372 pC from vdd at 1.8 V, from the en edge until the held output is within 1 mV of a full-scale sample, with the hold edge 20 ns after ready (415 ns, wake_energy, `make characterise` with the circuit and layout of commit 5726069, extracted ota). Only the vdd supply is counted, not the references or the input source. Asleep, the driver draws 0.361 uA at ff_hot and 3 nA at tt (power, `make test` run of commit 5c573fb). In the first release, 0.344 of its 0.351 uA at ff_hot was the second stage's pfet_01v8_lvt leaking with Vgs = 0 into vcm through the output clamps, so vcm must sink it in power-down (power, i_vcm_sink_ua, on commit 5726069). The judged window is simulated with gear.
 
 ![track and hold at tt](track_hold_tt.png)
 
 The plot shows the whole driver at tt with the extracted ota, sampling +1 V, -1 V and 0.25 V with the input reversed in each hold (track_hold at tt on the tree of commit 5726069, drawn by rousehold.plots as `make figures` does).
 
-The function bench (track_hold) reverses the input in every hold, and its -1 V step follows 500 ns of track after the +1 V hold. The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -7.1 to +6.2 mV as 3-sigma about the mean at tt, against 12 mV, with the stress of every finger included. Settling at ss_cold over five mismatch seeds is 81.6 to 87.5 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.27 to 0.54 mV at ss_cold, ss_hot_lowrc and ff_hot.
+The function bench (track_hold) reverses the input in every hold, and its -1 V step follows 500 ns of track after the +1 V hold. The model bench takes a 1 V step from equalised outputs after an 800 ns track, which is the step that the model describes. Input-referred offset over 40 fixed mismatch seeds is -7.1 to +6.3 mV as 3-sigma about the mean at tt, against 12 mV, with the stress of every finger included. Settling at ss_cold over five mismatch seeds is 81.6 to 87.5 ns. The held-value error at the ends of the input common-mode and vcmi ranges is 0.02 to 0.15 mV at ss_cold, ss_hot_lowrc and ff_hot.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the kT/C noise left on the sampling capacitors is integrated from .noise in the track state, the OTA and averager noise from .noise at the outputs in the hold state, and the two are added as powers. The model adds 2kT/Cs at the corner's temperature, with Cs from an AC run of the MIM capacitor at that corner, to the same hold-state estimate.
 
@@ -227,9 +279,9 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 ![hold loop at +1 V](hold_loop_bode.png)
 
-The plot shows the differential loop gain of the whole driver frozen in hold at +1 V at each corner, extracted ota (hold_loop as run by the model bench, `make model`). The phase margins in the table are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At +/-1 V and 1.62 V the high output leaves its PMOS near triode, and the low-frequency loop gain falls from 99 to 84 dB at ss_hot and from 96 to 76 dB at ss_hot_lowrc (model bench). The crossover moves much less, because the first stage and Cc set it.
+The plot shows the differential loop gain of the whole driver frozen in hold at +1 V at each corner, extracted ota, at gain 1 (hold_loop as run by the model bench, `make model` on commit 5c573fb). The phase margins in the table are the worst of three hold operating points, at 0 V and at +1 V and -1 V differential. At +/-1 V and 1.62 V the high output leaves its PMOS near triode, and the low-frequency loop gain falls from 99 to 84 dB at ss_hot and from 96 to 76 dB at ss_hot_lowrc (model bench). The crossover moves much less, because the first stage and Cc set it.
 
-The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the shifted outputs, which holds them within about 1 mV of their hold level against the junction leakage at 85 C (ss_hot). The post rejects a run whose top plates sit more than 10 mV off.
+The differential loop gain is taken by Middlebrook's voltage and current injection between each top plate and its OTA input, with differential sources. The floating top plates get their DC level through 1 GOhm from the charge-weighted mean of their units' bottom plates, shifted to the hold level, which holds them within about 1 mV of it against the junction leakage at 85 C (ss_hot). At gain 1 every bottom plate is on its output. At gains 2 and 4 the cross nodes get theirs through 1 MOhm from the top plates' common mode, as their charge holds them, less a charge loss of 5 mV, so that the paths follow the capacitors at every frequency. The post rejects a run whose top plates sit more than 10 mV off.
 
 The common-mode loop has two loops inside it. The CMFB loop returns the output common mode to vcm through the averager, the CMFB pair and the first-stage PMOS sources. In hold the output common mode also reaches the OTA inputs through the sampling capacitors, and a falling output common mode lowers the tail node and squeezes the tail. That cuts the first-stage current, raises o1 and lowers the outputs further, a positive loop whose gain the design review put near 1,800, and whose latched state has the outputs low and the pair off. The ota brings the CMFB output (cmfb_out) and the gate node of the first-stage PMOS sources (cmfb_in) out as two ports, which the top cell joins, and hold_loop breaks the loop between them with voltage and current injection, as it breaks the differential loop. The return ratio T at low frequency is real and negative, because the inner loop's own gain exceeds one. Its size, |T(0)|, is how much stronger the CMFB path is than the positive path into o1, and the second stage cancels out of that ratio. The tail's headroom sets the positive path, so |T(0)| falls as the hold-phase input level falls, that is towards range_end = +1 (input common mode 50 mV up, vcmi 30 mV down, top plates 80 mV lower in hold). Such a loop is stable only while |T| stays above one where T is real and negative, so the post prints that low-frequency gain margin, 20 log |T|, and the cm_gain_margin row holds it at 20 dB or more. The phase margin is read at the unity crossing as the distance of the phase, unwrapped from -180 deg at low frequency, from -180 deg.
 
@@ -239,21 +291,21 @@ The common-mode loop has two loops inside it. The CMFB loop returns the output c
 | low-frequency gain margin (dB) | at least 20 | 33.6 | 34.1 | 32.9 | 29.5 | 31.8 |
 | T at low frequency, range_end -1 / +1 | | -64.3 / -28.3 | -65.4 / -31.5 | -60.5 / -25.2 | -47.9 / -13.0 | -55.7 / -20.4 |
 | gain margin, range_end -1 / +1 (dB) | at least 20 | 36.2 / 29.0 | 36.3 / 30.0 | 35.6 / 28.0 | 33.6 / 22.3 | 34.9 / 26.2 |
-| phase margin, range_end -1 / +1 (deg) | at least 45 | 72.1 / 70.4 | 83.9 / 82.3 | 78.4 / 76.3 | 63.5 / 59.6 | 61.5 / 59.4 |
-| phase margin at the unity crossing (deg) | at least 45 | 71.6 | 83.4 | 77.8 | 62.4 | 60.9 |
-| unity crossing (MHz) | | 26.6 | 19.3 | 21.3 | 32.6 | 33.7 |
+| phase margin, range_end -1 / +1 (deg) | at least 45 | 72.0 / 70.3 | 83.7 / 82.2 | 78.2 / 76.2 | 63.3 / 59.5 | 61.4 / 59.3 |
+| phase margin at the unity crossing (deg) | at least 45 | 71.5 | 83.3 | 77.6 | 62.3 | 60.8 |
+| unity crossing (MHz) | | 26.5 | 19.3 | 21.3 | 32.6 | 33.6 |
 
-The figures are the worst of the three hold points, from the extracted ota (hold_loop, `make test` run of commit 5726069 for the nominal level, and of commit b8a2b68 at the range ends, where the nominal figures read the same). The cm_gain_margin row is judged at all three range settings, and its least figure is 22.3 dB, at ss_hot_lowrc with range_end = +1.
+The figures are the worst of the three hold points at gain 1, from the extracted ota (hold_loop, `make test` run of commit 5c573fb). The gain-2 and gain-4 figures are under Programmable gain. The cm_gain_margin row is judged at all three range settings, and its least figure is 22.3 dB, at ss_hot_lowrc with range_end = +1.
 
-In hold the output common mode sits 9.4 to 15.1 mV from vcm before any kick (cm_static_mv of cm_kick). In track, just before the hold edge, the same records give 5.0 to 12.3 mV, with no positive loop closed, so the offset is the CMFB pair standing off balance at rest (see Limitations) and not a shortfall of loop gain. The cm_kick bench drives 1 mA into or out of each output for 2 ns with 0.5 ns edges (2.5 pC a side) 150 ns into a +1 V hold. Pulled down, the output common mode falls by 297 to 331 mV, and pushed up it rises by 307 to 351 mV, which in either direction steers the CMFB pair fully (in a probed copy of the bench at tt on the schematic, with the earlier sources of 1.5 times the diode, the downward kick took its sense side from 46 to 0.3 uA of the 80 uA tail). The upward kick is the harsher one, because the loop can pull the outputs down only through the fixed second-stage sinks, and an output lifted above vdd runs its second-stage PMOS in reverse, which turns common mode into differential. It moves the held difference by up to 95 mV at ss_cold (18 mV downward), and the difference comes back within 1 mV of its level before the kick after 61 ns (28 ns downward).
+In hold the output common mode sits 9.4 to 15.1 mV from vcm before any kick (cm_static_mv of cm_kick). In track, just before the hold edge, the same records give 5.0 to 12.3 mV, with no positive loop closed, so the offset is the CMFB pair standing off balance at rest (see Limitations) and not a shortfall of loop gain. The cm_kick bench drives 1 mA into or out of each output for 2 ns with 0.5 ns edges (2.5 pC a side) 150 ns into a +1 V hold. Pulled down, the output common mode falls by 296 to 330 mV, and pushed up it rises by 306 to 350 mV, which in either direction steers the CMFB pair fully (in a probed copy of the bench at tt on the schematic, with the earlier sources of 1.5 times the diode, the downward kick took its sense side from 46 to 0.3 uA of the 80 uA tail). The upward kick is the harsher one, because the loop can pull the outputs down only through the fixed second-stage sinks, and an output lifted above vdd runs its second-stage PMOS in reverse, which turns common mode into differential. It moves the held difference by up to 95 mV at ss_cold (18 mV downward), and the difference comes back within 1 mV of its level before the kick after 61 ns (28 ns downward), in the `make test` run of commit 5c573fb.
 
 | Kick figure, down / up | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|
-| common-mode excursion (mV) | 323 / 351 | 323 / 349 | 331 / 338 | 297 / 307 | 311 / 340 |
-| largest differential excursion (mV) | 3.4 / 47.3 | 17.6 / 95.3 | 35.7 / 87.9 | 49.1 / 84.6 | 6.1 / 24.6 |
-| back within 1 mV (ns) | 22.6 / 42.2 | 28.4 / 60.7 | 40.3 / 51.7 | 34.2 / 31.4 | 22.4 / 28.7 |
+| common-mode excursion (mV) | 322 / 350 | 322 / 348 | 330 / 337 | 296 / 306 | 311 / 339 |
+| largest differential excursion (mV) | 3.3 / 46.7 | 17.5 / 94.6 | 35.5 / 87.1 | 49.0 / 83.9 | 6.0 / 24.5 |
+| back within 1 mV (ns) | 22.7 / 42.1 | 28.4 / 60.6 | 40.4 / 51.6 | 34.2 / 31.5 | 22.3 / 28.7 |
 
-The figures are from cm_kick in the `make test` run of commit b8a2b68, extracted ota. 200 ns after a kick of either sign the held difference has moved by at most 0.006 mV, the common mode is within 15.1 mV of vcm, and it has moved by at most 0.057 mV from where it stood just before the kick (rows cm_kick_diff, cm_kick_cm and cm_kick_change, at most 1, 20 and 1 mV).
+The figures are from cm_kick in the `make test` run of commit 5c573fb, extracted ota. 200 ns after a kick of either sign the held difference has moved by at most 0.006 mV, the common mode is within 15.1 mV of vcm, and it has moved by at most 0.057 mV from where it stood just before the kick (rows cm_kick_diff, cm_kick_cm and cm_kick_change, at most 1, 20 and 1 mV).
 
 ## Settling model
 
@@ -261,29 +313,39 @@ rousehold/model.py predicts the 0.1% settling time of a hold step as three parts
 
 | Part | Source | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|
-| clk edge to hold gates (ns) | phases | 4.0 | 5.7 | 5.7 | 5.7 | 3.1 |
-| slewing (ns) | ota_step slew rate | 23.6 | 40.0 | 27.2 | 14.1 | 14.5 |
-| linear settling (ns) | hold_loop T(s) at +1 V | 26.9 | 34.3 | 41.9 | 28.8 | 17.2 |
+| clk edge to hold gates (ns) | phases | 4.3 | 6.1 | 6.2 | 6.2 | 3.4 |
+| slewing (ns) | ota_step slew rate | 23.5 | 40.0 | 27.2 | 14.1 | 14.5 |
+| linear settling (ns) | hold_loop T(s) at +1 V | 26.9 | 34.2 | 41.8 | 28.9 | 17.3 |
 | differential slew rate (V/us) | ota_step | 36.3 | 22.5 | 30.8 | 54.1 | 55.3 |
-| step left to linear settling (mV) | | 145 | 100 | 161 | 236 | 199 |
-| hold-gate resistance (Ohm) | hold_loop operating point | 79 | 189 | 150 | 151 | 74 |
-| hold gate with its sampling capacitor (ns) | | 0.08 | 0.22 | 0.17 | 0.14 | 0.07 |
-| sampling capacitor (pF) | MIM at the corner | 1.02 | 1.14 | 1.14 | 0.90 | 0.90 |
-| systematic offset (mV) | offset, no mismatch | -0.005 | -0.024 | -0.029 | -0.036 | 0.024 |
+| step left to linear settling (mV) | | 145 | 100 | 162 | 237 | 200 |
+| hold-gate resistance (Ohm) | hold_loop operating point | 79 | 192 | 151 | 151 | 74 |
+| hold gates with the feedback capacitance (ns) | | 0.08 | 0.22 | 0.17 | 0.13 | 0.07 |
+| sampling capacitance of a side (pF) | four MIM units at the corner | 1.01 | 1.15 | 1.15 | 0.89 | 0.89 |
+| systematic offset (mV) | offset, no mismatch | -0.005 | -0.023 | -0.028 | -0.037 | 0.028 |
 
-The figures are from the model bench on the extracted ota (`make model` on the tree of commit 5726069). ota_step runs with the sampling capacitor's drawn size (22.4 um) as its feedback capacitor and with the hold-gate resistance that hold_loop reads at the corner.
+The figures are at gain 1, from the model bench on the extracted ota (`make model` on commit 5c573fb). ota_step runs with the sampling units' drawn size (11.1 um), as many units in feedback as the gain leaves there and the rest to ground, and with the hold-gate resistance that hold_loop reads at the corner and gain.
+
+| Corner | Gain | Model (ns) | Transistors (ns) | Error (%) | Slewing (ns) | Linear (ns) | Slew rate (V/us) | Finite-gain error at 1 V (uV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2 / 4 | 74.9 / 125.0 | 75.8 / 122.5 | -1.2 / +2.0 | 21.4 / 24.1 | 49.2 / 96.7 | 34.8 / 26.6 | -17 / -34 |
+| ss_cold | 2 / 4 | 109.5 / 176.5 | 112.9 / 176.9 | -3.0 / -0.2 | 38.1 / 41.9 | 65.4 / 128.6 | 22.0 / 18.0 | -36 / -71 |
+| ss_hot | 2 / 4 | 109.9 / 189.1 | 109.3 / 180.4 | +0.5 / +4.8 | 25.2 / 31.2 | 78.6 / 151.8 | 28.6 / 20.2 | -121 / -233 |
+| ss_hot_lowrc | 2 / 4 | 72.8 / 130.0 | 68.6 / 117.5 | +6.2 / +10.7 | 12.1 / 14.1 | 54.7 / 109.8 | 49.6 / 34.3 | -304 / -571 |
+| ff_hot | 2 / 4 | 52.6 / 91.3 | 51.3 / 87.9 | +2.6 / +3.8 | 12.8 / 14.6 | 36.5 / 73.3 | 51.8 / 37.7 | -51 / -102 |
+
+At gains 2 and 4 the linear part grows with the lower crossover, while slewing stays within a few ns of gain 1's (`make model` on commit 5c573fb, build/model/summary.md). The gain_model row holds the gain-4 error to 15% at every corner in CI.
 
 The hold gates are inside the measured T(s), and their time constant with the sampling capacitor is 0.22 ns at most, so they add no term of their own. The linear part is the step response of T/(1 + T), where T(s) is the measured loop gain at the hold point of the step's final value, obtained as twice the inverse transform of Re{T/(1 + T)}. It is normalised to its final value, so the finite-gain error is a separate term. The loop slews until the part of the step that is left is small enough for the steepest slope of that response to stay within the slew rate. The linear response is not that of a single crossover and margin. The zero of Rz and Cc sits below p2 at the resistor-high corners (see Pole-zero cancellation), and the resulting doublet slows the tail. In the runs before the LVT short, a small step still had 11 to 13% of its error left after 10 ns at ss_cold and ss_hot, where one pole at the crossover would leave 3 to 5%, and that remainder decayed with a time constant near 10 ns. The model follows such a tail because it uses the whole measured T(s).
 
 ![settling, model and transistors](model_settling.png)
 
-The plot sets the model's step (dashed) beside the transistor step of the whole driver at each corner (model bench, `make model`, extracted ota). The model bench (`model` in signoff/rousehold.toml) repeats the block runs and the transistor step at each corner in CI and prints settle_error_pct, which the model_agreement row holds to 15%.
+The plot sets the model's step (dashed) beside the transistor step of the whole driver at each corner at gain 1 (model bench, `make model` on commit 5c573fb, extracted ota). The model bench (`model` in signoff/rousehold.toml) repeats the block runs and the transistor step at each corner in CI and prints settle_error_pct, which the model_agreement row holds to 15%.
 
 The model also gives the finite-gain error of the held value, -v/(1 + T0(v)), with T0 interpolated in v squared between the loop gains at 0 V and full scale, and the SNDR of a sampled sine. Each SNDR record is 8192 samples of a coherent sine (2047 cycles) with the finite-gain error, the incomplete settling of each hold after 200 ns, and seeded Gaussian noise of the sampled-noise figure above. The model's offset is the systematic offset of the offset bench at the corner without mismatch. It adds only a DC term, which the SNDR leaves out, and the mismatch offset of the offset row (-7.1 to +6.2 mV at 3 sigma) is not in the model.
 
 ![SNDR against amplitude](model_sndr.png)
 
-The SNDR rises 20 dB a decade up to full scale at every corner, so noise sets it. With the noise left out (no amplifier noise and a 1 F sampling capacitor in the model, parameters of `make model` on the tree of commit 5726069), the gain lost at full swing alone gives 91.5 dB at full scale at ss_hot_lowrc and 97.0 dB at ss_hot.
+The plot shows the SNDR against the output amplitude at each gain, the least of the five corners with their spread shaded (`make model` on commit 5c573fb). It rises 20 dB a decade up to full scale at every gain and corner, so noise sets it. At a 1 V output it is 70.5 to 73.2 dB at gain 1, 67.0 to 69.7 dB at gain 2 and 62.3 to 65.0 dB at gain 4, because the sampled charge noise reaches the output multiplied by the gain while the input's full scale shrinks by it. With the noise left out (no amplifier noise and a 1 F sampling capacitor in the model, parameters of `make model` on commit 5726069), the gain lost at full swing alone gave 91.5 dB at full scale at ss_hot_lowrc and 97.0 dB at ss_hot at gain 1.
 
 ## Layout
 
@@ -360,23 +422,24 @@ Every bench is a plain ngspice deck in benches/, run by `signoff` at the five co
 | ota_ac | OTA with the bias cell, open loop at the hold input common mode, DC point held by 1 GOhm of differential feedback, at 0 and +/-1 V out | gain_db, gain_swing_db, ugf_mhz |
 | ota_op | OTA built from its sub-blocks on the schematic, so that device probes exist | stack_margin_mv and each group's margin in hold and track, p2_mhz, z_mhz |
 | ota_step | OTA in a capacitive feedback configuration, 1 V step, with the feedback capacitor and hold-gate resistance as parameters | t_settle_ns, slew_v_per_us (no row; the model runs it with the cell's capacitor and hold_loop's gate resistance) |
-| phases | sample_hold alone with a stand-in for the OTA output | gap_ns, spurious_holds, hold_delay_ns, tie delays, junction voltages |
-| hold_loop | whole driver frozen in hold at 0 and +/-1 V, differential loop broken at the OTA inputs, common-mode loop broken between cmfb_out and cmfb_in; also at the ends of the input and vcmi ranges | pm_diff_deg, pm_cm_deg, gm_cm_low_db, r_hold_ohm |
-| track_hold | whole driver, samples of +1 V, -1 V and 0.25 V, the input reversed during each hold; also at the ends of the input and vcmi ranges, and over five mismatch seeds at ss_cold | t_settle_ns, held_error_mv, track_reset_mv |
+| phases | sample_hold alone with a stand-in for the OTA output, at gains 1 and 4 so that every part's hold and cross drive moves | gap_ns, spurious_holds, hold_delay_ns, tie delays, junction voltages |
+| hold_loop | whole driver frozen in hold at 0 and +/-1 V, differential loop broken at the OTA inputs, common-mode loop broken between cmfb_out and cmfb_in; also at the ends of the input and vcmi ranges, and at gains 2 and 4 | pm_diff_deg, pm_cm_deg, gm_cm_low_db, r_hold_ohm |
+| track_hold | whole driver, samples giving +1 V, -1 V and 0.25 V at the output, the input reversed during each hold; also at the ends of the input and vcmi ranges, over five mismatch seeds at ss_cold, and at gains 2 and 4 | t_settle_ns, held_error_mv, track_reset_mv, gain_error_pct, offset_input_mv |
+| gain_change | whole driver, a constant input, the code moved from 00 to 01 in the middle of a hold and to 10 5 ns before the next clk fall | hold_change_mv, setup_error_mv |
 | cm_kick | whole driver, 2.5 pC driven into or out of each output (kick_sign +1 or -1) 150 ns into a +1 V hold | kick_diff_mv, kick_cm_mv, kick_cm_change_mv, cm_static_mv, kick_depth_mv, kick_diff_peak_mv, kick_recover_ns |
-| wake | whole driver from power-down, four cases of en, clk and ready | t_wake_ns, spurious_hold_mv, first_hold_settle_ns, later_hold_settle_ns |
+| wake | whole driver from power-down, four cases of en, clk and ready; also at gain 4 at ss_cold and ss_hot | t_wake_ns, spurious_hold_mv, first_hold_settle_ns, later_hold_settle_ns |
 | power | an operating point with en low, then one clock period awake and 10 us asleep with a full-scale input, gear integration | i_active_ma, i_pd_ua, i_pd_op_ua, i_vcm_sink_ua |
-| offset | zero input, held output, 40 mismatch seeds | offset_mv |
-| noise | .noise in track and in hold | vn_diff_uv |
+| offset | zero input, held output, 40 mismatch seeds | offset_mv, offset_input_mv |
+| noise | .noise in track and in hold, at gains 1 and 4 | vn_diff_uv, vn_input_uv |
 | long_hold | one +1 V sample held 5 us while the input reverses | cm_drift_mv, droop_mv |
-| model | command bench (rousehold/model_bench.py): runs hold_loop, ota_step, ota_ac, phases, offset and an AC run of the sampling capacitor at its corner through the corner's header and netlist, runs the model, then simulates a 1 V step of the whole driver (benches/model/step.sp) | settle_error_pct and the model's own figures |
+| model | command bench (rousehold/model_bench.py): runs hold_loop, ota_step, ota_ac, phases, offset and an AC run of the sampling capacitors at its corner and gain code through the corner's header and netlist, runs the model, then simulates a 1 V output step of the whole driver (benches/model/step.sp); at gain 1 and, for the gain_model row, at gain 4 | settle_error_pct and the model's own figures |
 | stress | command bench (rousehold/stress.py): each marked finger of the input pair, the CMFB pair, the CMFB-driven sources and the CMFB loads from the drawn GDS with its own sa and sb on the kit's device, at the group's bias, tt | stress_offset_mv, cmfb_stress_offset_mv, source_stress_offset_mv, load_stress_offset_mv |
 
 signoff/ota.toml signs the drawn ota off on its own: DRC, LVS, the annotated extraction, the open-loop gain of the extracted ota alone at tt, ss_hot_lowrc and ff_hot (94.7 to 104.5 dB, `make test` run of commit 5726069), and a planted layout fault (the input pair's B units drawn onto dp), which LVS must catch.
 
 Settling time is measured from the 50% crossing of the falling clk edge to the last time the differential output leaves a 1 mV band around its value 400 to 440 ns into the hold. The input is reversed 450 ns into every hold, and the held-value error is read at the end of the hold, after that reversal.
 
-Five planted faults check that the sign-off catches a designer's slips. Each is a patch in tests/cases/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one.
+Six planted faults check that the sign-off catches a designer's slips. Each is a patch in tests/cases/ that signoff applies to a copy of the project, and each must turn a passing item into a failing one.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -385,6 +448,7 @@ Five planted faults check that the sign-off catches a designer's slips. Each is 
 | startup_pullup_short | the bias start-up pull-up written with L = 2 instead of 20, so the kick stays partly on after start-up | bias_startup row |
 | ready_gate_bypassed | the phase generator's ready gate fed en twice, so a clk fall before ready starts a hold | phase_spurious row |
 | source_row_old_order | the CMFB-driven sources drawn in their earlier order, p n n p units with one dummy at each end, so that sp holds both outermost fingers (-3.1 mV of offset at tt) | offset_systematic row, on the annotated extraction |
+| cross_select_one_bit | part c's cross select taken from the latched gain0 bit alone, so that at code 10 part c floats and the gain is 2 instead of 4 | gain_setup row (405 mV at tt in a patched copy) |
 
 ## Limitations
 
@@ -398,4 +462,9 @@ Five planted faults check that the sign-off catches a designer's slips. Each is 
 - The extraction exceeds its design targets on o1 and the outputs (see Layout).
 - In hold the output common mode sits 9.4 to 15.1 mV from vcm (cm_static_mv of cm_kick, `make test` run of commit b8a2b68). It is not a shortfall of loop gain, since track, where no positive loop is closed, already shows 5.0 to 12.3 mV. The CMFB pair stands off balance at rest, probably because its diode-connected side sits at a larger Vsd than the sources that it mirrors into. Sources of 1.6 times the diode's width take up most of it, and a larger ratio costs common-mode margin at ff_hot (see the design notes). It was not balanced further.
 - The model describes a step from equalised outputs. It has no track-phase acquisition, no charge injection and no mismatch, and its noise is the .noise estimate plus kT/C.
+- The 1 V output step at gain 4 takes up to 180.4 ns, against the plan's 120 to 140 ns (see Programmable gain). The limit of 200 ns is met at every corner.
+- The common-mode gain margin at gain 4 with range_end = +1 is 20.2 dB at ss_hot_lowrc, 0.2 dB above its limit. The frozen hold computes the top plates' level at gains 2 and 4 from the capacitor charges, with the cross nodes' charge loss taken at 5 mV, against the -4 to +1 mV that track_hold at gain 4 showed at ss_hot and ss_hot_lowrc, so its level is at or below the circuit's.
+- The code must not change from 5 ns before the clk fall until 5 ns after it. The setup time is judged (gain_setup), the hold time after the fall is not, and the latches close 0.6 to 1.3 ns after the clk fall (phases).
+- The mismatch gain error comes from the MIM mismatch of the PDK's combined models (0.04% a unit). The PDK's older ngspice model of the device gives six times more (see Programmable gain).
+- The schematic lines of the Performance table, and the characterisation (doc/characterisation.md) and crossings (doc/crossings.md), are from the circuit of commit 5726069, before the capacitor split, and were not run again on this one.
 - Crossings beyond the five corners are recorded in doc/crossings.md. At ss_cold_lowrc the hold-loop bench's operating point at the 0 V hold level falls into the latched state of the common-mode loop that the frozen hold closes at DC, so that crossing has no hold-loop figure at 0 V. The same happened at ff_cold_lowvdd with range_end = +1. The +/-1 V points of both and the transient benches at both crossings are normal. Over the other crossings and range settings the common-mode gain margin is at least 24.6 dB (tt_hot_lowvdd_lowrc, range_end = +1).

@@ -108,3 +108,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **A record cut short still gave a figure.** hold_windows took the record's end as the end of a hold with no clock rise after it, so a track_hold record cut short by up to about 35 ns still gave every figure. Every bench now ends each hold with a clock rise inside the record, and a hold without one fails the run.
 
 **Frozen hold latched at ss_cold_lowrc, not mended.** In `make crossings` on commit 5726069 the hold_loop operating point at the 0 V hold level came out with both outputs near 0 V, the top plates at 0.13 V and the tail node at 0 V, and the post refused the run. The frozen-hold bench ties the top plates to the shifted outputs through 1 GOhm, which closes the positive common-mode loop at DC, and gmin stepping reached its latched solution. Nodesets on the tail and the CMFB midpoint and a larger DC iteration limit left it there (scratch runs). The +/-1 V points of that run, and every transient bench at that crossing, are in the normal state. The crossing is listed in doc/crossings.md and the datasheet's limitations. Once hold_loop took the range ends, the 0 V point at ff_cold_lowvdd with range_end = +1 solved in the same latched state (hold_loop alone at the crossings, benches of commit b8a2b68), and is listed in the same places.
+
+## Programmable gain
+
+**Split input gates doubled the held error at gain 1.** With the 1 pF capacitor split into units and each part given its own input gate, track_hold at tt read 1.13 mV of held error at gain 1 against 0.53 mV before, a gain 0.11% high. Joining the bottom plates again and keeping the split gates gave the same 1.13 mV, and one 3/8 um input gate a side gave 0.56 mV (scratch copies, track_hold at tt). The input gates' bodies left the input with track_enable, ahead of the top-plate gates, so the charge of each body swing through the gate's junctions landed on bottom plates whose charge still counted, in proportion to the input. The split gates carry more well and tie capacitance per pF. The input gates' body ties now follow the lagged track phase, so they swing only once the top plates are open. The held error at gain 1 fell to 0.021 mV at tt (`make test` run of commit 5c573fb), and the gain 0.05% high of the first release, which its model did not explain, went with it.
+
+**Cross gates moved the top plates.** With their bodies tied to the cross node in hold, the cross gates charged their wells from a node that floats, and at gain 4 the top plates' common mode in hold sat at 0.983 V against 1.038 V at gain 1 (track_hold at ss_hot). With the bodies at the rails, where they still block the full 1 V in track, it sat at 1.005 V. The rest was the cross gates' own channel charge, which forms from the floating node when they close, and their pmos (15 and 30 um at L = 0.35) had seven times the nmos's gate area. With the pmos cut to 2 and 4 um the top plates sit at 1.038 V at gain 4, within 4.4 mV of what the capacitors alone would give, at every range setting at ss_hot and ss_hot_lowrc (track_hold at code 2, scratch runs). Before, the lower level had taken the common-mode gain margin at gain 4 to 16.4 dB at ss_hot_lowrc with range_end = +1.
+
+**Gain-4 settling slower than its budget.** The plan put a 1 V output step at gain 4 at 120 to 140 ns at ss_cold, from a crossover near a quarter of gain 1's. The hold loop's crossover at gain 4 is 6.9 MHz at ss_hot, a seventh of gain 1's 47.9 MHz, because the zero of Rz and Cc sits below p2 at the resistor-high corners and flattens |T| between them. The step takes 176.9 ns at ss_cold and 180.4 ns at ss_hot (track_hold at code 2, `make test` run of commit 5c573fb), within the 200 ns limit. The compensation stays as it is, as entry 46 of the design review requires.
+
+**Cross nodes pulled by leakage in the frozen hold.** At +/-1 V the frozen hold first read 23.0 to 24.6 dB of low-frequency common-mode margin at gains 2 and 4 at ss_hot_lowrc, 5 dB under its 0 V point, while |T| from 10 kHz up was 31 to 39 dB. The open hold gate of a reference part conducts about 1e-10 S across the 0.5 V between its output and the cross node, against the 1 GOhm path that set the cross node's level, and part c's cross node sat 115 mV above its level at +1 V (hold_loop at code 1, probed copy). Since that path starts from the top plates' common mode, as the capacitors hold the cross node, it can be strong, and it is now 1 MOhm. The +/-1 V points then read within 0.1 dB of the 0 V point (hold_loop at codes 1 and 2, ss_hot_lowrc).
