@@ -18,12 +18,12 @@ ibreakn 0 gate_n dc 0 ac 0
 vbreakc cmfb_in cmfb_out dc 0 ac 0
 ibreakc 0 cmfb_in dc 0 ac 0
 
-* dc paths for the floating top plates and cross nodes, open above about 200 Hz
+* dc path for the floating top plates, open above about 200 Hz
 * 1 GOhm: the top plates' junctions leak about 1 pA at 85 C, which drops 1 mV here
 * (1 TOhm dropped 0.4 V and moved the hold point at the hot corners)
-* Each top plate's path starts from the mean of its units' bottom plates and each cross node's from
-* the top plates' common mode, as the capacitors hold them in hold, so that below 200 Hz the paths
-* don't change the loops. At gain 1 every bottom plate is on its output.
+* Each path starts from the charge-weighted mean of its side's bottom plates, as the capacitors
+* couple them, so that below 200 Hz it doesn't change the loops. At gain 1 every bottom plate is on
+* its output.
 * the plates were charged to vcmi against inputs at vin_cm, then flipped onto outputs at 0.9 V
 .param vcmi_hold={vcmi_level + 0.9 - vin_cm}
 .param plate_shift={vin_cm - vcmi_level}
@@ -33,6 +33,9 @@ vshiftp bottomp fbp {plate_shift + vdiff/(2*gain)}
 vshiftn bottomn fbn {plate_shift - vdiff/(2*gain)}
 rdcp fbp xp 1e9 noisy=0
 rdcn fbn xn 1e9 noisy=0
+* dc path for the cross nodes of the parts that cross at this code
+* A cross node follows the top plates' common mode in hold at every frequency, so its path starts
+* there and can be strong. 1 GOhm lost out to the open hold gates' leakage at +/-1 V.
 * The cross nodes float in hold and lose charge to the input and cross gates' channels. track_hold
 * at gain 4 puts the loss between -4 and +1 mV at ss_hot_lowrc. Each mV of it lowers the top plates
 * by (4 - k)/k mV with k feedback units, and 5 mV is taken so that the bench's level is not above the

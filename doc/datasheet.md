@@ -71,7 +71,7 @@ Above the range the high output leaves the second-stage PMOS in deep triode at 1
 
 ## Operation
 
-In track the input gates connect inp and inn to the bottom plates of the sampling capacitors, the top plates (xp, xn) sit at vcmi, the outputs are shorted to each other and the OTA's first-stage outputs are shorted by trk. The CMFB holds the output common mode at vcm meanwhile. At the falling clk edge the early phase opens the top-plate gates first, so only their signal-independent charge is injected, and then the input gates open. After a non-overlap gap of 1.58 to 2.86 ns the hold gates connect the bottom plates to the outputs, and the OTA drives outp - outn to the sampled inp - inn. A rising clk edge opens the hold gates and returns the driver to track, with the top-plate gates closing before the input gates.
+In track the input gates connect inp and inn to the bottom plates of the sampling capacitors, the top plates (xp, xn) sit at vcmi, the outputs are shorted to each other and the OTA's first-stage outputs are shorted by trk. The CMFB holds the output common mode at vcm meanwhile. At the falling clk edge the early phase opens the top-plate gates first, so only their signal-independent charge is injected, and then the input gates open. After a non-overlap gap of 1.55 to 2.87 ns the hold gates connect the bottom plates to the outputs, and the OTA drives outp - outn to the gain times the sampled inp - inn (see Programmable gain). A rising clk edge opens the hold gates and returns the driver to track, with the top-plate gates closing before the input gates.
 
 | Phase | Switches closed | State |
 |---|---|---|
@@ -82,7 +82,7 @@ In track the input gates connect inp and inn to the bottom plates of the samplin
 
 The arm latch is set by clk high with ready high and cleared by ready low. The hold request is arm and not clk. A clk fall while ready is low is therefore ignored, and ready rising while clk is low starts no hold. The first valid hold edge is the first clk fall after ready, following a clk high with ready high. ready rises 251 to 471 ns after en over the corners (wake). ready is a timer (Iu/4 into 1.35 pF), not a sense of the OTA. A hold 18 to 19 ns after ready settles within 0.7 ns of a later one at the five corners (wake, `make test` run of commit 5c573fb). In the first release it settled 4.5 to 8.8 ns slower, and at the fast crossings at 1.62 V in 56.3 ns against 51.4 ns (ff_hot_lowvdd) and 55.6 ns against 49.1 ns (ff_cold_lowvdd, `make crossings` on commit 5726069), which were not run again.
 
-In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). The track_reset row judges the memory of a full-scale hold, that is the output difference 100 ns into track less the difference at the end of the 500 ns track phase, where the outputs show only the OTA's own track-phase offset. Without mismatch the memory is at most 11.3 mV (ss_cold), and over the five mismatch seeds of settle_mismatch at ss_cold it is 9.6 to 13.8 mV (track_reset and track_reset_mismatch rows, at most 20 mV, `make test` run of commit b8a2b68). Read against zero, as the row did before, the seeds gave 10.3 to 21.6 mV, because the track-phase offset holds the outputs up to 7.6 mV apart. The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
+In track the first-stage short and the output equaliser bring the outputs together. The first-stage short is an LVT transmission gate (10/0.15 and 20/0.35), because o1 sits near 0.80 V on 1.62 V at ss_cold, where regular-threshold devices barely conduct. What is left of a full-scale hold at the next hold edge falls with the track time, from 86 mV after 50 ns to 12 mV after 100 ns at ss_cold, and from 14 mV after 30 ns to under 0.01 mV after 100 ns at tt (track_time, `make characterise`, extracted ota). The track_reset row judges the memory of a full-scale hold, that is the output difference 100 ns into track less the difference at the end of the 500 ns track phase, where the outputs show only the OTA's own track-phase offset. Without mismatch the memory is at most 11.3 mV (ss_cold), and over the five mismatch seeds of settle_mismatch at ss_cold it is 9.6 to 13.8 mV (track_reset and track_reset_mismatch rows, at most 20 mV, `make test` run of commit b8a2b68). Read against zero, as the row did before, the seeds gave 10.3 to 21.6 mV, because the track-phase offset holds the outputs up to 7.6 mV apart. The track_hold figures include this memory, and the model's step starts from equalised outputs after a long track. The short opens before the hold gates close, so its charge reaches only o1 and leaves the held value alone (0.56 mV of held error at tt in the first release, against 0.54 mV with the regular-threshold short). Its drains add about 9 fF to each o1 node (see Layout).
 
 ### Switch bodies
 
