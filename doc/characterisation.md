@@ -12,7 +12,7 @@ These figures come from `make characterise` (sweeps/characterise.toml, outside C
 | Linear differential output range | ff_hot | at least 1.6 V | held error 0.05718 mV | linear_range/spec/linear_range/ff_hot_amplitude_1.6 |
 | Least track time | tt | 30 ns | -1 V hold after +1 V settles in 55.75 ns, held error 0.3921 mV, output 12.76 mV at the hold edge, 25 ns gives 56.68 ns and 4.082 mV | track_time/spec/track_time/tt_track_ns_30.0 |
 | Least track time | ss_cold | 50 ns | -1 V hold after +1 V settles in 86.95 ns, held error 0.06913 mV, output 86.53 mV at the hold edge, 40 ns gives 89.75 ns and 2.847 mV | track_time/spec/track_time/ss_cold_track_ns_50.0 |
-| Least track time | ss_hot | 40 ns | -1 V hold after +1 V settles in 80.16 ns, held error 1.529 mV, output 60.66 mV at the hold edge, 30 ns gives 83.03 ns and 10.9 mV | track_time/spec/track_time/ss_hot_track_ns_40.0 |
+| Least track time | ss_hot | 40 ns | -1 V hold after +1 V settles in 80.16 ns, held error 1.529 mV, output 60.66 mV at the hold edge, 30 ns gives 83.03 ns and 10.9 mV. On the current circuit, after the capacitor split, a 40 ns track fails at ss_hot. | track_time/spec/track_time/ss_hot_track_ns_40.0 |
 | Least track time | ss_hot_lowrc | 40 ns | -1 V hold after +1 V settles in 50.68 ns, held error 0.1529 mV, output 42.68 mV at the hold edge, 30 ns gives 52.11 ns and 2.335 mV | track_time/spec/track_time/ss_hot_lowrc_track_ns_40.0 |
 | Least track time | ff_hot | 25 ns | -1 V hold after +1 V settles in 34.3 ns, held error 0.01846 mV, output 3.762 mV at the hold edge, 20 ns gives 34.6 ns and 3.878 mV | track_time/spec/track_time/ff_hot_track_ns_25.0 |
 

@@ -115,7 +115,7 @@ Each side's sampling capacitance is four units of 0.25 pF (11.1 um MIM) in three
 
 At gain 1 the circuit is that of the first release split in parallel. The compensation is the same at every gain. The loop's crossover falls with the feedback factor and the margins rise, so linear settling slows while slewing stays the same.
 
-Two latches hold the code. They are transparent while the early phase is high, that is in track and in power-down, and close when it falls, 0.6 to 1.3 ns after the clk fall (phases). The decode then drives each part's hold or cross gate from the hold phase, and each hold gate's body tie from the delayed hold phase, so the non-overlap and the body delay are the same for every part. The code must be set at least 5 ns before the clk fall (gain_setup) and must not change until 5 ns after it. A change at any other time, in hold, in power-down or during wake, takes effect at the next sample, and a change in the middle of a hold leaves the held value alone (gain_change).
+Two latches hold the code. They are transparent while the early phase is high, that is in track and in power-down, and close when it falls, 0.6 to 1.3 ns after the clk fall (phases). The decode then drives each part's hold or cross gate from the hold phase, and each hold gate's body tie from the delayed hold phase, so the non-overlap and the body delay are the same for every part. The code must be set at least 5 ns before the clk fall (gain_setup) and must not change until 5 ns after it. These times hold for clk edges of 1 ns, as in the benches. A change at any other time, in hold, in power-down or during wake, takes effect at the next sample, and a change in the middle of a hold leaves the held value alone (gain_change).
 
 | Figure | Limit | Gain | tt | ss_cold | ss_hot | ss_hot_lowrc | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -164,13 +164,13 @@ The plot shows the whole driver waking at tt with the extracted ota, with a hub 
 | non-overlap gap at gain 4 (ns, at least 0.5) | 1.99 | 2.78 | 2.98 | 2.99 | 1.61 | phases |
 | every part's bottom plate within 1 mV of the input after the track edge (ns) | 22.1 | 34.4 | 31.9 | 23.6 | 18.0 | phases |
 | difference left 100 ns into track after a full-scale hold (mV, at most 20) | 0.003 | 11.9 | 1.55 | 0.38 | 0.00003 | track_hold |
-| least track time (ns) | 30 | 50 | 40 | 40 | 25 | track_time, `make characterise` |
-| 1 V step to 0.1% after the least track time (ns) | 55.8 | 87.0 | 80.2 | 50.7 | 34.3 | track_time, `make characterise` |
+| least track time at gain 1 (ns) | 30 | 50 | not stated, a 40 ns track fails on this circuit | 40 | 25 | track_time, `make characterise` |
+| 1 V step to 0.1% after the least track time at gain 1 (ns) | 55.8 | 87.0 | not stated | 50.7 | 34.3 | track_time, `make characterise` |
 | 1 V step to 0.1% after the hold edge (ns, at most 200) | 56.0 | 83.6 | 78.2 | 49.0 | 34.9 | track_hold |
 
 All figures are from the extracted ota at gain 1 except where a gain is named. Those of wake, phases and track_hold come from the `make test` run of commit 5c573fb (printed figures beside the rows), and those of track_time from the characterisation (doc/characterisation.md) on the circuit of commit 5726069, before the capacitor split. Since the input gates' body ties moved, a hold right after ready settles no slower than a later one, where the first release's was 4.5 to 8.8 ns slower.
 
-The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. At ss_cold the held error reaches 2.8 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. After the least track time of 50 ns, the next hold at ss_cold settles in 87.0 ns, against the 120 ns aim. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
+The first valid hold edge is the first clk fall after ready that follows clk high with ready high. clk must stay high for the least track time before each hold edge. That time is stated at gain 1, and gains 2 and 4 have not been characterised. At ss_cold the held error reaches 2.8 mV at 40 ns of track after a full-scale reversal. There the bottom plates come within 1 mV of the input 33 ns after the track edge (phases), and the switch bodies are tied to their terminals only 28 ns after it. The runs do not separate which of the two sets the limit. After the least track time of 50 ns, the next hold at ss_cold settles in 87.0 ns, against the 120 ns aim. Settling is measured from the 50% crossing of the falling clk edge to the last exit from a 1 mV band around the value 400 to 440 ns into the hold.
 
 ## Operating point
 
